@@ -1,0 +1,82 @@
+Amplifier loop gain in track and hold
+.option num_threads=1
+
+.param vin=1.65 vref=1.65
+
+* The bootstrapped switch has no DC path through its boosted nodes, so top is fed
+* through 1.5 kOhm instead: the 1 kOhm source plus 500 Ohm for the switch on-resistance.
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibt 0 ibt 10u
+Ibh 0 ibh 10u
+Xbt ibt vbnt vdd 0 bias
+Xbh ibh vbnh vdd 0 bias
+
+* track, S_az on
+Vcmt cmt 0 {vdd/2}
+Rcmt cmt vcmt 1k
+Vtopt srct 0 {vin}
+Rtopt srct topt 1.5k
+Xattt topt vxt voutt vdd 0 0 vdd 0 atten
+Xampt vcmt vxt aot vbnt vdd 0 amp
+Vit voutt aot dc 0 ac 1
+Iit 0 voutt dc 0 ac 0
+CLt voutt 0 2p
+
+* hold, S_az off
+* The 1 TOhm resistor only gives vx its DC level. It is far above the impedance of Cf at 1 Hz.
+Vcmh cmh 0 {vdd/2}
+Rcmh cmh vcmh 1k
+Vtoph srch 0 {vref}
+Rtoph srch toph 1.5k
+Xatth toph vxh vouth 0 vdd 0 vdd 0 atten
+Xamph vcmh vxh aoh vbnh vdd 0 amp
+Vih vouth aoh dc 0 ac 1
+Iih 0 vouth dc 0 ac 0
+CLh vouth 0 2p
+Rdch vxh vouth 1e12
+
+.control
+* voltage injection, then current injection (Tian)
+ac dec 40 1 1g
+let vt1 = v(voutt)
+let it1 = i(vit)
+let vh1 = v(vouth)
+let ih1 = i(vih)
+alter @vit[acmag] = 0
+alter @vih[acmag] = 0
+alter @iit[acmag] = 1
+alter @iih[acmag] = 1
+ac dec 40 1 1g
+let tt = -1/(1 - 1/(2*(ac1.it1*v(voutt) - ac1.vt1*i(vit)) + ac1.vt1 + i(vit)))
+let th = -1/(1 - 1/(2*(ac1.ih1*v(vouth) - ac1.vh1*i(vih)) + ac1.vh1 + i(vih)))
+let tt_db = db(tt)
+let th_db = db(th)
+let tt_ph = 180/pi*cph(tt)
+let th_ph = 180/pi*cph(th)
+
+* crossings, preset so a missed one is caught
+let ugf_t = -1
+let ugf_h = -1
+let a0 = -1
+meas ac ugf_t when tt_db=0 fall=1
+meas ac ugf_h when th_db=0 fall=1
+meas ac a0 find tt_db at=1
+if ugf_t < 0 or ugf_h < 0 or a0 < 0
+  echo "loop: unity-gain crossing not found"
+  quit 1
+end
+meas ac ph_t find tt_ph at=ugf_t
+meas ac ph_h find th_ph at=ugf_h
+let pm_t = 180 + ph_t
+let pm_h = 180 + ph_h
+let ugf_tm = ugf_t/1e6
+let ugf_hm = ugf_h/1e6
+echo "pm_track_deg = $&pm_t"
+echo "pm_hold_deg = $&pm_h"
+echo "ugf_track_mhz = $&ugf_tm"
+echo "ugf_hold_mhz = $&ugf_hm"
+echo "a0_db = $&a0"
+.endc
+.end

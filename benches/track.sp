@@ -1,0 +1,26 @@
+Track-and-hold at five input levels, then a ground and a reference sample
+.option num_threads=1
+.include cells/track_hold.spice
+.include benches/fixture.spice
+
+Vdd vdd 0 {vdd}
+Vclk clk_a 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+Vref vref_a 0 1.65
+
+* level changes in mid-hold, so each track sees a settled source
+Vin vsrc_a 0 pwl(0 0 1.75u 0 1.751u 0.825 2.75u 0.825 2.751u 1.65 3.75u 1.65 3.751u 2.475
++ 4.75u 2.475 4.751u 3.3 5.75u 3.3 5.751u 1.0)
+
+* ground sample in period 6, reference sample in period 7
+Vsel_in sel_in_a 0 pwl(0 {vdd} 5.75u {vdd} 5.751u 0 7.75u 0 7.751u {vdd})
+Vsel_gnd sel_gnd_a 0 pwl(0 0 5.75u 0 5.751u {vdd} 6.75u {vdd} 6.751u 0)
+Vsel_ref sel_ref_a 0 pwl(0 0 6.75u 0 6.751u {vdd} 7.75u {vdd} 7.751u 0)
+
+Xa vsrc_a vref_a clk_a sel_in_a sel_gnd_a sel_ref_a vout_a vdd 0 th_bench
+
+.control
+save time vdd clk_a vsrc_a vref_a vout_a xa.xth.en_in xa.xth.en_gnd xa.xth.en_ref
+tran 1n 8u
+write wave.raw
+.endc
+.end

@@ -1,0 +1,171 @@
+* Beyond-supply bootstrapped switch, after Aksin, Al-Shyoukh and Maloberti, Section III
+.subckt bsw in out en vdd vss
+
+* delay chain
+XI1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI1p en_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI5n en_b5 en_d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI5p en_b5 en_d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI6n en_d6 en_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI6p en_d6 en_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI7n en_b7 en_d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI7p en_b7 en_d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI8n en_d8 en_b7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI8p en_d8 en_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* slow delay for the p-well release
+* Weak inverters into small MIM loads, so the p-well stays grounded for a few ns after en rises while the top node follows in.
+XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XL3n late_c late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL4n en_late late_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
+XG1a gate_nand en gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1b gate_mid en_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1c gate_nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1d gate_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* kick drive, two stages behind hold_g so that the gate pull-down is off before pg falls
+XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XK2n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* p-well hold, NAND(en_d4, en_late): after the gate in hold, after the slow delay in track
+XW1a well_nand en_d4 well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1b well_mid en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1c well_nand en_d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* bottom-plate hold, NOR(en, en_d6): after the p-well in hold, first in track
+XB1a plate_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XB1b plate_nor en_d6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1d plate_nor en_d6 plate_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* precharge clock, NOR(en, en_d8): last in hold, first in track
+XP1a pre_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1b pre_nor en_d8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1d pre_nor en_d8 pre_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3n pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP3p pre pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* clock doubler, dbl at 2 vdd in hold
+* The diode-connected pair sets both nodes near vdd before the first clock edge.
+XD1 vdd dblx dbl vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD2 vdd dbl dblx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD3 vdd vdd dbl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD4 vdd vdd dblx vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCD1 dbl pre sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCD2 dblx pre_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* boost capacitor, lower plate on bb
+XCB bt bb sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+
+* bottom-plate ballast
+* bb floats for a moment at track start while the switch gate takes its first charge from the boost node. This keeps the dip above -0.3 V.
+XCBB bb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* precharge
+XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* bottom plate hold and follower
+XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* gate pull-down
+XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* top-plate PMOS and level shifter
+XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* turn-on kick
+* pg falls with kick at track start, so the top-plate PMOS turns on at any input.
+XCK pg kick sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* main switch
+XMS out g in pw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* p-well hold and ties
+XNWH pw hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XTI in gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTO out gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* tie gate, pulled up weakly from the boost node
+XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XTN gtie hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* well junctions, deep n-well on in, estimated areas
+XDPW pw in sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=56
+XDDN vss in sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+
+* wire loads, estimates
+Cw01 en_b1 vss 5f
+Cw02 en_d2 vss 5f
+Cw03 en_b3 vss 5f
+Cw04 en_d4 vss 5f
+Cw05 en_b5 vss 5f
+Cw06 en_d6 vss 5f
+Cw07 en_b7 vss 5f
+Cw08 en_d8 vss 5f
+Cw09 late_b vss 5f
+Cw10 late_a vss 5f
+Cw11 en_late vss 5f
+Cw12 late_c vss 5f
+Cw13 gate_nand vss 5f
+Cw14 gate_mid vss 5f
+Cw15 gate_buf vss 5f
+Cw16 hold_g vss 5f
+Cw37 kick_b vss 5f
+Cw38 kick vss 5f
+Cw17 well_nand vss 5f
+Cw18 well_mid vss 5f
+Cw19 well_buf vss 5f
+Cw20 hold_w vss 5f
+Cw21 plate_nor vss 5f
+Cw22 plate_mid vss 5f
+Cw23 plate_buf vss 5f
+Cw24 hold_b vss 5f
+Cw25 pre_nor vss 5f
+Cw26 pre_mid vss 5f
+Cw27 pre_b vss 5f
+Cw28 pre vss 5f
+Cw29 dbl vss 5f
+Cw30 dblx vss 5f
+Cw31 bt vss 5f
+Cw32 bb vss 5f
+Cw33 g vss 5f
+Cw34 pg vss 5f
+Cw35 pw vss 5f
+Cw36 gtie vss 5f
+.ends

@@ -1,0 +1,161 @@
+* Nonoverlapping clock generator with select latches
+.subckt cgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss
+
+* clock input buffer
+XNckb clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPckb clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNck clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPck clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* cross-coupled nands
+XNtracka track_off clk_buf track_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNtrackb track_stack hold_done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPtracka track_off clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPtrackb track_off hold_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNholda hold_off clk_b hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNholdb hold_stack track_done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPholda hold_off clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPholdb hold_off track_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* track phase, drives the p1e drivers and the p1 delay
+XNtrack track_on track_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPtrack track_on track_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* p1e and p1e_b drivers, output stages sized for 150 fF and 250 fF
+* The always-on transmission gate stands in for the inverter of the other branch,
+* so both outputs see two stages and cross near the same instant. The p1e_b pull-up
+* is wider than the usual ratio to line its rise up with the fall of p1e.
+XNp1e_pre p1e_pre track_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPp1e_pre p1e_pre track_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNtg track_on vdd p1e_b_pre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPtg track_on vss p1e_b_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNp1e p1e p1e_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPp1e p1e p1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNp1e_b p1e_b p1e_b_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XPp1e_b p1e_b p1e_b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
+
+* p1 after p1e, set by the long pfet and a 3 um MIM
+* Only the device that ends the phase is long, so the gap comes from one slow edge
+* and the other edge stays fast. Three inverters restore the slow ramp.
+XNp1_slow p1_slow track_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPp1_slow p1_slow track_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCp1_slow p1_slow vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XNp1_shaped p1_shaped p1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPp1_shaped p1_shaped p1_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNp1_shaped_b p1_shaped_b p1_shaped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPp1_shaped_b p1_shaped_b p1_shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNp1 p1 p1_shaped_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPp1 p1 p1_shaped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 as=0.493 ad=0.493 ps=3.98 pd=3.98
+XNp1_b p1_b p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPp1_b p1_b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* track to hold gap, set by the long nfet and a 9 um MIM
+XNtrack_slow track_slow p1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPtrack_slow track_slow p1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCtrack_slow track_slow vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XNtrack_shaped track_shaped track_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPtrack_shaped track_shaped track_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNtrack_shaped_b track_shaped_b track_shaped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPtrack_shaped_b track_shaped_b track_shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNtrack_done track_done track_shaped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPtrack_done track_done track_shaped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* hold phase
+XNp2 p2 hold_off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPp2 p2 hold_off vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 as=0.493 ad=0.493 ps=3.98 pd=3.98
+XNp2_b p2_b p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPp2_b p2_b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* hold to track gap, set by the long nfet and an 8.5 um MIM
+XNhold_slow hold_slow p2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhold_slow hold_slow p2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XChold_slow hold_slow vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XNhold_shaped hold_shaped hold_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhold_shaped hold_shaped hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNhold_shaped_b hold_shaped_b hold_shaped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhold_shaped_b hold_shaped_b hold_shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNhold_done hold_done hold_shaped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhold_done hold_done hold_shaped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* select latches, open while p2 is high, minimum devices
+
+* input select
+XPd_in sel_in_up sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPck_in held_in_b p2_b sel_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNck_in held_in_b p2 sel_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_in sel_in_down sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNhq_in held_in held_in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhq_in held_in held_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfq_in held_in_up held_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfck_in held_in_b p2 held_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNfck_in held_in_b p2_b held_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNfq_in held_in_down held_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* ground select
+XPd_gnd sel_gnd_up sel_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPck_gnd held_gnd_b p2_b sel_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNck_gnd held_gnd_b p2 sel_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_gnd sel_gnd_down sel_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNhq_gnd held_gnd held_gnd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhq_gnd held_gnd held_gnd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfq_gnd held_gnd_up held_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfck_gnd held_gnd_b p2 held_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNfck_gnd held_gnd_b p2_b held_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNfq_gnd held_gnd_down held_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* reference select
+XPd_ref sel_ref_up sel_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPck_ref held_ref_b p2_b sel_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNck_ref held_ref_b p2 sel_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_ref sel_ref_down sel_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNhq_ref held_ref held_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPhq_ref held_ref held_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfq_ref held_ref_up held_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPfck_ref held_ref_b p2 held_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNfck_ref held_ref_b p2_b held_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNfq_ref held_ref_down held_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* enables, sized for 40 fF each
+XNen_ina en_in p1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNen_inb en_in held_in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPen_ina en_in p1_b en_in_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPen_inb en_in_stack held_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNen_gnda en_gnd p1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNen_gndb en_gnd held_gnd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPen_gnda en_gnd p1_b en_gnd_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPen_gndb en_gnd_stack held_gnd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* held_ref can change only while p2 is high, so p2 or held_ref equals p2 or (p1 and held_ref)
+* outside the gaps and keeps en_ref high across them in a reference sample.
+XNen_refa en_ref p2_b en_ref_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNen_refb en_ref_stack held_ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPen_refa en_ref p2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPen_refb en_ref held_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* wire estimates, 5 fF on every net between gates
+Cclk_b clk_b vss 5f
+Cclk_buf clk_buf vss 5f
+Ctrack_off track_off vss 5f
+Chold_off hold_off vss 5f
+Ctrack_on track_on vss 5f
+Cp1e_pre p1e_pre vss 5f
+Cp1e_b_pre p1e_b_pre vss 5f
+Cp1_slow p1_slow vss 5f
+Cp1_shaped p1_shaped vss 5f
+Cp1_shaped_b p1_shaped_b vss 5f
+Cp1 p1 vss 5f
+Cp1_b p1_b vss 5f
+Ctrack_slow track_slow vss 5f
+Ctrack_shaped track_shaped vss 5f
+Ctrack_shaped_b track_shaped_b vss 5f
+Ctrack_done track_done vss 5f
+Cp2 p2 vss 5f
+Cp2_b p2_b vss 5f
+Chold_slow hold_slow vss 5f
+Chold_shaped hold_shaped vss 5f
+Chold_shaped_b hold_shaped_b vss 5f
+Chold_done hold_done vss 5f
+Cheld_in_b held_in_b vss 5f
+Cheld_in held_in vss 5f
+Cheld_gnd_b held_gnd_b vss 5f
+Cheld_gnd held_gnd vss 5f
+Cheld_ref_b held_ref_b vss 5f
+Cheld_ref held_ref vss 5f
+.ends

@@ -1,0 +1,21 @@
+* Track-and-hold macro, upper level
+.subckt track_hold vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss
+
+Xcgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss cgen
+Xin vin top en_in vdd vss bsw
+Xref vref top en_ref vdd vss bsw
+Xatten top vx vout p1e p1e_b en_gnd vdd vss atten
+Xamp vcm vx vout vbn vdd vss amp
+Xbias ibias vbn vdd vss bias
+
+* wiring between blocks, estimates
+Cw_top top vss 20f
+Cw_vx vx vss 20f
+Cw_vout vout vss 20f
+Cw_vbn vbn vss 20f
+Cw_en_in en_in vss 20f
+Cw_en_gnd en_gnd vss 20f
+Cw_en_ref en_ref vss 20f
+Cw_p1e p1e vss 20f
+Cw_p1e_b p1e_b vss 20f
+.ends

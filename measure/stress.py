@@ -1,0 +1,220 @@
+"""Device stress and junction bias of the whole macro in a transient.
+
+Every kit device of the netlist is found through the hierarchy. A 5 V device is judged on the raw
+peak of each terminal pair, a 1.8 V device on the largest value a pair holds for 1 ns or longer.
+Junction forward bias covers every MOS source and drain against its body and every kit diode.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.netlist import NetlistError, flatten, read_subcircuits
+from measure.raw import RawError, read_raw
+
+HOLD_WINDOW = 1e-9
+GRID_STEP = 10e-12
+V18_LIMIT = 1.98
+
+
+class StressError(Exception):
+    pass
+
+
+def held_for(t, v, window=HOLD_WINDOW, step=GRID_STEP):
+    """Largest level that v stays at or above for at least `window`, on a uniform grid."""
+    if len(t) < 2 or t[-1] - t[0] < window:
+        raise StressError("the waveform is shorter than the window")
+    grid = np.arange(t[0], t[-1], step)
+    values = np.interp(grid, t, v)
+    width = int(round(window / step)) + 1
+    if width > len(values):
+        raise StressError("the waveform is shorter than the window")
+
+    # sliding minimum by doubling spans, then two overlapping spans cover the window
+    span = 1
+    minimum = values
+    while span * 2 <= width:
+        minimum = np.minimum(minimum[:-span], minimum[span:])
+        span *= 2
+    rest = width - span
+    if rest:
+        minimum = np.minimum(minimum[:-rest], minimum[rest:])
+    return float(np.max(minimum))
+
+
+PAIRS = {4: [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)]}
+MOS_TERMINALS = "dgsb"
+
+
+def _wave(wave, net):
+    if net == "0":
+        return None
+    if net not in wave:
+        raise StressError(f"the run saved no vector for net {net}")
+    return wave[net]
+
+
+def _difference(wave, first, second, length):
+    a = _wave(wave, first)
+    b = _wave(wave, second)
+    a = np.zeros(length) if a is None else a
+    b = np.zeros(length) if b is None else b
+    return a - b
+
+
+def judge(devices, wave):
+    """Figures and the device behind each worst case."""
+    t = wave.get("time")
+    if t is None:
+        raise StressError("the run saved no time vector")
+    length = len(t)
+    worst = {"v5_max_v": (0.0, "none"), "v18_max_v": (0.0, "none"), "v18_peak_v": (0.0, "none"),
+             "junction_fwd_v": (-np.inf, "none")}
+    counted = {"mos5": 0, "mos18": 0, "diode": 0}
+
+    def better(key, value, where):
+        if value > worst[key][0]:
+            worst[key] = (value, where)
+
+    for device in devices:
+        kind = device.kind
+        if kind in ("mos5", "mos18"):
+            counted[kind] += 1
+            if len(device.nets) != 4:
+                raise StressError(f"{device.path}: {len(device.nets)} terminals on a MOS")
+            for first, second in PAIRS[4]:
+                difference = np.abs(_difference(wave, device.nets[first], device.nets[second], length))
+                where = f"{device.path} {MOS_TERMINALS[first]}{MOS_TERMINALS[second]}"
+                peak = float(np.max(difference))
+                if kind == "mos5":
+                    better("v5_max_v", peak, where)
+                else:
+                    better("v18_peak_v", peak, where)
+                    held = held_for(t, difference) if peak > V18_LIMIT else peak
+                    better("v18_max_v", held, where)
+            body = device.nets[3]
+            for terminal in (0, 2):
+                forward = _difference(wave, device.nets[terminal], body, length)
+                if not device.is_pmos:
+                    forward = -forward
+                better("junction_fwd_v", float(np.max(forward)),
+                       f"{device.path} {MOS_TERMINALS[terminal]}b")
+        elif kind == "diode":
+            counted["diode"] += 1
+            forward = _difference(wave, device.nets[0], device.nets[1], length)
+            better("junction_fwd_v", float(np.max(forward)), f"{device.path} ac")
+    if counted["mos5"] == 0 or counted["mos18"] == 0:
+        raise StressError(f"too few devices found: {counted}")
+    return worst, counted
+
+
+def needed_nets(devices):
+    return sorted({net for device in devices for net in device.nets if net != "0"})
+
+
+STIMULUS = {
+    # steady input, 3 periods
+    "steady0": ("3u", "dc 0", "1k"),
+    "steady347": ("3u", "dc 3.47", "1k"),
+    # full-scale edges in track and in hold from a low source impedance
+    "edges": ("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)", "50"),
+}
+
+
+def write_deck(path, header, netlist, root, supply, case, nets):
+    stop, source, resistance = STIMULUS[case]
+    lines = [
+        f"Stress run {case} at {supply} V",
+        ".option num_threads=1",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
+        f".include {os.path.join(root, 'benches', 'fixture.spice')}",
+        f"Vdd vdd 0 {supply}",
+        f"Vclk clk_a 0 pulse(0 {supply} 0 1n 1n 499n 1u)",
+        "Vref vref_a 0 1.65",
+        f"Vsel sel_a 0 {supply}",
+        f"Vin vsrc_a 0 {source}",
+        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={resistance}",
+        ".control",
+    ]
+    saved = ["time"] + nets
+    for start in range(0, len(saved), 20):
+        lines.append("save " + " ".join(saved[start:start + 20]))
+    lines += [f"tran 1n {stop}", "write wave.raw", ".endc", ".end", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def fixture_devices(root, netlist):
+    texts = []
+    for name in (netlist, os.path.join(root, "cells", "track_hold.spice"),
+                 os.path.join(root, "benches", "fixture.spice")):
+        try:
+            with open(name) as handle:
+                texts.append(handle.read())
+        except OSError as error:
+            raise StressError(f"cannot read {name}: {error}") from error
+    subcircuits = read_subcircuits(texts)
+    ports = ["vsrc_a", "vref_a", "clk_a", "sel_a", "0", "0", "vout_a", "vdd", "0"]
+    return flatten(subcircuits, "th_bench", ports, "xa")
+
+
+def run(case, supply, folder, header, netlist, root):
+    devices = fixture_devices(root, netlist)
+    nets = needed_nets(devices)
+    deck = os.path.join(folder, f"stress_{case}.sp")
+    write_deck(deck, header, netlist, root, supply, case, nets)
+    log = os.path.join(folder, f"stress_{case}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise StressError(f"ngspice failed on {deck} (exit {status.returncode}), see {log}")
+    wave = read_raw(os.path.join(folder, "wave.raw"))
+    os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
+    return judge(devices, wave)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.stress")
+    parser.add_argument("--supply", required=True, help="volts, or 'corner' for SIGNOFF_VDD")
+    parser.add_argument("--case", action="append", required=True, choices=sorted(STIMULUS))
+    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    options = parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"]) if options.supply == "corner" else float(options.supply)
+    except KeyError as error:
+        print(f"stress: {error} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"stress: bad supply {options.supply}", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+
+    total = {}
+    try:
+        for case in options.case:
+            worst, counted = run(case, supply, folder, header, netlist, root)
+            print(f"case {case} at {supply} V: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS,"
+                  f" {counted['diode']} diodes")
+            for key, (value, where) in worst.items():
+                print(f"  {key}: {value:.4f} at {where}")
+                if key not in total or value > total[key][0]:
+                    total[key] = (value, where)
+    except (StressError, NetlistError, RawError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    for key, (value, _) in total.items():
+        print(f"{options.prefix}{key} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from measure import held
+from measure.held import MeasureError, Sample
+from tests.waves import track_hold_wave, write_raw
+
+
+def ideal(vin, vdd=1.8):
+    return vdd / 2 + (vin - 1.65) / 3
+
+
+def sample(vin, vout, vdd=1.8, source="in"):
+    return Sample(0.0, 0.0, source, vin, 1.65, vdd, vout)
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0])
+    assert held.crossings(t, v, 1.0, rising=True) == pytest.approx([0.5])
+    assert held.crossings(t, v, 1.0, rising=False) == pytest.approx([2.5])
+
+
+def test_samples_take_the_end_of_hold_and_the_connected_source():
+    levels = [0.0, 0.825, 3.3, 2.0, 2.0]
+    outputs = [ideal(0.0), ideal(0.825) + 0.004, ideal(3.3), ideal(0.0), ideal(1.65)]
+    wave = track_hold_wave(levels, outputs, ["in", "in", "in", "gnd", "ref"])
+    found = held.samples(wave)
+    assert len(found) == 5
+    assert [s.source for s in found] == ["in", "in", "in", "gnd", "ref"]
+    assert [s.vin for s in found] == pytest.approx([0.0, 0.825, 3.3, 0.0, 1.65])
+    assert found[1].vout == pytest.approx(outputs[1])
+    assert found[1].t_end == pytest.approx(2e-6 - 2e-9, abs=2e-9)
+    assert held.track_error_mv(found) == pytest.approx(4.0, abs=1e-6)
+
+
+def test_track_error_takes_the_worst_in_either_order():
+    first = [sample(0, ideal(0)), sample(0, ideal(0) + 0.004), sample(3.3, ideal(3.3) - 0.007)]
+    second = [first[0], first[2], first[1]]
+    assert held.track_error_mv(first) == pytest.approx(7.0)
+    assert held.track_error_mv(second) == pytest.approx(7.0)
+
+
+def test_track_error_fails_on_a_missing_enable():
+    wave = track_hold_wave([0.0, 1.0], [ideal(0.0), ideal(1.0)])
+    wave["xa.xth.en_in"][:] = 0.0
+    with pytest.raises(MeasureError):
+        held.track_error_mv(held.samples(wave), skip=0)
+
+
+def test_samples_fail_on_a_missing_vector():
+    wave = track_hold_wave([0.0, 1.0], [ideal(0.0), ideal(1.0)])
+    del wave["vout_a"]
+    with pytest.raises(MeasureError):
+        held.samples(wave)
+
+
+def settle_runs(up_first, up_later, up_slow, down_first, down_later, down_slow):
+    normal = [sample(0, 0.35)] * 2 + [sample(3.3, up_first)] + [sample(3.3, 1.0)] * 4
+    normal += [sample(3.3, up_later), sample(0, down_first)] + [sample(0, 0.3)] * 4 + [sample(0, down_later)]
+    stretched = [sample(0, 0.35), sample(3.3, up_slow), sample(3.3, 1.0), sample(0, down_slow)]
+    return normal, stretched
+
+
+def test_settle_takes_the_worse_reference_and_direction():
+    normal, stretched = settle_runs(1.0, 1.0003, 1.0001, 0.35, 0.35, 0.3505)
+    worst, parts = held.settle_error_mv(normal, stretched)
+    assert worst == pytest.approx(0.5)
+    assert parts["up"] == pytest.approx((0.3, 0.1))
+    assert parts["down"] == pytest.approx((0.0, 0.5))
+    normal, stretched = settle_runs(1.0, 1.0, 1.0008, 0.35, 0.3502, 0.35)
+    worst, _ = held.settle_error_mv(normal, stretched)
+    assert worst == pytest.approx(0.8)
+
+
+def test_settle_fails_without_a_step():
+    flat = [sample(0, 0.35)] * 8
+    with pytest.raises(MeasureError):
+        held.settle_error_mv(flat, flat)
+
+
+def test_inl_removes_gain_and_offset_and_keeps_the_bow():
+    x = np.linspace(0, 3.3, 33)
+    bow = 0.002 * np.sin(np.pi * x / 3.3)
+    found = [sample(v, 0.01 + 1.01 * ideal(v + b)) for v, b in zip(x, bow)]
+    # the output is scaled by 1.01, so the input-referred bow grows by that factor
+    assert held.inl_mv(found) == pytest.approx(2.0 * 1.01, rel=1e-3)
+
+
+def test_inl_fails_on_too_few_levels():
+    with pytest.raises(MeasureError):
+        held.inl_mv([sample(0, ideal(0))] * 10)
+
+
+def test_offset_and_gain_signs():
+    found = [sample(v, 0.9 + 0.003 + (v - 1.65) / 3 * 1.006) for v in (0.0, 1.65, 3.3)]
+    offset, gain = held.offset_gain(found)
+    assert offset == pytest.approx(9.0)
+    assert gain == pytest.approx(0.6)
+    found = [sample(v, 0.9 - 0.003 + (v - 1.65) / 3 * 0.994) for v in (3.3, 1.65, 0.0)]
+    offset, gain = held.offset_gain(found)
+    assert offset == pytest.approx(-9.0)
+    assert gain == pytest.approx(-0.6)
+
+
+def test_startup_counts_cycles_to_settle():
+    target = ideal(3.3)
+    values = [0.2, 0.9, target + 0.0005] + [target] * 9
+    assert held.startup_cycles([sample(3.3, v) for v in values]) == 3
+    values = [target] * 12
+    assert held.startup_cycles([sample(3.3, v) for v in values]) == 1
+    values = [target] * 11 + [target + 0.002]
+    assert held.startup_cycles([sample(3.3, v) for v in values]) == 12
+
+
+def test_startup_off_the_line_counts_periods_plus_one():
+    values = [0.1] * 12
+    assert held.startup_cycles([sample(3.3, v) for v in values]) == 13
+    found = [sample(3.3, ideal(3.3))] * 11 + [sample(float("nan"), ideal(3.3), source="?")]
+    assert held.startup_cycles(found) == 13
+
+
+def test_startup_fails_on_too_few_samples():
+    with pytest.raises(MeasureError):
+        held.startup_cycles([sample(3.3, ideal(3.3))] * 5)
+
+
+def test_power_is_supply_times_mean_current():
+    t = np.linspace(0, 6e-6, 6001)
+    current = np.where((t * 1e6) % 1 < 0.5, -2e-4, -1e-4)
+    wave = {"time": t, "vdd": np.full_like(t, 1.8), "i(vdd)": current}
+    assert held.mean_power_mw(wave, 1e-6, 6e-6) == pytest.approx(0.27, rel=1e-3)
+    with pytest.raises(MeasureError):
+        held.mean_power_mw(wave, 1e-6, 7e-6)
+
+
+def test_main_reads_the_run_folder(tmp_path, capsys):
+    levels = [0.0, 0.0, 0.825, 1.65, 2.475, 3.3]
+    outputs = [ideal(v) for v in levels]
+    outputs[3] += 0.012
+    write_raw(tmp_path / "wave.raw", track_hold_wave(levels, outputs))
+    assert held.main(["held", "track", str(tmp_path)]) == 0
+    assert "err_mv = 12.0000" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
+    assert held.main(["held", "track", str(tmp_path)]) == 1
+    (tmp_path / "wave.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
+    assert held.main(["held", "track", str(tmp_path)]) == 1
