@@ -21,11 +21,11 @@ XI8p en_d8 en_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.243
 
 * slow delay for the p-well release
 * Weak inverters into small MIM loads, so the p-well stays grounded for a few ns after en rises while the top node follows in.
-XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -48,21 +48,21 @@ XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps
 XK2n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* p-well hold, NAND(en_d4, en_late): after the gate in hold, after the slow delay in track
-XW1a well_nand en_d4 well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
+XW1a well_nand en_d2 well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW1b well_mid en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW1c well_nand en_d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1c well_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* bottom-plate hold, NOR(en, en_d6): after the p-well in hold, first in track
+* bottom-plate hold, NOR(en, en_d4): after the p-well in hold, first in track
 XB1a plate_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XB1b plate_nor en_d6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XB1b plate_nor en_d4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XB1d plate_nor en_d6 plate_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1d plate_nor en_d4 plate_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -92,22 +92,28 @@ XCB bt bb sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * bottom-plate ballast
 * bb floats for a moment at track start while the switch gate takes its first charge from the boost node. This keeps the dip above -0.3 V.
-XCBB bb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCBB bb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * precharge
 XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * bottom plate hold and follower
-XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * gate pull-down
 XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * top-plate PMOS and level shifter
-XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* pg pull-up at hold entry
+* The boost node drops by the input when the bottom plate is grounded, and pg must follow it closely to keep its
+* drains in the boost n-well reverse biased. This stack is strong but is cut by kick_b before the turn-on kick.
+XLH1 pg g lift bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLH2 lift kick_b bt bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * turn-on kick
 * pg falls with kick at track start, so the top-plate PMOS turns on at any input.
@@ -117,7 +123,7 @@ XCK pg kick sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XMS out g in pw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * p-well hold and ties
-XNWH pw hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNWH pw hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XTI in gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XTO out gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -125,9 +131,9 @@ XTO out gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XTN gtie hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* well junctions, deep n-well on in, estimated areas
-XDPW pw in sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=56
-XDDN vss in sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+* well junctions, deep n-well on in, estimated areas in um^2 and um
+XDPW pw in bsw_pw2dn area=200 perim=56
+XDDN vss in bsw_ps2dn area=600 perim=100
 
 * wire loads, estimates
 Cw01 en_b1 vss 5f
@@ -148,6 +154,7 @@ Cw15 gate_buf vss 5f
 Cw16 hold_g vss 5f
 Cw37 kick_b vss 5f
 Cw38 kick vss 5f
+Cw39 lift vss 5f
 Cw17 well_nand vss 5f
 Cw18 well_mid vss 5f
 Cw19 well_buf vss 5f
@@ -168,4 +175,65 @@ Cw33 g vss 5f
 Cw34 pg vss 5f
 Cw35 pw vss 5f
 Cw36 gtie vss 5f
+.ends
+
+* Well junction cards
+* These are the kit's pw2dn and ps2dn cards with rs left out. The kit writes rs as 900e-12, which at an area of
+* a few hundred um^2 becomes picoohms, and ngspice then stalls whenever the p-well sits at zero bias (all of track).
+.subckt bsw_pw2dn a c
++ area=1 perim=1
+Dbsw_pw2dn a c bsw_pw2dn_junction area = {area} pj = {perim}
+.model bsw_pw2dn_junction d 
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ eg = 1.17
++ xti = 3.0
++ tref = 30
+.ends
+
+.subckt bsw_ps2dn a c
++ area=1 perim=1
+Dbsw_ps2dn a c bsw_ps2dn_junction area = {area} pj = {perim}
+.model bsw_ps2dn_junction d 
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_dnw_sub_cj*1e-12}
++ mj = 0.49
++ pb = 0.5348
++ cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
++ mjsw = 0.20024
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 6.1049e-017
++ jsw = 8.1115e-016
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv = 0.00106
++ eg = 1.17
++ xti = 1.0
++ tref = 30
 .ends

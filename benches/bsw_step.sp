@@ -1,0 +1,105 @@
+Bootstrapped switch step response, drive error and junction bias
+.option num_threads=1 reltol=1e-4
+
+* input switch and reference switch on one top node, as in the macro
+Vdd vdd 0 {vdd}
+Vin vin_src 0 0
+Rin vin_src in 1k
+Vref ref_src 0 1.65
+Rref ref_src ref 100
+Ven en_src 0 PULSE(0 {vdd} 200n 1n 1n 499n 1u)
+Ren en_src en 100
+Venr enr_src 0 PULSE(0 {vdd} 703n 1n 1n 493n 1u)
+Renr enr_src en_ref 100
+Cs top 0 1p
+Xin in top en vdd 0 bsw
+Xref ref top en_ref vdd 0 bsw
+
+* both switches start precharged in hold
+.ic v(xin.bt)={vdd} v(xin.pg)={vdd} v(xin.dbl)={2*vdd} v(xin.dblx)={vdd}
+.ic v(xref.bt)={vdd} v(xref.pg)={vdd} v(xref.dbl)={2*vdd} v(xref.dblx)={vdd}
+
+.control
+set drive_err = 0
+set junction = -10
+set plate = 10
+set iin = 0
+set gate_peak = 0
+foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
+  alter vin dc = $level
+  save in ref top xin.g xin.bt xin.bb xin.pg xin.pw xin.gtie xin.dbl xin.dblx xref.g xref.bt xref.bb xref.pg xref.pw xref.gtie xref.dbl xref.dblx vin#branch
+  tran 0.1n 1.75u
+
+  * drive 20 ns after the second track starts, against its end
+  meas tran g_early find v(xin.g) at=1.2205u
+  meas tran in_early find v(in) at=1.2205u
+  meas tran g_final find v(xin.g) at=1.6995u
+  meas tran in_final find v(in) at=1.6995u
+  let final = g_final - in_final
+  let err = 100 * abs(g_early - in_early - final) / final
+  echo "case $level V: drive $&final V, error $&err %"
+  if err > $drive_err
+    set drive_err = $&err
+  end
+
+  * forward bias: n+ in p-well, p-well to deep n-well, deep n-well to substrate,
+  * n+ in substrate, p+ in the boost n-well
+  let fwd = vecmax(v(xin.pw) - v(in))
+  let fwd = max(fwd, vecmax(v(xin.pw) - v(top)))
+  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.bb)))
+  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.pg)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(ref)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(top)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.bb)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.pg)))
+  let fwd = max(fwd, vecmax(-v(in)))
+  let fwd = max(fwd, vecmax(-v(ref)))
+  let fwd = max(fwd, vecmax(-v(xin.g)))
+  let fwd = max(fwd, vecmax(-v(xin.pw)))
+  let fwd = max(fwd, vecmax(-v(xin.bb)))
+  let fwd = max(fwd, vecmax(-v(xin.bt)))
+  let fwd = max(fwd, vecmax(-v(xin.gtie)))
+  let fwd = max(fwd, vecmax(-v(xin.dbl)))
+  let fwd = max(fwd, vecmax(-v(xin.dblx)))
+  let fwd = max(fwd, vecmax(-v(xref.g)))
+  let fwd = max(fwd, vecmax(-v(xref.pw)))
+  let fwd = max(fwd, vecmax(-v(xref.bb)))
+  let fwd = max(fwd, vecmax(-v(xref.bt)))
+  let fwd = max(fwd, vecmax(-v(xref.gtie)))
+  let fwd = max(fwd, vecmax(-v(xref.dbl)))
+  let fwd = max(fwd, vecmax(-v(xref.dblx)))
+  let fwd = max(fwd, vecmax(v(xin.g) - v(xin.bt)))
+  let fwd = max(fwd, vecmax(v(xin.pg) - v(xin.bt)))
+  let fwd = max(fwd, vecmax(v(xin.gtie) - v(xin.bt)))
+  let fwd = max(fwd, vecmax(v(xref.g) - v(xref.bt)))
+  let fwd = max(fwd, vecmax(v(xref.pg) - v(xref.bt)))
+  let fwd = max(fwd, vecmax(v(xref.gtie) - v(xref.bt)))
+  if fwd > $junction
+    set junction = $&fwd
+  end
+
+  let low = min(vecmin(v(xin.bb)), vecmin(v(xref.bb)))
+  if low < $plate
+    set plate = $&low
+  end
+
+  let peak = max(vecmax(v(xin.g)), vecmax(v(xref.g)))
+  if peak > $gate_peak
+    set gate_peak = $&peak
+  end
+
+  * input current late in hold, with the reference switch on
+  meas tran i_hold avg vin#branch from=1.0u to=1.19u
+  let iin_now = 1e6 * abs(i_hold)
+  if iin_now > $iin
+    set iin = $&iin_now
+  end
+end
+
+echo "drive_err_pct = $drive_err"
+echo "junction_fwd_v = $junction"
+echo "plate_min_v = $plate"
+echo "iin_rail_ua = $iin"
+echo "gate_peak_v = $gate_peak"
+.endc
+.end

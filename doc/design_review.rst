@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below is a case they worked through by hand. A second reading of the
+plan added three cases (R-1 to R-3). The last column says which test or run covers the finding now, and which
+finding waits for a later part. Where a run is named, its figure is in the table of results of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - DR-1
+     - Plain 1.8 V transmission gates at VCM = 0.81 V (ss_cold, 1.62 V) barely conduct, so the track loop loses
+       phase and the Cf reset is incomplete.
+     - serious
+     - Cf stays across vx and vout and S_az is an lvt transmission gate (nfet 20/0.35, pfet 40/0.35).
+     - Own row ``az_ron`` (worst on-resistance from 0.5 to 1.3 V) at every corner, ``pm_track`` and
+       ``settling`` at every corner. Covered now.
+   * - DR-2
+     - The track loop at beta = 1 with 2 pF plus Cs loses phase margin when GBW rises at the cold corner.
+     - serious
+     - GBW set by the input pair and Cc at every corner, Miller capacitor of 10 pF with a res_high_po nulling
+       resistor.
+     - Locked rows ``pm_track`` and ``pm_hold`` at every corner (benches/loop.sp, Tian's double injection with
+       the real atten, amp and bias). Covered now.
+   * - DR-3
+     - A noise budget that leaves out the switch terms and does not bound Cc reads about 510 uV.
+     - serious
+     - Cc of 10 pF with the input pair's gm raised to hold GBW, vx noise counted 4.1 times and hold noise 3
+       times at the input, S_az included.
+     - Locked row ``noise`` at 105 C at every corner, each term printed. Covered now.
+   * - DR-4
+     - .noise with an on nfet_g5v0d10v5 in the path reads low or NaN, and the boosted nodes have no DC path.
+     - serious
+     - The top node is fed by resistors equal to the source plus the switch on-resistance. The post step fails
+       on a NaN, a negative or missing contribution and on contributions that do not add up to the total.
+     - tests/test_noise.py, and own row ``noise_method`` (the same code on an RC with a known kT/C). Covered now.
+   * - DR-5
+     - A top-plate PMOS gate handed straight to Vin has Vsg = VDD - Vin, below threshold above about 0.44 V in
+       at ss_cold, so the boost never starts.
+     - serious
+     - Capacitive turn-on kick on the PMOS gate at track start, then the gate is handed to Vin through an
+       NMOS gated by the switch gate.
+     - Own row ``bsw_turn_on`` (drive within 5 % of final 20 ns after enable, seven input levels) at every
+       corner. Covered now.
+   * - DR-6
+     - The gate drive falls with the input through the boost node's parasitics, so Ron grows at 3.3 V in.
+     - serious
+     - Boost capacitor sized from the drive formula, deep n-well off the boost node.
+     - Own row ``bsw_ron`` at 0, 1.65, 3.3 and 3.47 V at every corner. The model's SNDR at ss_cold waits for
+       the model.
+   * - DR-7
+     - A p-well tie that conducts before the switch forward-biases the top node's n+ junction by about 0.6 V
+       (the emitter of the parasitic npn).
+     - serious
+     - The p-well is held at ground until a slow delay has passed, then tied to in and out by small NMOS
+       whose gate rises weakly from the boost node.
+     - Own rows ``bsw_junction`` and ``junction_forward`` at every corner, with the kit's pw2dn and ps2dn
+       diodes placed. Covered now.
+   * - DR-8
+     - At hold entry the wrong order drops the deep n-well under the p-well, shorts vin to ground or pulls
+       the bottom plate below 0.
+     - serious
+     - Deep n-well on in. Hold entry runs PMOS off, gate down, p-well and bottom plate to ground, then
+       precharge, from one delay chain.
+     - Own rows ``bsw_junction`` (also the lowest bottom-plate voltage) and ``junction_forward``. Covered now.
+   * - DR-9
+     - Selects that change while p1 is high make two enables overlap and tie vin to ground.
+     - serious
+     - Select latches in cgen transparent only while p2 is high.
+     - Own rows ``enable_overlap`` and the three phase gaps (benches/cgen.sp) at every corner. The sequencer
+       cases (test raised at several phases, rst_n in track and hold, a second test edge) wait for the
+       sequencer.
+   * - DR-10
+     - A settling reference that stretches only the hold carries the same track residue, so a slow reset
+       path reads 0.
+     - serious
+     - settle.err_mv is the worse of the sample five periods later and the same sample with track and hold
+       stretched to 2 us each.
+     - Locked row ``settling`` and the planted fault that raises S_az to about 30 kOhm. Covered now.
+   * - DR-11
+     - A short start-up run takes its own last sample as settled, so a dead bootstrap passes.
+     - serious
+     - 12 periods from all nodes at 0 with 3.3 V at the input, the last sample held to the ideal line.
+     - Locked row ``startup`` and the planted fault that shorts a clock-doubler capacitor. Covered now.
+   * - DR-12
+     - Hold slewing left out the kick of about -0.4 V before the +0.55 V swing.
+     - minor
+     - The settling row is run at ss_hot with the whole circuit, kick included.
+     - Locked row ``settling`` at ss_hot. Covered now.
+   * - DR-13
+     - A 1 ns window on the stress figure passes a short overshoot of the boosted gate.
+     - minor
+     - 5 V devices are judged on the raw peak, 1.8 V devices on the largest value held for 1 ns, and the
+       raw 1.8 V peak and the junction bias are printed.
+     - tests/test_stress.py (a 0.5 ns spike and a 2 ns plateau in both orders, garbled and missing input).
+       Covered now.
+   * - DR-14
+     - CI time was undercounted, and the sequencer's cells would slow every deck.
+     - minor
+     - The sequencer appears only in the function and start-up decks. The cost of a simulated microsecond is
+       recorded.
+     - CI wall time and CPU cost recorded with the results. The sequencer waits.
+   * - DR-15
+     - The hold kick takes vx near 0.05 V at 1.62 V with 3.47 V in, so a larger parasitic forward-biases
+       S_az's junctions.
+     - minor
+     - vx kept inside the rails, judged through the S_az junctions.
+     - Own row ``junction_forward`` at every corner at its own supply. Covered now.
+   * - R-1
+     - Junction bias checked only at 1.98 V with a steady input misses a p-well still high when the reference
+       switch pulls top down (ss_cold, 1.62 V, 3.3 V in) and an input falling during track.
+     - serious
+     - The junction run uses each corner's own supply and full-scale input edges in track and in hold from
+       50 Ohm.
+     - Own row ``junction_forward`` at every corner. Covered now.
+   * - R-2
+     - With the SAR array disconnected at hold start, the kick takes vx above 1.98 V or below 0.
+     - serious
+     - The SAR array's switching times must be stated and the stress and settling runs repeated with the
+       array switched at those times.
+     - Not built yet. It waits for the specification of the ADC interface and stands in the pending list.
+   * - R-3
+     - valid rises while vout is still slewing, and no sampling instant is defined.
+     - serious
+     - The ADC samples vout at the rising edge of clk while valid is high, with a minimum time after that
+       edge before p2 falls.
+     - Not built yet. It belongs to the sequencer and stands in the pending list.
