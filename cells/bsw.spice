@@ -10,21 +10,14 @@ XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.121
 XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI5n en_b5 en_d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI5p en_b5 en_d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI6n en_d6 en_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI6p en_d6 en_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI7n en_b7 en_d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI7p en_b7 en_d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI8n en_d8 en_b7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI8p en_d8 en_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* slow delay for the p-well release
-* Weak inverters into small MIM loads, so the p-well stays grounded for a few ns after en rises while the top node follows in.
+* slow delay for the p-well release and the precharge
+* Weak inverters into small MIM loads. The p-well stays grounded for several ns after en rises, until the top node
+* has followed in, and the precharge waits in hold until the bottom plate is down.
 XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -43,10 +36,11 @@ XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * kick drive, two stages behind hold_g so that the gate pull-down is off before pg falls
+* The slow output edge lets the top-plate PMOS feed the gate while pg falls, which limits the undershoot on g.
 XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XK2n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XK2n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
 XW1a well_nand en_d2 well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -68,11 +62,11 @@ XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0
 XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* precharge clock, NOR(en, en_d8): last in hold, first in track
+* precharge clock, NOR(en, en_late): last in hold, first in track
 XP1a pre_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP1b pre_nor en_d8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1b pre_nor en_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP1d pre_nor en_d8 pre_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1d pre_nor en_late pre_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP3n pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -95,11 +89,11 @@ XCB bt bb sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 XCBB bb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * precharge
-XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * bottom plate hold and follower
 XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * gate pull-down
 XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -112,8 +106,8 @@ XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 p
 * pg pull-up at hold entry
 * The boost node drops by the input when the bottom plate is grounded, and pg must follow it closely to keep its
 * drains in the boost n-well reverse biased. This stack is strong but is cut by kick_b before the turn-on kick.
-XLH1 pg g lift bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XLH2 lift kick_b bt bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLH1 pg g lift bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XLH2 lift kick_b bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * turn-on kick
 * pg falls with kick at track start, so the top-plate PMOS turns on at any input.
@@ -140,41 +134,37 @@ Cw01 en_b1 vss 5f
 Cw02 en_d2 vss 5f
 Cw03 en_b3 vss 5f
 Cw04 en_d4 vss 5f
-Cw05 en_b5 vss 5f
-Cw06 en_d6 vss 5f
-Cw07 en_b7 vss 5f
-Cw08 en_d8 vss 5f
-Cw09 late_b vss 5f
-Cw10 late_a vss 5f
-Cw11 en_late vss 5f
-Cw12 late_c vss 5f
-Cw13 gate_nand vss 5f
-Cw14 gate_mid vss 5f
-Cw15 gate_buf vss 5f
-Cw16 hold_g vss 5f
-Cw37 kick_b vss 5f
-Cw38 kick vss 5f
-Cw39 lift vss 5f
-Cw17 well_nand vss 5f
-Cw18 well_mid vss 5f
-Cw19 well_buf vss 5f
-Cw20 hold_w vss 5f
-Cw21 plate_nor vss 5f
-Cw22 plate_mid vss 5f
-Cw23 plate_buf vss 5f
-Cw24 hold_b vss 5f
-Cw25 pre_nor vss 5f
-Cw26 pre_mid vss 5f
-Cw27 pre_b vss 5f
-Cw28 pre vss 5f
-Cw29 dbl vss 5f
-Cw30 dblx vss 5f
-Cw31 bt vss 5f
-Cw32 bb vss 5f
-Cw33 g vss 5f
-Cw34 pg vss 5f
-Cw35 pw vss 5f
-Cw36 gtie vss 5f
+Cw05 late_b vss 5f
+Cw06 late_a vss 5f
+Cw07 en_late vss 5f
+Cw08 late_c vss 5f
+Cw09 gate_nand vss 5f
+Cw10 gate_mid vss 5f
+Cw11 gate_buf vss 5f
+Cw12 hold_g vss 5f
+Cw13 kick_b vss 5f
+Cw14 kick vss 5f
+Cw15 lift vss 5f
+Cw16 well_nand vss 5f
+Cw17 well_mid vss 5f
+Cw18 well_buf vss 5f
+Cw19 hold_w vss 5f
+Cw20 plate_nor vss 5f
+Cw21 plate_mid vss 5f
+Cw22 plate_buf vss 5f
+Cw23 hold_b vss 5f
+Cw24 pre_nor vss 5f
+Cw25 pre_mid vss 5f
+Cw26 pre_b vss 5f
+Cw27 pre vss 5f
+Cw28 dbl vss 5f
+Cw29 dblx vss 5f
+Cw30 bt vss 5f
+Cw31 bb vss 5f
+Cw32 g vss 5f
+Cw33 pg vss 5f
+Cw34 pw vss 5f
+Cw35 gtie vss 5f
 .ends
 
 * Well junction cards

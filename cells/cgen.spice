@@ -14,6 +14,12 @@ XPtracka track_off clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad
 XPtrackb track_off hold_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNholda hold_off clk_b hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNholdb hold_stack track_done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* stack node ballast
+* The stack nodes float once both devices are off and the falling gate kicks them about 0.19 V below
+* ground, which puts 2.17 V across the upper device at 1.98 V. 30 fF holds the kick to a few tens of mV.
+XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPholda hold_off clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPholdb hold_off track_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

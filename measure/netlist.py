@@ -1,5 +1,7 @@
 """Flattening of the macro's SPICE netlists down to the kit's devices."""
 
+import re
+
 from dataclasses import dataclass, field
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -55,7 +57,7 @@ def logical_lines(text):
             result[-1] += " " + stripped[1:]
             continue
         result.append(stripped)
-    return [line.lower() for line in result]
+    return [re.sub(r"\s*=\s*", "=", line).lower() for line in result]
 
 
 def read_subcircuits(texts):
@@ -110,6 +112,13 @@ def flatten(subcircuits, top, nets, path=""):
 
     devices = []
     for words in cell.lines:
+        if words[0].startswith("d"):
+            inner, model = _instance(words)
+            if len(inner) != 2:
+                raise NetlistError(f"{path}.{words[0]}: a diode needs two nets")
+            name = f"{path}.{words[0]}" if path else words[0]
+            devices.append(Device(name, "diode:" + model, [net(item) for item in inner]))
+            continue
         if not words[0].startswith("x"):
             continue
         inner, model = _instance(words)

@@ -125,13 +125,13 @@ STIMULUS = {
 }
 
 
-def write_deck(path, header, netlist, root, supply, case, nets):
+def write_deck(path, header, cells, root, supply, case, nets):
     stop, source, resistance = STIMULUS[case]
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
         f"Vdd vdd 0 {supply}",
@@ -150,25 +150,47 @@ def write_deck(path, header, netlist, root, supply, case, nets):
         handle.write("\n".join(lines))
 
 
-def fixture_devices(root, netlist):
-    texts = []
-    for name in (netlist, os.path.join(root, "cells", "track_hold.spice"),
-                 os.path.join(root, "benches", "fixture.spice")):
-        try:
-            with open(name) as handle:
-                texts.append(handle.read())
-        except OSError as error:
-            raise StressError(f"cannot read {name}: {error}") from error
+def _read(name):
+    try:
+        with open(name) as handle:
+            return handle.read()
+    except OSError as error:
+        raise StressError(f"cannot read {name}: {error}") from error
+
+
+def leaf_cells(root, netlist):
+    """Text of every leaf cell: the netlist given (schematic or extracted), then the schematic of each
+    cell that it does not define."""
+    given = _read(netlist)
+    defined = set(read_subcircuits([given]))
+    texts = [given]
+    folder = os.path.join(root, "cells")
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".spice") or name == "track_hold.spice":
+            continue
+        text = _read(os.path.join(folder, name))
+        if not defined & set(read_subcircuits([text])):
+            texts.append(text)
+    return texts
+
+
+def fixture_devices(root, cells_text):
+    texts = cells_text + [_read(os.path.join(root, "cells", "track_hold.spice")),
+                          _read(os.path.join(root, "benches", "fixture.spice"))]
     subcircuits = read_subcircuits(texts)
     ports = ["vsrc_a", "vref_a", "clk_a", "sel_a", "0", "0", "vout_a", "vdd", "0"]
     return flatten(subcircuits, "th_bench", ports, "xa")
 
 
 def run(case, supply, folder, header, netlist, root):
-    devices = fixture_devices(root, netlist)
+    texts = leaf_cells(root, netlist)
+    cells = os.path.join(folder, "stress_cells.spice")
+    with open(cells, "w") as handle:
+        handle.write("\n".join(texts))
+    devices = fixture_devices(root, texts)
     nets = needed_nets(devices)
     deck = os.path.join(folder, f"stress_{case}.sp")
-    write_deck(deck, header, netlist, root, supply, case, nets)
+    write_deck(deck, header, cells, root, supply, case, nets)
     log = os.path.join(folder, f"stress_{case}.log")
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

@@ -121,3 +121,9 @@ def test_flatten_fails_on_unknown_or_broken_netlists():
 def test_main_fails_without_the_sign_off_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert stress.main(["--supply", "1.98", "--case", "steady0"]) == 2
+
+
+def test_flatten_keeps_plain_diode_elements_as_junctions():
+    text = ".subckt wrap a c\nDj a c card area = {area} pj = 4\n.ends\n.subckt top p n\nXw p n wrap\n.ends\n"
+    found = flatten(read_subcircuits([text]), "top", ["pw", "in"], "xb")
+    assert [(device.path, device.kind, device.nets) for device in found] == [("xb.xw.dj", "diode", ["pw", "in"])]

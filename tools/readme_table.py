@@ -1,0 +1,44 @@
+"""Copy the table of results of the last full sign-off run into README.md, between its markers."""
+
+import datetime
+import json
+import pathlib
+import subprocess
+import sys
+
+START = "<!-- results:start -->"
+END = "<!-- results:end -->"
+
+
+def main():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    run = root / "build" / "signoff" / "sampler"
+    table = (run / "spec" / "table.md").read_text().strip()
+    report = json.loads((run / "report.json").read_text())
+    verdict = report.get("verdict", "unknown")
+    stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    block = "\n".join([
+        START,
+        f"Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of "
+        f"{stamp:%Y-%m-%d %H:%M} UTC on the tree of commit {commit}, verdict {verdict}. "
+        "Every figure is from transistor-level schematic netlists with estimated wire loads; "
+        "nothing is extracted yet.",
+        "",
+        table,
+        END,
+    ])
+    readme = root / "README.md"
+    text = readme.read_text()
+    if START not in text or END not in text:
+        print("README.md has no results markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(START, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + block + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
