@@ -123,7 +123,9 @@ XTO out gtie pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 
 * tie gate, pulled up weakly from the boost node
 XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Pulled down by hold_g as well, so the ties open before the p-well is grounded.
 XTN gtie hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTG gtie hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * well junctions, deep n-well on in, estimated areas in um^2 and um
 XDPW pw in bsw_pw2dn area=200 perim=56
