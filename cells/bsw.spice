@@ -127,6 +127,14 @@ XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps
 XTN gtie hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XTG gtie hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* stack node ballast
+* Inner nodes of the gate stacks float once both devices are off, and a falling gate kicks them past the rail.
+* 30 fF keeps every 1.8 V device inside 1.98 V at the high supply.
+XCgate_mid gate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCwell_mid well_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCplate_mid plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCpre_mid pre_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 * well junctions, deep n-well on in, estimated areas in um^2 and um
 XDPW pw in bsw_pw2dn area=200 perim=56
 XDDN vss in bsw_ps2dn area=600 perim=100
