@@ -12,14 +12,16 @@ XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.121
 XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * slow delay for the p-well release and the precharge
-* Weak inverters into small MIM loads. The p-well stays grounded for several ns after en rises, until the top node
-* has followed in, and the precharge waits in hold until the bottom plate is down.
-XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Weak inverters into MIM loads. The p-well stays grounded for several ns after en rises, until the top node
+* has followed in, and the precharge waits in hold until the bottom plate is down. l = 1 with 72 fF keeps the
+* delay of l = 2 with 32 fF but a quarter of the gate-drain kick on the load, which held late_a 60 mV below
+* ground for over 1 ns at 1.98 V.
+XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XL4n en_late late_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -3,6 +3,11 @@
 Every kit device of the netlist is found through the hierarchy. A 5 V device is judged on the raw
 peak of each terminal pair, a 1.8 V device on the largest value a pair holds for 1 ns or longer.
 Junction forward bias covers every MOS source and drain against its body and every kit diode.
+
+Figures are judged from the end of the first clock period on. The run starts from the DC operating
+point, in which the boost capacitors hold no charge and the latches sit where the solver left them; the
+circuit never passes through that state after power-up, which the start-up bench covers with a supply
+ramp from all nodes at 0. What happens in the first period is printed but judges nothing.
 """
 
 import argparse
@@ -18,6 +23,7 @@ from measure.raw import RawError, read_raw
 HOLD_WINDOW = 1e-9
 GRID_STEP = 10e-12
 V18_LIMIT = 1.98
+JUDGE_FROM = 1e-6
 
 
 class StressError(Exception):
@@ -66,11 +72,16 @@ def _difference(wave, first, second, length):
     return a - b
 
 
-def judge(devices, wave):
-    """Figures and the device behind each worst case."""
+def judge(devices, wave, start=0.0):
+    """Figures and the device behind each worst case, over the samples at or after `start`."""
     t = wave.get("time")
     if t is None:
         raise StressError("the run saved no time vector")
+    kept = t >= start
+    if np.count_nonzero(kept) < 2:
+        raise StressError(f"the run ends before {start:g} s, where judging starts")
+    wave = {name: (values[kept] if len(values) == len(t) else values) for name, values in wave.items()}
+    t = wave["time"]
     length = len(t)
     worst = {"v5_max_v": (0.0, "none"), "v18_max_v": (0.0, "none"), "v18_peak_v": (0.0, "none"),
              "junction_fwd_v": (-np.inf, "none")}
@@ -198,7 +209,7 @@ def run(case, supply, folder, header, netlist, root):
         raise StressError(f"ngspice failed on {deck} (exit {status.returncode}), see {log}")
     wave = read_raw(os.path.join(folder, "wave.raw"))
     os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
-    return judge(devices, wave)
+    return judge(devices, wave, JUDGE_FROM), judge(devices, wave)[0]
 
 
 def main(argv=None):
@@ -223,13 +234,15 @@ def main(argv=None):
     total = {}
     try:
         for case in options.case:
-            worst, counted = run(case, supply, folder, header, netlist, root)
+            (worst, counted), whole = run(case, supply, folder, header, netlist, root)
             print(f"case {case} at {supply} V: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS,"
-                  f" {counted['diode']} diodes")
+                  f" {counted['diode']} diodes, judged from {JUDGE_FROM:g} s")
             for key, (value, where) in worst.items():
                 print(f"  {key}: {value:.4f} at {where}")
                 if key not in total or value > total[key][0]:
                     total[key] = (value, where)
+            for key, (value, where) in whole.items():
+                print(f"  from 0 s, not judged, {key}: {value:.4f} at {where}")
     except (StressError, NetlistError, RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -127,3 +127,19 @@ def test_flatten_keeps_plain_diode_elements_as_junctions():
     text = ".subckt wrap a c\nDj a c card area = {area} pj = 4\n.ends\n.subckt top p n\nXw p n wrap\n.ends\n"
     found = flatten(read_subcircuits([text]), "top", ["pw", "in"], "xb")
     assert [(device.path, device.kind, device.nets) for device in found] == [("xb.xw.dj", "diode", ["pw", "in"])]
+
+
+def test_judging_starts_at_the_given_time():
+    early = wave_of(d1=0.0, d2=0.0, g1=np.where(T < 4e-9, 5.6, 3.0), g2=np.where(T < 4e-9, 2.0, 4.2),
+                    p=0.0, vdd=1.8)
+    worst, _ = stress.judge(devices("g1", "g2"), early, start=4e-9)
+    assert worst["v5_max_v"][0] == pytest.approx(4.2)
+    assert worst["v5_max_v"][1].startswith("x2")
+    worst, _ = stress.judge(devices("g1", "g2"), early)
+    assert worst["v5_max_v"][0] == pytest.approx(5.6)
+    assert worst["v5_max_v"][1].startswith("x1")
+
+
+def test_judging_after_the_end_of_the_run_fails():
+    with pytest.raises(StressError):
+        stress.judge(devices("g1", "g2"), wave_of(d1=0.0, d2=0.0, g1=1.0, g2=1.0, p=0.0, vdd=1.8), start=20e-9)
