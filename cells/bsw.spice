@@ -13,23 +13,25 @@ XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.243
 
 * slow delay for the p-well release and the precharge
 * Weak inverters into MIM loads. The p-well stays grounded for several ns after en rises, until the top node
-* has followed in, and the precharge waits in hold until the bottom plate is down. l = 1 with 72 fF keeps the
-* delay of l = 2 with 32 fF but a quarter of the gate-drain kick on the load, which held late_a 60 mV below
-* ground for over 1 ns at 1.98 V.
+* has followed in, and the precharge waits in hold until the bottom plate is down. Each stage drives 72 fF:
+* a long gate into a small load kicked late_a 60 mV below ground for over 1 ns at 1.98 V.
 XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XL2n late_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* The stages that take a slow ramp are thick oxide: on a slow input both devices conduct for long, and the
+* gate-drain coupling of the ramp held a 1.8 V output just past the rail for over 1 ns at 1.98 V.
+XL2n late_a late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XL3n late_c late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XL4n en_late late_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL4n en_late late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
-XG1a gate_nand en gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XG1b gate_mid en_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The later-falling input is on top, so the stack node is not left floating when the upper gate falls.
+XG1a gate_nand en_d2 gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1b gate_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG1c gate_nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG1d gate_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -39,14 +41,19 @@ XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 
 
 * kick drive, two stages behind hold_g so that the gate pull-down is off before pg falls
 * The slow output edge lets the top-plate PMOS feed the gate while pg falls, which limits the undershoot on g.
-XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XK2n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Thick oxide: kick_b drives the gate of the pg pull-up stack, whose drain and source swing with the boost
+* node, and the gate coupling held a 1.8 V driver 11 mV past the rail for over 1 ns at 1.98 V.
+XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* Thick oxide: kick rides on pg through the kick capacitor and is pulled 50 mV below ground for several ns
+* while pg settles at track start.
+XK2n kick kick_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
-XW1a well_nand en_d2 well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW1b well_mid en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* en_late falls last, so it is on top.
+XW1a well_nand en_late well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1b well_mid en_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW1c well_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

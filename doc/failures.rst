@@ -35,3 +35,39 @@ Slow edges in the clock generator
 ---------------------------------
 The first delay stages ramped over about 7 ns, and slow edges reached the NANDs and p1e. Only the transistor
 that ends a phase is now long, and three plain inverters sharpen each delayed edge.
+
+Floating stack nodes in the switch logic
+----------------------------------------
+The NANDs of the bootstrapped switch had the same fault as those of the clock generator: the inner node of a
+stack kicked past the rail when the upper gate fell with the lower one already off. A 30 fF ballast on each
+inner node was the first fix. The input that falls later is now on top, in the switch NANDs and in the clock
+generator's nonoverlap NANDs, so the inner node stays tied to ground through the lower device when the upper
+one turns off.
+
+The start of every run read as stress
+-------------------------------------
+From all nodes at 0, the first edge of every phase drove junctions and 1.8 V devices far past their limits for
+a few ns (about 1 V of forward bias on the top-plate level shifter) while the boost and doubler nodes charged.
+This is start-up, not the steady stress that the stress row bounds. measure.stress now judges from 1 us on and
+prints the figures of the whole run beside them, marked as not judged; tests/test_stress.py holds a peak before
+and after that instant.
+
+Gate coupling from the boost node into 1.8 V drivers
+----------------------------------------------------
+The stress row at 1.98 V found 1.8 V devices of the switch logic held just past 1.98 V for over 1 ns: the
+outputs of the slow delay chain (late_a 60 mV below ground), the kick driver (kick pulled below ground through
+the kick capacitor while pg settles at track start), and kick_b. Three changes, each run with the stress bench
+at tt: a ballast on the stack nodes (2.03 V), a slow chain of longer gates into larger MIM loads (2.03 V, the
+worst moved to the kick driver), then thick-oxide devices for the slow-ramp stages and the kick driver and the
+later-falling input on top of each NAND (1.9908 V at kick_b), then a thick-oxide kick_b driver (1.9835 V,
+with en_late held 59 mV below ground by the rising late_c through the thick driver's gate-drain capacitance).
+A 30 fF ballast on en_late slowed its edge and read 1.9896 V at the precharge NOR, so it was not kept. The row
+stays in the pending list with 1.9835 V at tt.
+
+Junction forward bias on a falling input at the cold corner
+-----------------------------------------------------------
+The junction run at ss_cold (1.62 V) with the input falling from 3.47 V to 0 in 1 ns during track found
+1.14 V of forward bias at the drain of the tie-gate pull-up and 2.40 V held across the kick driver. The weak
+tie-gate pull-up lets the tie gate lag 1.1 V above the boost node, the switch gate lags it by about 0.65 V, and
+the kick node is dragged to -0.98 V through the kick capacitor. The switch needs a path that lets its gate and
+tie gate fall with a falling input. Not fixed: the row is in the pending list.
