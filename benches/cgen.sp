@@ -64,17 +64,24 @@ foreach edge 1u 2u 4u
 end
 
 * hold to track, the last one after a reference sample
+* The ADC samples vout at the rising clk, and vout holds until p2 falls or p1e rises, whichever is first.
 let gap_p2_p1 = 1e3
+let hold_after_clk = 1e3
 foreach edge 0.5u 1.5u 3.5u
   let edge_time = $edge
   let t_p2 = -1
   let t_p1 = -1
+  let t_clk = -1
+  let t_p1e = -1
   meas tran t_p2 when v(en_ref)=$&half fall=1 td=$edge
   meas tran t_p1 when v(p1)=$&half rise=1 td=$edge
-  if (t_p2 lt edge_time) or (t_p1 lt edge_time) or (t_p1 gt edge_time + 50n)
+  meas tran t_clk when v(clk)=$&half rise=1 td=$edge
+  meas tran t_p1e when v(p1e)=$&half rise=1 td=$edge
+  if (t_p2 lt edge_time) or (t_p1 lt edge_time) or (t_p1 gt edge_time + 50n) or (t_clk lt edge_time) or (t_p1e lt edge_time) or (t_p1e gt edge_time + 50n)
     let missing = missing + 1
   else
     let gap_p2_p1 = min(gap_p2_p1, t_p1 - t_p2)
+    let hold_after_clk = min(hold_after_clk, min(t_p2, t_p1e) - t_clk)
   end
 end
 
@@ -160,6 +167,7 @@ meas tran idd avg i(Vdd) from=0.5u to=4.5u
 let gap_p1e_p1_ns = gap_p1e_p1*1e9
 let gap_p1_p2_ns = gap_p1_p2*1e9
 let gap_p2_p1_ns = gap_p2_p1*1e9
+let hold_after_clk_ns = hold_after_clk*1e9
 let skew_p1e_ps = skew*1e12
 let edge_max_ns = edge_max*1e9
 let overlap_ns = overlap_max*1e9
@@ -167,6 +175,7 @@ let idd_ua = -idd*1e6
 echo "gap_p1e_p1_ns = $&gap_p1e_p1_ns"
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
 echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
+echo "hold_after_clk_ns = $&hold_after_clk_ns"
 echo "skew_p1e_ps = $&skew_p1e_ps"
 echo "edge_max_ns = $&edge_max_ns"
 echo "overlap_ns = $&overlap_ns"

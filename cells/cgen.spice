@@ -7,6 +7,19 @@ XPckb clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.
 XNck clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPck clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* hold end behind the rising clk, set by the long pfet and a 3 um MIM as for p1
+* The ADC samples vout at the rising clk, so p2 must not fall for at least 1 ns after it. Straight from clk_b
+* it fell 0.65 ns after the edge at tt. Only the falling edge of clk_hold is slow; hold still starts at once.
+XNck_slow ck_slow clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPck_slow ck_slow clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCck_slow ck_slow vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XNck_shaped ck_shaped ck_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPck_shaped ck_shaped ck_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNck_shaped_b ck_shaped_b ck_shaped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPck_shaped_b ck_shaped_b ck_shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNclk_hold clk_hold ck_shaped_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPclk_hold clk_hold ck_shaped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 as=0.493 ad=0.493 ps=3.98 pd=3.98
+
 * cross-coupled nands
 * The done input falls after the clock, so it is on top and the stack node is not left floating below ground.
 XNtracka track_off hold_done track_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -14,14 +27,14 @@ XNtrackb track_stack clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.
 XPtracka track_off clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPtrackb track_off hold_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNholda hold_off track_done hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XNholdb hold_stack clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XNholdb hold_stack clk_hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * stack node ballast
 * The stack nodes float once both devices are off and the falling gate kicks them about 0.19 V below
 * ground, which puts 2.17 V across the upper device at 1.98 V. 30 fF holds the kick to a few tens of mV.
 XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XPholda hold_off clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPholda hold_off clk_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPholdb hold_off track_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * track phase, drives the p1e drivers and the p1 delay
@@ -159,6 +172,10 @@ Chold_slow hold_slow vss 5f
 Chold_shaped hold_shaped vss 5f
 Chold_shaped_b hold_shaped_b vss 5f
 Chold_done hold_done vss 5f
+Cck_slow ck_slow vss 5f
+Cck_shaped ck_shaped vss 5f
+Cck_shaped_b ck_shaped_b vss 5f
+Cclk_hold clk_hold vss 5f
 Cheld_in_b held_in_b vss 5f
 Cheld_in held_in vss 5f
 Cheld_gnd_b held_gnd_b vss 5f
