@@ -122,13 +122,19 @@ finding waits for a later part. Where a run is named, its figure is in the table
      - Own row ``junction_forward`` at every corner. Covered now.
    * - R-2
      - With the SAR array disconnected at hold start, the kick takes vx above 1.98 V or below 0.
-     - serious
-     - The SAR array's switching times must be stated and the stress and settling runs repeated with the
-       array switched at those times.
-     - Not built yet. It waits for the specification of the ADC interface and stands in the pending list.
+     - serious, did not hold
+     - None needed: the hold loop holds vx near vcm while the kick passes. With the fixture's load cut from
+       2 pF to 0.2 pF for the whole run, vx stayed between 0.335 and 1.527 V at ff_hot and 1.98 V with 0 V in,
+       and between 0.406 and 1.517 V at ss_cold and 1.62 V with 3.47 V in, and the stress figures stayed
+       within their limits except the 1.8 V figure already in the pending list (1.9840 V, the same device).
+     - Run once with measure.stress on the tree that added the ``hold_after_clk`` row, by hand with the two
+       corner headers; not part of CI. The array may be connected or disconnected at any time. Settling with
+       the array switched while it holds its previous charge is not run; it stands in the pending list.
    * - R-3
      - valid rises while vout is still slewing, and no sampling instant is defined.
      - serious
-     - The ADC samples vout at the rising edge of clk while valid is high, with a minimum time after that
-       edge before p2 falls.
-     - Not built yet. It belongs to the sequencer and stands in the pending list.
+     - The ADC samples vout at the rising clk while valid is high. p2 ends at least 1 ns after that edge:
+       the cgen bench read 0.65 ns at tt with p2 ended straight from the clock, so the end of hold now waits
+       for a slow edge of its own (3.48 ns at tt).
+     - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). The valid output and its rule belong to
+       the sequencer, which is not built yet, and stand in the pending list.

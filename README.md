@@ -40,6 +40,16 @@ input, ground or the reference for the next sample, and cgen passes them on only
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
 test-mode sequencer, the real-number model and the drawn switch are not built yet (see signoff/pending).
 
+## Interface to the ADC
+
+- The ADC samples vout at the rising edge of clk, the end of hold. vout stays held for at least 1 ns after that
+  edge at every corner (own row `hold_after_clk`), then returns to vcm for track.
+- vout is still slewing for a few hundred ns after hold starts, so no edge early in hold is a sampling
+  instant. The valid output of the test-mode sequencer, when built, qualifies the sample taken at the next
+  rising clk; it is not a strobe.
+- The 2 pF SAR array may be connected or disconnected at any time. With 0.2 pF on vout through a whole run, vx
+  stayed inside the rails at both supply extremes (the run is named in the design review, R-2).
+
 ## Results
 
 <!-- results:start -->
