@@ -25,8 +25,10 @@ XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 a
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XL4n en_late late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The last stage takes a sharp edge and is thin and strong: a thick one let the rising late_c hold en_late
+* 59 mV below ground for over 1 ns through its gate-drain capacitance.
+XL4n en_late late_c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
 
 * gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
 * The later-falling input is on top, so the stack node is not left floating when the upper gate falls.
@@ -109,7 +111,9 @@ XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8
 
 * top-plate PMOS and level shifter
 XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Long and weak: the pull-up stack holds pg at bt in hold, and this device only keeps it there. At l = 1 it
+* lifted pg back from the kick before the gate had risen, and the switch stayed off at ss_cold, 1.62 V.
+XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pg pull-up at hold entry

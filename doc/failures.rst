@@ -61,8 +61,10 @@ at tt: a ballast on the stack nodes (2.03 V), a slow chain of longer gates into 
 worst moved to the kick driver), then thick-oxide devices for the slow-ramp stages and the kick driver and the
 later-falling input on top of each NAND (1.9908 V at kick_b), then a thick-oxide kick_b driver (1.9835 V,
 with en_late held 59 mV below ground by the rising late_c through the thick driver's gate-drain capacitance).
-A 30 fF ballast on en_late slowed its edge and read 1.9896 V at the precharge NOR, so it was not kept. The row
-stays in the pending list with 1.9835 V at tt.
+A 30 fF ballast on en_late slowed its edge and read 1.9896 V at the precharge NOR, so it was not kept. A kick
+delay of two thick stages before kick_b was run alone for the start-up race below and took 11 cycles to start,
+so it was not kept either. The last delay stage is now thin and strong again, since it takes a sharp edge
+(1.9853 V at tt, 1.9883 V at ss_hot at the reference switch's en_d4 driver). The row stays in the pending list.
 
 Junction forward bias on a falling input at the cold corner
 -----------------------------------------------------------
@@ -71,3 +73,11 @@ The junction run at ss_cold (1.62 V) with the input falling from 3.47 V to 0 in 
 tie-gate pull-up lets the tie gate lag 1.1 V above the boost node, the switch gate lags it by about 0.65 V, and
 the kick node is dragged to -0.98 V through the kick capacitor. The switch needs a path that lets its gate and
 tie gate fall with a falling input. Not fixed: the row is in the pending list.
+
+The switch stayed off after start-up at the cold corner
+-------------------------------------------------------
+The start-up row read 13 cycles at ss_cold, 1.62 V: the switch lost the sample of the twelfth period. The kick
+pulled pg down and left the top-plate PMOS at about 1.0 V of source-gate drive, and the level-shifter PMOS, at
+l = 1 um, lifted pg back to the boost node before the gate had risen, so the gate stayed low. That PMOS is now
+l = 4 um: the pull-up stack holds pg in hold and it only has to keep it there. The start-up bench at ss_cold then
+read 2 cycles, and the gate rose past 4 V 21.6 ns after clk.
