@@ -8,7 +8,9 @@ XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.121
 XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Short and wide: when en rises, the stack node of the bottom-plate NOR discharges through the channel that
+* en_d4 gates, and at l = 0.5 this device let it drag en_d4 below ground for over 1 ns at 1.98 V.
+XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * slow delay for the p-well release and the precharge
@@ -25,10 +27,16 @@ XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 a
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The last stage takes a sharp edge and is thin and strong: a thick one let the rising late_c hold en_late
+* Two thick stages sharpen the edge. The ramp of late_a couples into late_c and holds it up to 16 mV past the
+* rail for over 1 ns, which a thin gate on late_c cannot bear at 1.98 V.
+XL5n late_d late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL5p late_d late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
+XL6n late_e late_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL6p late_e late_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The last stage takes a sharp edge and is thin and strong: a thick one on a slow input let it hold en_late
 * 59 mV below ground for over 1 ns through its gate-drain capacitance.
-XL4n en_late late_c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XL4p en_late late_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
+XL4n en_late late_e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL4p en_late late_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
 
 * gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
 * The later-falling input is on top, so the stack node is not left floating when the upper gate falls.
@@ -161,6 +169,8 @@ Cw05 late_b vss 5f
 Cw06 late_a vss 5f
 Cw07 en_late vss 5f
 Cw08 late_c vss 5f
+Cw08d late_d vss 5f
+Cw08e late_e vss 5f
 Cw09 gate_nand vss 5f
 Cw10 gate_mid vss 5f
 Cw11 gate_buf vss 5f

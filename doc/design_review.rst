@@ -62,14 +62,16 @@ finding waits for a later part. Where a run is named, its figure is in the table
      - The p-well is held at ground until a slow delay has passed, then tied to in and out by small NMOS
        whose gate rises weakly from the boost node.
      - Own rows ``bsw_junction`` and ``junction_forward`` at every corner, with the kit's pw2dn and ps2dn
-       diodes placed. Covered now.
+       diodes placed. Run now: ``bsw_junction`` is met; ``junction_forward`` is not (1.05 V at tt, and the
+       ss_cold run stops on the falling input edge) and stands in the pending list.
    * - DR-8
      - At hold entry the wrong order drops the deep n-well under the p-well, shorts vin to ground or pulls
        the bottom plate below 0.
      - serious
      - Deep n-well on in. Hold entry runs PMOS off, gate down, p-well and bottom plate to ground, then
        precharge, from one delay chain.
-     - Own rows ``bsw_junction`` (also the lowest bottom-plate voltage) and ``junction_forward``. Covered now.
+     - Own rows ``bsw_junction`` (also the lowest bottom-plate voltage) and ``junction_forward``. Run now;
+       ``junction_forward`` fails with input edges and stands in the pending list.
    * - DR-9
      - Selects that change while p1 is high make two enables overlap and tie vin to ground.
      - serious
@@ -112,14 +114,16 @@ finding waits for a later part. Where a run is named, its figure is in the table
        S_az's junctions.
      - minor
      - vx kept inside the rails, judged through the S_az junctions.
-     - Own row ``junction_forward`` at every corner at its own supply. Covered now.
+     - Own row ``junction_forward`` at every corner at its own supply. Run now; it fails and stands in the
+       pending list.
    * - R-1
      - Junction bias checked only at 1.98 V with a steady input misses a p-well still high when the reference
        switch pulls top down (ss_cold, 1.62 V, 3.3 V in) and an input falling during track.
      - serious
      - The junction run uses each corner's own supply and full-scale input edges in track and in hold from
        50 Ohm.
-     - Own row ``junction_forward`` at every corner. Covered now.
+     - Own row ``junction_forward`` at every corner. Run now; it fails (1.05 V at tt, and the ss_cold run
+       stops at the end of the falling edge) and stands in the pending list.
    * - R-2
      - With the SAR array disconnected at hold start, the kick takes vx above 1.98 V or below 0.
      - serious, did not hold

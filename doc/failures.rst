@@ -64,7 +64,22 @@ with en_late held 59 mV below ground by the rising late_c through the thick driv
 A 30 fF ballast on en_late slowed its edge and read 1.9896 V at the precharge NOR, so it was not kept. A kick
 delay of two thick stages before kick_b was run alone for the start-up race below and took 11 cycles to start,
 so it was not kept either. The last delay stage is now thin and strong again, since it takes a sharp edge
-(1.9853 V at tt, 1.9883 V at ss_hot at the reference switch's en_d4 driver). The row stays in the pending list.
+(1.9853 V at tt, 1.9883 V at ss_hot at the reference switch's en_d4 driver). The full sign-off run read 1.9838 to
+1.9884 V over the four 1.98 V corners, worst at ss_hot.
+
+Each of the next changes was run with the stress bench at ss_hot. The worst pair was the off PMOS of the en_d4
+inverter: when en rose, the stack node of the bottom-plate NOR discharged through the channel that en_d4 gates
+and dragged the weakly held en_d4 74 mV below ground. Putting en_d4 on the supply side of the stack instead
+left the stack node floating and kicked 26 mV past the rail by the rising en_d4 (2.0058 V), so it was not kept;
+a short, wide pull-down on en_d4 read 1.9846 V. The worst moved to the thin last stage of the slow delay, whose
+gate late_c the ramp of late_a coupled past the rail. A 30 fF ballast on late_c read 1.9836 V, a three times
+wider PMOS on late_c 1.9844 V (its own gate-drain capacitance grows with it), and a single slow stage with a
+sharp late_a 1.9847 V; none was kept. Two thick inverters between late_c and the thin last stage read 1.9827 V
+and are kept, with the short en_d4 pull-down. The worst pairs are then the p-well NAND, whose output the rising
+en_d2 kicks 5 mV past the rail, and the p1e driver of the clock generator, whose output the channel of S_az
+lifts 2.7 mV past the rail while vx settles at track start. Both are rail nodes held up by couplings that last
+longer than 1 ns; a stronger driver only scales the excess down, and S_az must keep its thin lvt gates on p1e.
+The row stays in the pending list.
 
 Junction forward bias on a falling input at the cold corner
 -----------------------------------------------------------
@@ -73,6 +88,19 @@ The junction run at ss_cold (1.62 V) with the input falling from 3.47 V to 0 in 
 tie-gate pull-up lets the tie gate lag 1.1 V above the boost node, the switch gate lags it by about 0.65 V, and
 the kick node is dragged to -0.98 V through the kick capacitor. The switch needs a path that lets its gate and
 tie gate fall with a falling input. Not fixed: the row is in the pending list.
+
+In the full sign-off run the same case at ss_cold did not finish within the time-out. The sign-off runs
+ngspice with its HSPICE-compatible setting, and under it the trapezoidal rule stalled at the end of the falling
+edge, 2.251 us into the run. Run by hand from 1 us without that setting, it finished, and the junctions read
+1.14 V at the tie-gate pull-up (falling edge), 0.88 V at the kick driver, 0.82 V at the top-plate tie and the
+switch body on the rising edge (the output lags the input through the switch into Cs, and the symmetric ties
+hold the p-well midway), 0.73 V at the lift devices, 0.63 V at the gate pull-up, 0.58 V in the level shifter,
+and 0.45 V from the p-well to the input. With Gear integration, with the well tie at l = 1 um, or with a thick
+lift device, ngspice stops with a time step too small at the input node at 2.2506 us. The bench now uses Gear,
+so the ss_cold run fails in seconds instead of at the time-out; at tt it finishes and reads 1.05 V. Meeting
+0.3 V with 50 Ohm, 1 ns full-scale edges needs a switch whose p-well follows the lower of its two terminals
+through cross-coupled ties and much stronger followers for the gate, the tie gate and the kick node. That
+redesign has not been tried; the row stays in the pending list.
 
 The switch stayed off after start-up at the cold corner
 -------------------------------------------------------

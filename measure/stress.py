@@ -141,6 +141,11 @@ def write_deck(path, header, cells, root, supply, case, nets):
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
+        # Gear integration. With the trapezoidal rule and the sign-off's HSPICE-compatible setting the edges run
+        # at ss_cold did not finish in 30 minutes: it stalled at the end of the falling input edge with junctions
+        # of the switch forward-biased. With Gear the same run stops at once with a time step too small at the
+        # input node, so the row fails in seconds instead of at the time-out. At tt the run finishes with Gear.
+        ".option method=gear",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
