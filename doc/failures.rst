@@ -75,9 +75,10 @@ a short, wide pull-down on en_d4 read 1.9846 V. The worst moved to the thin last
 gate late_c the ramp of late_a coupled past the rail. A 30 fF ballast on late_c read 1.9836 V, a three times
 wider PMOS on late_c 1.9844 V (its own gate-drain capacitance grows with it), and a single slow stage with a
 sharp late_a 1.9847 V; none was kept. Two thick inverters between late_c and the thin last stage read 1.9827 V
-and are kept, with the short en_d4 pull-down. The worst pairs are then the p-well NAND, whose output the rising
-en_d2 kicks 5 mV past the rail, and the p1e driver of the clock generator, whose output the channel of S_az
-lifts 2.7 mV past the rail while vx settles at track start. Both are rail nodes held up by couplings that last
+and are kept, with the short en_d4 pull-down. The full sign-off run then read 1.9811 to 1.9838 V over the
+corners. The worst pairs are the p1e driver of the clock generator (1.9838 V at ss_cold), whose output the
+channel of S_az lifts past the rail while vx settles at track start, and the p-well NAND of the switch (1.9825 V
+at ss_hot), whose output the rising en_d2 kicks 5 mV past the rail. Both are rail nodes held up by couplings that last
 longer than 1 ns; a stronger driver only scales the excess down, and S_az must keep its thin lvt gates on p1e.
 The row stays in the pending list.
 
@@ -89,18 +90,25 @@ tie-gate pull-up lets the tie gate lag 1.1 V above the boost node, the switch ga
 the kick node is dragged to -0.98 V through the kick capacitor. The switch needs a path that lets its gate and
 tie gate fall with a falling input. Not fixed: the row is in the pending list.
 
-In the full sign-off run the same case at ss_cold did not finish within the time-out. The sign-off runs
-ngspice with its HSPICE-compatible setting, and under it the trapezoidal rule stalled at the end of the falling
-edge, 2.251 us into the run. Run by hand from 1 us without that setting, it finished, and the junctions read
-1.14 V at the tie-gate pull-up (falling edge), 0.88 V at the kick driver, 0.82 V at the top-plate tie and the
-switch body on the rising edge (the output lags the input through the switch into Cs, and the symmetric ties
-hold the p-well midway), 0.73 V at the lift devices, 0.63 V at the gate pull-up, 0.58 V in the level shifter,
-and 0.45 V from the p-well to the input. With Gear integration, with the well tie at l = 1 um, or with a thick
-lift device, ngspice stops with a time step too small at the input node at 2.2506 us. The bench now uses Gear,
-so the ss_cold run fails in seconds instead of at the time-out; at tt it finishes and reads 1.05 V. Meeting
-0.3 V with 50 Ohm, 1 ns full-scale edges needs a switch whose p-well follows the lower of its two terminals
-through cross-coupled ties and much stronger followers for the gate, the tie gate and the kick node. That
-redesign has not been tried; the row stays in the pending list.
+In the full sign-off run the same case at ss_cold did not finish within the time-out. The sign-off runs ngspice
+with its HSPICE-compatible setting, and under it the trapezoidal rule stalled at the end of the falling edge,
+2.251 us into the run. Run by hand from 1 us without that setting, it finished, and the junctions read 1.14 V
+at the tie-gate pull-up (falling edge), 0.88 V at the kick driver, 0.82 V at the top-plate tie and the switch
+body on the rising edge (the output lags the input through the switch into Cs, and the symmetric ties hold the
+p-well midway), 0.73 V at the lift devices, 0.63 V at the gate pull-up, 0.58 V in the level shifter, and 0.45 V
+from the p-well to the input. With Gear integration, with the well tie at l = 1 um, or with a thick lift
+device, ngspice stopped with a time step too small at the input node at 2.2506 us. Gear was tried in the bench
+so that the ss_cold run would fail at once, but after the thick stages of the slow delay came in (see the gate
+coupling entry) the Gear run at ss_cold passed the edge and then made no progress beyond 2.2516 us in 5
+minutes, with the input still 0.145 V above the source, the gate 0.6 V and the tie gate 1.1 V above the boost
+node and the kick node at -0.85 V (the run to 2.2 us takes 43 s). Before that change, a series resistance of
+the kit's value read as 900 Ohm um^2 over the drawn area on the two well diodes turned the Gear abort into a
+stall before 2.26 us; after it, a looser reltol of 1e-3 or a shunt of 1e12 Ohm on every node did not reach 2.3
+us in 6 minutes either. The bench keeps Gear, with which the other corners finish (1.05 V at tt, 0.94 V at
+ss_hot, 0.92 V at ff_hot, all at the tie-gate pull-up), and the ss_cold run ends at the sign-off's time-out.
+Meeting 0.3 V with 50 Ohm, 1 ns full-scale edges needs a switch whose p-well follows the lower of its two
+terminals through cross-coupled ties and much stronger followers for the gate, the tie gate and the kick node.
+That redesign has not been tried; the row stays in the pending list.
 
 The switch stayed off after start-up at the cold corner
 -------------------------------------------------------

@@ -141,10 +141,9 @@ def write_deck(path, header, cells, root, supply, case, nets):
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
-        # Gear integration. With the trapezoidal rule and the sign-off's HSPICE-compatible setting the edges run
-        # at ss_cold did not finish in 30 minutes: it stalled at the end of the falling input edge with junctions
-        # of the switch forward-biased. With Gear the same run stops at once with a time step too small at the
-        # input node, so the row fails in seconds instead of at the time-out. At tt the run finishes with Gear.
+        # Gear integration: with it the edges runs at tt, ss_hot and ff_hot finish in about a minute. At ss_cold
+        # the run stalls just after the falling input edge, with junctions of the switch far forward-biased, under
+        # Gear as under the trapezoidal rule, and ends at the sign-off's time-out.
         ".option method=gear",
         f".include {header}",
         f".include {cells}",

@@ -66,8 +66,11 @@ signoff/pending.
     make run      # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
     make check    # unit tests of the measurements, then signoff run on signoff/sampler.toml, then the open items
 
-`make check` is the test command that CI runs (`.ci/run` installs the Python packages first). A full run takes
-about 25 minutes on 8 cores. `signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one
+`make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
+commit 45a5dd1 took 56 minutes on 8 cores and 207 CPU-minutes, against the architecture's 25 minutes and 100
+CPU-minutes: the junction run at ss_cold never finishes and holds the run until the sign-off's 30-minute
+time-out (see signoff/pending). The track bench at tt costs 8.8 CPU-seconds a simulated microsecond (70 s for
+8.01 us, run alone with ngspice on the same deck). `signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one
 corner while working.
 
 ## Layout of the repository
