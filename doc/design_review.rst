@@ -109,8 +109,9 @@ finding waits for a later part. Where a run is named, its figure is in the table
      - The sequencer appears only in the function and start-up decks. The cost of a simulated microsecond is
        recorded.
      - Recorded in the README: the CI run of commit 45a5dd1 took 56 minutes and 207 CPU-minutes on 8 cores,
-       over the 25-minute budget and the specification's aim of 30 minutes, because the junction run at ss_cold stalls until the 30-minute time-out; the
-       track bench at tt costs 8.8 CPU-seconds a simulated microsecond. Not met; the sequencer waits.
+       over the 25-minute budget and the specification's aim of 30 minutes, because the junction run at ss_cold
+       stalls until the 30-minute time-out; the track bench at tt costs 8.8 CPU-seconds a simulated
+       microsecond. Not met; it stands in the pending list. The sequencer waits.
    * - DR-15
      - The hold kick takes vx near 0.05 V at 1.62 V with 3.47 V in, so a larger parasitic forward-biases
        S_az's junctions.
