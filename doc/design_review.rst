@@ -108,7 +108,7 @@ finding waits for a later part. Where a run is named, its figure is in the table
      - minor
      - The sequencer appears only in the function and start-up decks. The cost of a simulated microsecond is
        recorded.
-     - Recorded in the README: the CI run of commit 45a5dd1 took 56 minutes and 207 CPU-minutes on 8 cores,
+     - Recorded in the README: the CI run of commit 5732932 took 53 minutes and 203 CPU-minutes on 8 cores,
        over the 25-minute budget and the specification's aim of 30 minutes, because the junction run at ss_cold
        stalls until the 30-minute time-out; the track bench at tt costs 8.8 CPU-seconds a simulated
        microsecond. Not met; it stands in the pending list. The sequencer waits.

@@ -53,6 +53,45 @@ test-mode sequencer, the real-number model and the drawn switch are not built ye
 ## Results
 
 <!-- results:start -->
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 03:55 UTC on the tree of commit 5732932, verdict OPEN. Every figure is from transistor-level schematic netlists with estimated wire loads; nothing is extracted yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.0992 | mV | ss_hot | 0.0357 | 0.0992 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.1842 | mV | ss_hot | 0.0356 | 0.1842 | met on the schematic |
+| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 477.84 | uV | ff_hot temp=105 | 410.79 | 477.84 | met on the schematic |
+| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | 20.24 | mV | tt sample 23 | 5.4041 | 20.24 | met on the schematic |
+| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.08115 | % | tt sample 12 | -0.08115 | 0.02066 | met on the schematic |
+| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | 16.083 | mV | ss_cold | 9.8522 | 16.083 | met on the schematic |
+| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.13241 | % | ff_hot | -0.13241 | -0.02633 | met on the schematic |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.3609 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.3255 | 5.3609 | met on the schematic |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.9838 | V | ss_cold vdd=1.98 vin_max=3.47 | 1.9811 | 1.9838 | missed on the schematic |
+| SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 |  | dB |  |  |  | not measured |
+| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.34787 | mW | tt | 0.34787 | 0.34787 | met on the schematic |
+| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.1842 | mV | ss_hot | 0.0356 | 0.1842 | met on the schematic (stretch) |
+| SNDR, stretch goal (model) | at least 64 |  | dB |  |  |  | not measured (stretch) |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 3.9488 | mV | tt | 3.9488 | 3.9488 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.4938 | mV | ss_cold | 3.9488 | 5.4938 | met on the schematic |
+| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 73.41 | deg | ff_hot | 73.41 | 89.31 | met on the schematic |
+| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 65.017 | deg | ff_hot | 65.017 | 85.196 | met on the schematic |
+| clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
+| largest difference of settled output between the model and the transistors at five input levels | at most 1 |  | mV |  |  |  | not measured |
+| failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 |  | V |  |  |  | not measured |
+| bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 546.94 | Ohm | ss_hot | 335.31 | 546.94 | met on the schematic |
+| gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.39337 | % | ss_hot | 0.010011 | 0.39337 | met on the schematic |
+| largest junction forward bias of the switch pair over its turn-on and hold-entry steps | at most 0.3 | 0.29264 | V | ff_hot | 0.23683 | 0.29264 | met on the schematic |
+| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 504.31 | Ohm | ss_cold | 142.6 | 504.31 | met on the schematic |
+| longest time two enables are high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| p1e falls before p1 | at least 1 | 1.756 | ns | ff_hot | 1.756 | 5.865 | met on the schematic |
+| p2 rises after p1 falls | at least 2 | 3.046 | ns | ff_hot | 3.046 | 6.772 | met on the schematic |
+| p2 falls before p1 rises | at least 2 | 3.13 | ns | ff_hot | 3.13 | 6.893 | met on the schematic |
+| vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 2.267 | ns | ff_hot | 2.267 | 6.844 | met on the schematic |
+| noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.366 | % | tt temp=105 | 0.366 | 0.366 | met |
 <!-- results:end -->
 
 ## Getting started
@@ -67,7 +106,7 @@ signoff/pending.
     make check    # unit tests of the measurements, then signoff run on signoff/sampler.toml, then the open items
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
-commit 45a5dd1 took 56 minutes on 8 cores and 207 CPU-minutes, against the architecture's 25 minutes and 100
+commit 5732932 took 53 minutes on 8 cores and 203 CPU-minutes, against the architecture's 25 minutes and 100
 CPU-minutes: the junction run at ss_cold never finishes and holds the run until the sign-off's 30-minute
 time-out (see signoff/pending). The track bench at tt costs 8.8 CPU-seconds a simulated microsecond (70 s for
 8.01 us, run alone with ngspice on the same deck). `signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one
