@@ -63,7 +63,7 @@ finding waits for a later part. Where a run is named, its figure is in the table
        whose gate rises weakly from the boost node.
      - Own rows ``bsw_junction`` and ``junction_forward`` at every corner, with the kit's pw2dn and ps2dn
        diodes placed. Run now: ``bsw_junction`` is met; ``junction_forward`` is not (1.05 V at tt, and the
-       ss_cold run stops on the falling input edge) and stands in the pending list.
+       ss_cold run stalls after the falling input edge) and stands in the pending list.
    * - DR-8
      - At hold entry the wrong order drops the deep n-well under the p-well, shorts vin to ground or pulls
        the bottom plate below 0.
@@ -126,7 +126,7 @@ finding waits for a later part. Where a run is named, its figure is in the table
      - The junction run uses each corner's own supply and full-scale input edges in track and in hold from
        50 Ohm.
      - Own row ``junction_forward`` at every corner. Run now; it fails (1.05 V at tt, and the ss_cold run
-       stops at the end of the falling edge) and stands in the pending list.
+       stalls after the falling edge until the time-out) and stands in the pending list.
    * - R-2
      - With the SAR array disconnected at hold start, the kick takes vx above 1.98 V or below 0.
      - serious, did not hold

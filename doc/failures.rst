@@ -78,8 +78,8 @@ sharp late_a 1.9847 V; none was kept. Two thick inverters between late_c and the
 and are kept, with the short en_d4 pull-down. The full sign-off run then read 1.9811 to 1.9838 V over the
 corners. The worst pairs are the p1e driver of the clock generator (1.9838 V at ss_cold), whose output the
 channel of S_az lifts past the rail while vx settles at track start, and the p-well NAND of the switch (1.9825 V
-at ss_hot), whose output the rising en_d2 kicks 5 mV past the rail. Both are rail nodes held up by couplings that last
-longer than 1 ns; a stronger driver only scales the excess down, and S_az must keep its thin lvt gates on p1e.
+at ss_hot), whose output the rising en_d2 kicks 5 mV past the rail. Both are rail nodes held up by couplings
+that last longer than 1 ns; a stronger driver only scales the excess down, and S_az must keep its thin lvt gates on p1e.
 The row stays in the pending list.
 
 Junction forward bias on a falling input at the cold corner

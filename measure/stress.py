@@ -141,9 +141,10 @@ def write_deck(path, header, cells, root, supply, case, nets):
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
-        # Gear integration: with it the edges runs at tt, ss_hot and ff_hot finish in about a minute. At ss_cold
-        # the run stalls just after the falling input edge, with junctions of the switch far forward-biased, under
-        # Gear as under the trapezoidal rule, and ends at the sign-off's time-out.
+        # Gear integration, added so that the edges run at ss_cold would fail at once instead of at the time-out.
+        # Since the thick stages of the slow delay came in, that run stalls just after the falling input edge
+        # under Gear as under the trapezoidal rule, so Gear no longer serves that end; the runs at the other
+        # corners, and the steady runs, are made with it.
         ".option method=gear",
         f".include {header}",
         f".include {cells}",

@@ -109,8 +109,8 @@ signoff/pending.
 commit 5732932 took 53 minutes on 8 cores and 203 CPU-minutes, against the architecture's 25 minutes and 100
 CPU-minutes: the junction run at ss_cold never finishes and holds the run until the sign-off's 30-minute
 time-out (see signoff/pending). The track bench at tt costs 8.8 CPU-seconds a simulated microsecond (70 s for
-8.01 us, run alone with ngspice on the same deck). `signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one
-corner while working.
+8.01 us, run alone with ngspice on the same deck). `signoff sim signoff/sampler.toml BENCH --corner CORNER`
+runs one bench at one corner while working.
 
 ## Layout of the repository
 
