@@ -1,5 +1,6 @@
 Bootstrapped switch on-resistance in track
 .option num_threads=1 reltol=1e-4
+.include cells/bsw.spice
 
 * switch in track from 200 ns, 20 uA drawn from out from 500 ns
 Vdd vdd 0 {vdd}
@@ -11,18 +12,18 @@ Cout out 0 1p
 Itest out 0 PWL(0 0 500n 0 510n 20u)
 Xsw in out en vdd 0 bsw
 
-.ic v(xsw.bt)={vdd} v(xsw.pg)={vdd} v(xsw.dbl)={2*vdd} v(xsw.dblx)={vdd}
+.ic v(xsw.xcore.bt)={vdd} v(xsw.xcore.pg)={vdd} v(xsw.xcore.dbl)={2*vdd} v(xsw.xcore.dblx)={vdd}
 
 .control
 set ron_max = 0
 foreach level 0 1.65 3.3 3.47
   alter vin dc = $level
-  save in out xsw.g
+  save in out xsw.xcore.g
   tran 0.2n 900n
 
   * drop across the switch with and without the test current
   let drop = v(in) - v(out)
-  let boost = v(xsw.g) - v(in)
+  let boost = v(xsw.xcore.g) - v(in)
   meas tran drop_idle avg drop from=440n to=490n
   meas tran drop_load avg drop from=840n to=890n
   meas tran drive avg boost from=840n to=890n

@@ -1,5 +1,6 @@
 Bootstrapped switch step response, drive error and junction bias
 .option num_threads=1 reltol=1e-4
+.include cells/bsw.spice
 
 * input switch and reference switch on one top node, as in the macro
 Vdd vdd 0 {vdd}
@@ -16,8 +17,8 @@ Xin in top en vdd 0 bsw
 Xref ref top en_ref vdd 0 bsw
 
 * both switches start precharged in hold
-.ic v(xin.bt)={vdd} v(xin.pg)={vdd} v(xin.dbl)={2*vdd} v(xin.dblx)={vdd}
-.ic v(xref.bt)={vdd} v(xref.pg)={vdd} v(xref.dbl)={2*vdd} v(xref.dblx)={vdd}
+.ic v(xin.xcore.bt)={vdd} v(xin.xcore.pg)={vdd} v(xin.xcore.dbl)={2*vdd} v(xin.xcore.dblx)={vdd}
+.ic v(xref.xcore.bt)={vdd} v(xref.xcore.pg)={vdd} v(xref.xcore.dbl)={2*vdd} v(xref.xcore.dblx)={vdd}
 
 .control
 set drive_err = 0
@@ -27,13 +28,13 @@ set iin = 0
 set gate_peak = 0
 foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
   alter vin dc = $level
-  save in ref top xin.g xin.bt xin.bb xin.pg xin.pw xin.gtie xin.dbl xin.dblx xref.g xref.bt xref.bb xref.pg xref.pw xref.gtie xref.dbl xref.dblx vin#branch
+  save in ref top xin.xcore.g xin.xcore.bt xin.xcore.bb xin.xcore.pg xin.pw xin.xcore.gtie xin.xcore.dbl xin.xcore.dblx xref.xcore.g xref.xcore.bt xref.xcore.bb xref.xcore.pg xref.pw xref.xcore.gtie xref.xcore.dbl xref.xcore.dblx vin#branch
   tran 0.1n 1.75u
 
   * drive 20 ns after the second track starts, against its end
-  meas tran g_early find v(xin.g) at=1.2205u
+  meas tran g_early find v(xin.xcore.g) at=1.2205u
   meas tran in_early find v(in) at=1.2205u
-  meas tran g_final find v(xin.g) at=1.6995u
+  meas tran g_final find v(xin.xcore.g) at=1.6995u
   meas tran in_final find v(in) at=1.6995u
   let final = g_final - in_final
   let err = 100 * abs(g_early - in_early - final) / final
@@ -46,44 +47,44 @@ foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
   * n+ in substrate, p+ in the boost n-well
   let fwd = vecmax(v(xin.pw) - v(in))
   let fwd = max(fwd, vecmax(v(xin.pw) - v(top)))
-  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.bb)))
-  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.pg)))
+  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.xcore.bb)))
+  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.xcore.pg)))
   let fwd = max(fwd, vecmax(v(xref.pw) - v(ref)))
   let fwd = max(fwd, vecmax(v(xref.pw) - v(top)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.bb)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.pg)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.xcore.bb)))
+  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.xcore.pg)))
   let fwd = max(fwd, vecmax(-v(in)))
   let fwd = max(fwd, vecmax(-v(ref)))
-  let fwd = max(fwd, vecmax(-v(xin.g)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.g)))
   let fwd = max(fwd, vecmax(-v(xin.pw)))
-  let fwd = max(fwd, vecmax(-v(xin.bb)))
-  let fwd = max(fwd, vecmax(-v(xin.bt)))
-  let fwd = max(fwd, vecmax(-v(xin.gtie)))
-  let fwd = max(fwd, vecmax(-v(xin.dbl)))
-  let fwd = max(fwd, vecmax(-v(xin.dblx)))
-  let fwd = max(fwd, vecmax(-v(xref.g)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.bb)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.bt)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.gtie)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.dbl)))
+  let fwd = max(fwd, vecmax(-v(xin.xcore.dblx)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.g)))
   let fwd = max(fwd, vecmax(-v(xref.pw)))
-  let fwd = max(fwd, vecmax(-v(xref.bb)))
-  let fwd = max(fwd, vecmax(-v(xref.bt)))
-  let fwd = max(fwd, vecmax(-v(xref.gtie)))
-  let fwd = max(fwd, vecmax(-v(xref.dbl)))
-  let fwd = max(fwd, vecmax(-v(xref.dblx)))
-  let fwd = max(fwd, vecmax(v(xin.g) - v(xin.bt)))
-  let fwd = max(fwd, vecmax(v(xin.pg) - v(xin.bt)))
-  let fwd = max(fwd, vecmax(v(xin.gtie) - v(xin.bt)))
-  let fwd = max(fwd, vecmax(v(xref.g) - v(xref.bt)))
-  let fwd = max(fwd, vecmax(v(xref.pg) - v(xref.bt)))
-  let fwd = max(fwd, vecmax(v(xref.gtie) - v(xref.bt)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.bb)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.bt)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.gtie)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.dbl)))
+  let fwd = max(fwd, vecmax(-v(xref.xcore.dblx)))
+  let fwd = max(fwd, vecmax(v(xin.xcore.g) - v(xin.xcore.bt)))
+  let fwd = max(fwd, vecmax(v(xin.xcore.pg) - v(xin.xcore.bt)))
+  let fwd = max(fwd, vecmax(v(xin.xcore.gtie) - v(xin.xcore.bt)))
+  let fwd = max(fwd, vecmax(v(xref.xcore.g) - v(xref.xcore.bt)))
+  let fwd = max(fwd, vecmax(v(xref.xcore.pg) - v(xref.xcore.bt)))
+  let fwd = max(fwd, vecmax(v(xref.xcore.gtie) - v(xref.xcore.bt)))
   if fwd > $junction
     set junction = $&fwd
   end
 
-  let low = min(vecmin(v(xin.bb)), vecmin(v(xref.bb)))
+  let low = min(vecmin(v(xin.xcore.bb)), vecmin(v(xref.xcore.bb)))
   if low < $plate
     set plate = $&low
   end
 
-  let peak = max(vecmax(v(xin.g)), vecmax(v(xref.g)))
+  let peak = max(vecmax(v(xin.xcore.g)), vecmax(v(xref.xcore.g)))
   if peak > $gate_peak
     set gate_peak = $&peak
   end

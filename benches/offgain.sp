@@ -1,5 +1,6 @@
 Offset and gain error from samples at 0, 1.65 and 3.3 V
 .option num_threads=1
+.include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,6 @@
 Supply power over five periods of full-scale samples
 .option num_threads=1
+.include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,6 @@
 Settling after full-scale steps, against five periods later and against stretched track and hold
 .option num_threads=1
+.include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,6 @@
 Start-up: 12 periods after a supply ramp from all nodes at 0, with 3.3 V at the input
 .option num_threads=1
+.include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,6 @@
 Track-and-hold at five input levels, then a ground and a reference sample
 .option num_threads=1
+.include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice
 

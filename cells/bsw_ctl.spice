@@ -1,0 +1,122 @@
+* Timing logic of the bootstrapped switch
+.subckt bsw_ctl en pre pre_b hold_b hold_g hold_w kick_b vdd vss
+
+* delay chain
+XI1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI1p en_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* Short and wide: when en rises, the stack node of the bottom-plate NOR discharges through the channel that
+* en_d4 gates, and at l = 0.5 this device let it drag en_d4 below ground for over 1 ns at 1.98 V.
+XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* slow delay for the p-well release and the precharge
+* Weak inverters into MIM loads. The p-well stays grounded for several ns after en rises, until the top node
+* has followed in, and the precharge waits in hold until the bottom plate is down. Each stage drives 72 fF:
+* a long gate into a small load kicked late_a 60 mV below ground for over 1 ns at 1.98 V.
+XL1n late_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1p late_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* The stages that take a slow ramp are thick oxide: on a slow input both devices conduct for long, and the
+* gate-drain coupling of the ramp held a 1.8 V output just past the rail for over 1 ns at 1.98 V.
+XL2n late_a late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Two thick stages sharpen the edge. The ramp of late_a couples into late_c and held it 4.6 mV past the rail for
+* over 1 ns at 1.98 V, which a thin gate on late_c cannot bear. Each is a little wider than the stage before it,
+* so that late_e reaches the thin last stage with an edge of well under 1 ns.
+XL5n late_d late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL5p late_d late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
+XL6n late_e late_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL6p late_e late_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The last stage takes a sharp edge and is thin and strong: a thick one on a slow input let it hold en_late
+* 59 mV below ground for over 1 ns through its gate-drain capacitance.
+XL4n en_late late_e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL4p en_late late_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
+
+* gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
+* The later-falling input is on top, so the stack node is not left floating when the upper gate falls.
+XG1a gate_nand en_d2 gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1b gate_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1c gate_nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG1d gate_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* kick_b, one stage behind hold_g so that the gate pull-down is off before pg falls
+* The slow output edge lets the top-plate PMOS feed the gate while pg falls, which limits the undershoot on g.
+* Thick oxide: kick_b drives the gate of the pg pull-up stack, whose drain and source swing with the boost
+* node, and the gate coupling held a 1.8 V driver 11 mV past the rail for over 1 ns at 1.98 V.
+XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
+* en_late falls last, so it is on top.
+XW1a well_nand en_late well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1b well_mid en_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1c well_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* bottom-plate hold, NOR(en, en_d4): after the p-well in hold, first in track
+XB1a plate_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XB1b plate_nor en_d4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1d plate_nor en_d4 plate_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* precharge clock, NOR(en, en_late): last in hold, first in track
+XP1a pre_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1b pre_nor en_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1d pre_nor en_late pre_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP3n pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP3p pre pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* stack node ballast
+* Inner nodes of the gate stacks float once both devices are off, and a falling gate kicks them past the rail.
+* 30 fF keeps every 1.8 V device inside 1.98 V at the high supply.
+XCgate_mid gate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCwell_mid well_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCplate_mid plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCpre_mid pre_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* wire loads, estimates
+Cw01 en_b1 vss 5f
+Cw02 en_d2 vss 5f
+Cw03 en_b3 vss 5f
+Cw04 en_d4 vss 5f
+Cw05 late_b vss 5f
+Cw06 late_a vss 5f
+Cw07 en_late vss 5f
+Cw08 late_c vss 5f
+Cw08d late_d vss 5f
+Cw08e late_e vss 5f
+Cw09 gate_nand vss 5f
+Cw10 gate_mid vss 5f
+Cw11 gate_buf vss 5f
+Cw16 well_nand vss 5f
+Cw17 well_mid vss 5f
+Cw18 well_buf vss 5f
+Cw20 plate_nor vss 5f
+Cw21 plate_mid vss 5f
+Cw22 plate_buf vss 5f
+Cw24 pre_nor vss 5f
+Cw25 pre_mid vss 5f
+Cw26 pre_b vss 5f
+.ends
