@@ -3,8 +3,10 @@ Amplifier loop gain in track and hold
 
 .param vin=1.65 vref=1.65
 
-* The bootstrapped switch has no DC path through its boosted nodes, so top is fed
-* through 1.5 kOhm instead: the 1 kOhm source plus 500 Ohm for the switch on-resistance.
+* The bootstrapped switch has no DC path through its boosted nodes, so top is fed through
+* the source resistance plus the on-resistance of the switch, which is measured on its own
+* instance below and set in .control before the ac runs.
+.param ron=0
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -17,7 +19,7 @@ Xbh ibh vbnh vdd 0 bias
 Vcmt cmt 0 {vdd/2}
 Rcmt cmt vcmt 1k
 Vtopt srct 0 {vin}
-Rtopt srct topt 1.5k
+Rtopt srct topt {1k+ron}
 Xattt topt vxt voutt vdd 0 0 vdd 0 atten
 Xampt vcmt vxt aot vbnt vdd 0 amp
 Vit voutt aot dc 0 ac 1
@@ -29,7 +31,7 @@ CLt voutt 0 2p
 Vcmh cmh 0 {vdd/2}
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
-Rtoph srch toph 1.5k
+Rtoph srch toph {100+ron}
 Xatth toph vxh vouth 0 vdd 0 vdd 0 atten
 Xamph vcmh vxh aoh vbnh vdd 0 amp
 Vih vouth aoh dc 0 ac 1
@@ -37,7 +39,49 @@ Iih 0 vouth dc 0 ac 0
 CLh vouth 0 2p
 Rdch vxh vouth 1e12
 
+* input switch at 1.65 V, clocked as in the macro, 20 uA drawn from out late in the sixth track
+* Only its ports are used, because its inner nodes change with the cell.
+Vswi swsrc 0 {vin}
+Rswi swsrc swi 1k
+Vswen swen 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+Xsw swi swo swen vdd 0 bsw
+Vswa swo swl 0
+Cswl swl 0 1p
+Iswl swl 0 pwl(0 0 5.8u 0 5.81u 20u)
+
 .control
+* switch on-resistance from its terminals
+save swi swo vswa#branch
+tran 0.2n 6u
+let drop = v(swi) - v(swo)
+let drop_idle = -1
+let drop_load = -1
+let i_idle = -1
+let i_load = -1
+meas tran drop_idle avg drop from=5.70u to=5.79u
+meas tran drop_load avg drop from=5.90u to=5.99u
+meas tran i_idle avg i(vswa) from=5.70u to=5.79u
+meas tran i_load avg i(vswa) from=5.90u to=5.99u
+if drop_idle = -1 or drop_load = -1 or i_idle = -1 or i_load = -1
+  echo "loop: no on-resistance from the switch run"
+  quit 1
+end
+let ron = (drop_load - drop_idle)/(i_load - i_idle)
+if ron <= 0
+  echo "loop: no on-resistance from the switch run"
+  quit 1
+end
+set ron_ohm = $&ron
+echo "ron_ohm = $ron_ohm"
+delete all
+alterparam ron = $ron_ohm
+reset
+let feed_error = abs(@rtopt[resistance] - 1000 - $ron_ohm) + abs(@rtoph[resistance] - 100 - $ron_ohm)
+if feed_error > 1e-3
+  echo "loop: the feed resistors do not carry the measured on-resistance"
+  quit 1
+end
+
 * voltage injection, then current injection (Tian)
 ac dec 40 1 1g
 let vt1 = v(voutt)

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below is a case they worked through by hand. A second reading of the
-plan added three cases (R-1 to R-3). The last column says which test or run covers the finding now, and which
+plan added three cases (R-1 to R-3), and the review of the first whole circuit added RV-4 and RV-7. The last column says which test or run covers the finding now, and which
 finding waits for a later part. Where a run is named, its figure is in the table of results of the README.
 
 .. list-table::
@@ -145,3 +145,28 @@ finding waits for a later part. Where a run is named, its figure is in the table
        for a slow edge of its own (3.48 ns at tt).
      - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). The valid output and its rule belong to
        the sequencer, which is not built yet, and stand in the pending list.
+   * - RV-4
+     - The track noise on vx was weighted by 1 + (Cs + Cp)/Cf at the output, with kT/Cs added on top. Charge
+       on the floating vx node reaches the output as ((Cs + Cp + Cf) dvx - Cs dtop - Cf dvout)/Cf, so
+       amplifier noise counts only about 0.42 and the top-plate noise is correlated with it. The estimate read
+       478 uV at ff_hot.
+     - serious
+     - The noise bench forms that charge as one .noise output in track. Cs, Cf and the part of Cp inside
+       atten are measured on a copy of atten in hold, and the charge on the amplifier side of vx is integrated
+       from its input current. kT/Cs is no longer added, because the share of the feed resistor in the track
+       term is the top-plate kT/C already (59 uV at the input at ff_hot, where kT/Cs is 77 uV). The hold
+       output noise still counts 3 times, and the 81 uV at the input that the off S_az gives below 1 kHz is
+       left in and printed.
+     - Locked row ``noise`` at 105 C, read with ``signoff sim`` on the schematic: 332 uV at ff_hot, 305 uV at
+       tt, 283 uV at ss_hot and ss_cold. Own row ``noise_charge`` runs the same combination on a passive
+       network against kT times the vx capacitance (0.04 %), and tests/test_noise.py runs it with the sign of
+       each node or the sense gain changed, which moves it by 15 % or more. Covered now.
+   * - RV-7
+     - The noise and loop benches fed top through switch resistances copied from other runs (500 Ohm, and
+       1.5 kOhm in all).
+     - minor
+     - Both benches first clock one bsw instance at 1.65 V for six periods and take its on-resistance from
+       the drop and the current at its ports late in track. The feed resistors are then set to the source
+       (1 kOhm in track, 100 Ohm in hold) plus that value before the small-signal runs.
+     - Locked rows ``noise``, ``pm_track`` and ``pm_hold``. The switch read 341 Ohm at ff_hot and 335 Ohm at
+       ss_cold, and the own row ``bsw_ron`` reads 339 Ohm at 1.65 V at ff_hot. Covered now.

@@ -17,6 +17,7 @@ COMPONENTS = {"1overf", "flicker", "thermal", "id", "igb", "igd", "igs", "rbdb",
               "rbps", "rbsb", "rd", "rg", "rs"}
 
 # Groups by bench instance and the device inside it, first match wins
+# Devices that match none land in "other", which is printed with their names.
 GROUPS = [
     ("input pair", r"xamp\w*", r"xm[12][a-z]?"),
     ("mirror load", r"xamp\w*", r"xm[34][a-z]?"),
@@ -25,10 +26,15 @@ GROUPS = [
     ("output sink", r"xamp\w*", r"xm7[a-z]?"),
     ("nulling resistor", r"xamp\w*", r"xrz"),
     ("bias cell", r"xb\w*", r".*"),
-    ("S_az", r"xatt\w*", r"x[np]az"),
-    ("S_gnd", r"xatt\w*", r"xngnd"),
-    ("source resistors", r"", r"r\w*"),
+    ("S_az", r"xatt\w*", r"x\w*az\w*"),
+    ("S_gnd", r"xatt\w*", r"xngnd\w*"),
+    ("top feed resistor", r"", r"rtop\w*"),
+    ("vcm source resistor", r"", r"rcm\w*"),
+    ("bench resistors", r"", r"r\w*"),
 ]
+
+# Instances that the noise bench only measures, with no path to its outputs
+ISOLATED = ("xsw", "xattc")
 
 
 class MeasureError(Exception):
@@ -112,18 +118,29 @@ def kt_c_uv(temp_k, capacitance):
     return 1e6 * math.sqrt(BOLTZMANN * temp_k / capacitance)
 
 
-def vx_gain(cs, cf, cp):
-    """Input-referred weight of the noise frozen on vx: 1 + (Cs + Cp)/Cf at the output, 3 at the input."""
-    return GAIN_HOLD * (1 + (cs + cp) / cf)
+def input_referred(track_out, hold_out):
+    """Track and hold terms and their root sum of squares, in uV at the input.
 
-
-def input_referred(track_vx, hold_out, temp_k, cs, cf, cp):
-    """kT/Cs, track and hold terms and their root sum of squares, in uV at the input."""
-    kt_cs = kt_c_uv(temp_k, cs)
-    track = 1e6 * track_vx * vx_gain(cs, cf, cp)
+    Both arguments are rms output noise in volts: the frozen charge of track over Cf, and the
+    output in hold.
+    """
+    track = 1e6 * track_out * GAIN_HOLD
     hold = 1e6 * hold_out * GAIN_HOLD
-    return {"kt_cs_uv": kt_cs, "track_uv": track, "hold_uv": hold,
-            "vn_in_uv": math.sqrt(kt_cs ** 2 + track ** 2 + hold ** 2)}
+    return {"track_uv": track, "hold_uv": hold, "vn_in_uv": math.hypot(track, hold)}
+
+
+def _agree(values, name, expected):
+    found = _positive(values, name)
+    if abs(found / expected - 1) > 1e-6:
+        raise MeasureError(f"{name} is {found:.6g}, expected {expected:.6g}: a measured value was not applied")
+    return found
+
+
+def _isolated(devices, state):
+    for device, term in devices.items():
+        parts = device.split(".")
+        if len(parts) > 2 and parts[1] in ISOLATED and term != 0:
+            raise MeasureError(f"{state}: {device} has no path to the output but gives {term:.4g} V")
 
 
 def _read(folder, name):
@@ -134,21 +151,44 @@ def _print_groups(state, total, devices):
     found = groups(devices)
     order = [label for label, _, _ in GROUPS] + ["other"]
     for label in order:
-        if label in found and (label != "other" or found[label] > 0):
+        if found.get(label, 0.0) > 0:
             print(f"{state} {label}: {1e6 * found[label]:.4g} uV")
+    for device, term in sorted(devices.items()):
+        if term > 0 and group_of(device) == "other":
+            print(f"{state} other, {device}: {1e6 * term:.4g} uV")
     print(f"{state} total: {1e6 * total:.5g} uV")
+    return found
 
 
 def bench(folder):
     point = _read(folder, "noise_op.raw")
-    temp_k, cs, cf, cp = (_positive(point, name) for name in ("temp_k", "cs", "cf", "cp"))
-    track_vx, track_devices = contributions(_read(folder, "noise_track.raw"))
+    temp_k, ron, cs, cf, cpa = (_positive(point, name) for name in ("temp_k", "ron", "cs", "cf", "cpa"))
+    _agree(point, "rfeed_track", 1e3 + ron)
+    _agree(point, "rfeed_hold", 100 + ron)
+    _agree(point, "cint", cf)
+
+    track_out, track_devices = contributions(_read(folder, "noise_track.raw"))
     hold_out, hold_devices = contributions(_read(folder, "noise_hold.raw"))
-    _print_groups("track", track_vx, track_devices)
+    slow_out, slow_devices = contributions(_read(folder, "noise_hold_lf.raw"))
+    _isolated(track_devices, "track")
+    _isolated(hold_devices, "hold")
+    if slow_out > hold_out * (1 + SUM_TOLERANCE):
+        raise MeasureError(f"hold noise below 1 kHz ({slow_out:.4g} V) exceeds the whole band ({hold_out:.4g} V)")
+
+    print(f"switch on-resistance {ron:.1f} Ohm, Cs {1e15 * cs:.1f} fF, Cf {1e15 * cf:.1f} fF, "
+          f"vx to ground in atten {1e15 * cpa:.1f} fF")
+    track_groups = _print_groups("track", track_out, track_devices)
     _print_groups("hold", hold_out, hold_devices)
-    print(f"Cs {1e15 * cs:.1f} fF, Cf {1e15 * cf:.1f} fF, vx parasitic {1e15 * cp:.1f} fF, "
-          f"vx noise counted {vx_gain(cs, cf, cp):.4f} times")
-    for name, value in input_referred(track_vx, hold_out, temp_k, cs, cf, cp).items():
+    slow_groups = _print_groups("hold below 1 kHz", slow_out, slow_devices)
+
+    top = 1e6 * GAIN_HOLD * track_groups.get("top feed resistor", 0.0)
+    print(f"top-plate part of the track term {top:.4g} uV at the input, against kT/Cs of "
+          f"{kt_c_uv(temp_k, cs):.4g} uV, which is not added")
+    slow_saz = slow_groups.get("S_az", 0.0)
+    print(f"S_az gives {1e6 * slow_saz:.4g} uV of the hold output below 1 kHz, where only the 1 TOhm of "
+          f"the bench holds vx; it is left in")
+    print(f"hold_saz_below_1k_uv = {1e6 * GAIN_HOLD * slow_saz:.4f}")
+    for name, value in input_referred(track_out, hold_out).items():
         print(f"{name} = {value:.4f}")
 
 
@@ -158,9 +198,24 @@ def rc(folder):
     total, devices = contributions(_read(folder, "noise_rc.raw"))
     _print_groups("rc", total, devices)
     expected = kt_c_uv(temp_k, capacitance)
+
+    point = _read(folder, "charge_op.raw")
+    names = ("temp_k", "cs_element", "cf_element", "cpa_element", "cpm_element", "cs", "cf", "cpa")
+    values = {name: _positive(point, name) for name in names}
+    _agree(point, "cint", values["cf"])
+    charge, devices = contributions(_read(folder, "noise_charge.raw"))
+    _print_groups("charge", charge, devices)
+    print(f"measured Cs {1e15 * values['cs']:.1f} fF, Cf {1e15 * values['cf']:.1f} fF, "
+          f"vx to ground {1e15 * values['cpa']:.1f} fF")
+    node = sum(values[name] for name in ("cs_element", "cf_element", "cpa_element", "cpm_element"))
+    charge_expected = 1e6 * math.sqrt(BOLTZMANN * values["temp_k"] * node) / values["cf_element"]
+
     print(f"rc_uv = {1e6 * total:.4f}")
     print(f"rc_expected_uv = {expected:.4f}")
     print(f"rc_err_pct = {100 * abs(1e6 * total / expected - 1):.4f}")
+    print(f"charge_uv = {1e6 * charge:.4f}")
+    print(f"charge_expected_uv = {charge_expected:.4f}")
+    print(f"charge_err_pct = {100 * abs(1e6 * charge / charge_expected - 1):.4f}")
 
 
 def main(argv):
