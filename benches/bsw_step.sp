@@ -1,4 +1,4 @@
-Bootstrapped switch step response, drive error and junction bias
+Bootstrapped switch step response, drive error and junction bias of every device
 .option num_threads=1 reltol=1e-4
 .include cells/bsw.spice
 
@@ -22,13 +22,13 @@ Xref ref top en_ref vdd 0 bsw
 
 .control
 set drive_err = 0
-set junction = -10
 set plate = 10
 set iin = 0
 set gate_peak = 0
 foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
   alter vin dc = $level
-  save in ref top xin.xcore.g xin.xcore.bt xin.xcore.bb xin.xcore.pg xin.pw xin.xcore.gtie xin.xcore.dbl xin.xcore.dblx xref.xcore.g xref.xcore.bt xref.xcore.bb xref.xcore.pg xref.pw xref.xcore.gtie xref.xcore.dbl xref.xcore.dblx vin#branch
+  * every node, for the junctions of every device in measure.stress
+  save all
   tran 0.1n 1.75u
 
   * drive 20 ns after the second track starts, against its end
@@ -43,41 +43,7 @@ foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
     set drive_err = $&err
   end
 
-  * forward bias: n+ in p-well, p-well to deep n-well, deep n-well to substrate,
-  * n+ in substrate, p+ in the boost n-well
-  let fwd = vecmax(v(xin.pw) - v(in))
-  let fwd = max(fwd, vecmax(v(xin.pw) - v(top)))
-  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.xcore.bb)))
-  let fwd = max(fwd, vecmax(v(xin.pw) - v(xin.xcore.pg)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(ref)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(top)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.xcore.bb)))
-  let fwd = max(fwd, vecmax(v(xref.pw) - v(xref.xcore.pg)))
-  let fwd = max(fwd, vecmax(-v(in)))
-  let fwd = max(fwd, vecmax(-v(ref)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.g)))
-  let fwd = max(fwd, vecmax(-v(xin.pw)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.bb)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.bt)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.gtie)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.dbl)))
-  let fwd = max(fwd, vecmax(-v(xin.xcore.dblx)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.g)))
-  let fwd = max(fwd, vecmax(-v(xref.pw)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.bb)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.bt)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.gtie)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.dbl)))
-  let fwd = max(fwd, vecmax(-v(xref.xcore.dblx)))
-  let fwd = max(fwd, vecmax(v(xin.xcore.g) - v(xin.xcore.bt)))
-  let fwd = max(fwd, vecmax(v(xin.xcore.pg) - v(xin.xcore.bt)))
-  let fwd = max(fwd, vecmax(v(xin.xcore.gtie) - v(xin.xcore.bt)))
-  let fwd = max(fwd, vecmax(v(xref.xcore.g) - v(xref.xcore.bt)))
-  let fwd = max(fwd, vecmax(v(xref.xcore.pg) - v(xref.xcore.bt)))
-  let fwd = max(fwd, vecmax(v(xref.xcore.gtie) - v(xref.xcore.bt)))
-  if fwd > $junction
-    set junction = $&fwd
-  end
+  write step{$level}.raw
 
   let low = min(vecmin(v(xin.xcore.bb)), vecmin(v(xref.xcore.bb)))
   if low < $plate
@@ -98,7 +64,6 @@ foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
 end
 
 echo "drive_err_pct = $drive_err"
-echo "junction_fwd_v = $junction"
 echo "plate_min_v = $plate"
 echo "iin_rail_ua = $iin"
 echo "gate_peak_v = $gate_peak"

@@ -1,5 +1,6 @@
 Amplifier loop gain in track and hold
 .option num_threads=1
+.include cells/bsw.spice
 
 .param vin=1.65 vref=1.65
 
@@ -19,7 +20,9 @@ Xbh ibh vbnh vdd 0 bias
 Vcmt cmt 0 {vdd/2}
 Rcmt cmt vcmt 1k
 Vtopt srct 0 {vin}
-Rtopt srct topt {1k+ron}
+XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
+XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Rtopt filtt topt {1k+ron}
 Xattt topt vxt voutt vdd 0 0 vdd 0 atten
 Xampt vcmt vxt aot vbnt vdd 0 amp
 Vit voutt aot dc 0 ac 1
@@ -39,21 +42,24 @@ Iih 0 vouth dc 0 ac 0
 CLh vouth 0 2p
 Rdch vxh vouth 1e12
 
-* input switch at 1.65 V, clocked as in the macro, 20 uA drawn from out late in the sixth track
+* input switch at 1.65 V behind the input filter, clocked as in the macro, 20 uA drawn from out late in
+* the sixth track
 * Only its ports are used, because its inner nodes change with the cell.
 Vswi swsrc 0 {vin}
 Rswi swsrc swi 1k
+XRswf swi swf 0 sky130_fd_pr__res_high_po w=1 l=6
+XCswf swf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vswen swen 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-Xsw swi swo swen vdd 0 bsw
+Xsw swf swo swen vdd 0 bsw
 Vswa swo swl 0
 Cswl swl 0 1p
 Iswl swl 0 pwl(0 0 5.8u 0 5.81u 20u)
 
 .control
 * switch on-resistance from its terminals
-save swi swo vswa#branch
+save swf swo vswa#branch
 tran 0.2n 6u
-let drop = v(swi) - v(swo)
+let drop = v(swf) - v(swo)
 let drop_idle = -1
 let drop_load = -1
 let i_idle = -1

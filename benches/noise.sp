@@ -1,5 +1,6 @@
 Input-referred noise at 105 C, estimated from .noise
 .option num_threads=1
+.include cells/bsw.spice
 
 * ngspice has no periodic noise analysis, so this is an estimate. Both terms are integrated
 * from 1 Hz, so 1/f noise that autozeroing partly cancels is counted in full.
@@ -33,11 +34,14 @@ Ibh 0 ibh 10u
 Xbt ibt vbnt vdd 0 bias
 Xbh ibh vbnh vdd 0 bias
 
-* track, S_az on, top from vin through 1 kOhm and the input switch
+* track, S_az on, top from vin through the macro's input filter, 1 kOhm and the input switch
+* The source resistor sits after the filter capacitor here, which leaves it unfiltered and so errs high.
 Vcmt cmt 0 dc {vdd/2} ac 1
 Rcmt cmt vcmt 1k
 Vtopt srct 0 {vin}
-Rtopt srct topt {1k+ron}
+XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
+XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Rtopt filtt topt {1k+ron}
 Xattt topt vxt voutt vdd 0 0 vdd 0 atten
 Vsmt vxt vxmt 0
 Xampt vcmt vxmt voutt vbnt vdd 0 amp
@@ -72,12 +76,14 @@ Vxc vxc 0 dc {vdd/2} ac 0
 Voc voutc 0 dc {vdd/2} ac 0
 Xattc topc vxc voutc 0 vdd 0 vdd 0 atten
 
-* input switch at 1.65 V, clocked as in the macro, 20 uA drawn from out late in the sixth track
-* Only its ports are used, because its inner nodes change with the cell.
+* input switch at 1.65 V behind the input filter, clocked as in the macro, 20 uA drawn from out late in
+* the sixth track. Only its ports are used, because its inner nodes change with the cell.
 Vswi swsrc 0 {vin}
 Rswi swsrc swi 1k
+XRswf swi swf 0 sky130_fd_pr__res_high_po w=1 l=6
+XCswf swf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vswen swen 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-Xsw swi swo swen vdd 0 bsw
+Xsw swf swo swen vdd 0 bsw
 Vswa swo swl 0
 Cswl swl 0 1p
 Iswl swl 0 pwl(0 0 5.8u 0 5.81u 20u)
@@ -87,9 +93,9 @@ Btk tk 0 v = temper + 273.15
 
 .control
 * switch on-resistance from its terminals
-save swi swo vswa#branch
+save swf swo vswa#branch
 tran 0.2n 6u
-let drop = v(swi) - v(swo)
+let drop = v(swf) - v(swo)
 let drop_idle = -1
 let drop_load = -1
 let i_idle = -1

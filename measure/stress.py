@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from measure.netlist import NetlistError, flatten, read_subcircuits
+from measure.netlist import NetlistError, Subcircuit, flatten, logical_lines, read_subcircuits
 from measure.raw import RawError, read_raw
 
 HOLD_WINDOW = 1e-9
@@ -217,12 +217,64 @@ def run(case, supply, folder, header, netlist, root):
     return judge(devices, wave, JUDGE_FROM), judge(devices, wave)[0]
 
 
+def deck_devices(texts):
+    """Kit devices under the top-level instances of a deck, with the subcircuits that the texts define."""
+    subcircuits = read_subcircuits(texts)
+    top = Subcircuit("deck top", [])
+    inside = False
+    in_control = False
+    for words in (line.split() for line in logical_lines(texts[-1])):
+        if words[0] == ".subckt":
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif words[0] == ".control":
+            in_control = True
+        elif words[0] == ".endc":
+            in_control = False
+        elif not inside and not in_control and words[0].startswith("x"):
+            top.lines.append(words)
+    if not top.lines:
+        raise StressError("the deck has no top-level instance")
+    subcircuits[top.name] = top
+    return flatten(subcircuits, top.name, [])
+
+
+def step_post(folder):
+    """Junction figure of a deck that wrote one raw file per case, judged over every device of the deck."""
+    texts = [_read(os.path.join(folder, name)) for name in ("cells.spice", "run.sp")]
+    devices = deck_devices(texts)
+    raws = sorted(name for name in os.listdir(folder) if name.startswith("step") and name.endswith(".raw"))
+    if not raws:
+        raise StressError(f"no step*.raw in {folder}")
+    worst = (-np.inf, "none", "none")
+    for name in raws:
+        figures, counted = judge(devices, read_raw(os.path.join(folder, name)))
+        value, where = figures["junction_fwd_v"]
+        print(f"{name}: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS, {counted['diode']} diodes,"
+              f" junction {value:.4f} V at {where}")
+        if value > worst[0]:
+            worst = (value, where, name)
+    print(f"worst junction {worst[0]:.4f} V at {worst[1]} in {worst[2]}")
+    print(f"junction_fwd_v = {worst[0]:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress")
-    parser.add_argument("--supply", required=True, help="volts, or 'corner' for SIGNOFF_VDD")
-    parser.add_argument("--case", action="append", required=True, choices=sorted(STIMULUS))
+    parser.add_argument("--step", action="store_true", help="judge the step*.raw files of a deck's run folder")
+    parser.add_argument("--supply", help="volts, or 'corner' for SIGNOFF_VDD")
+    parser.add_argument("--case", action="append", choices=sorted(STIMULUS))
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     options = parser.parse_args(argv)
+    if options.step:
+        try:
+            step_post(os.environ.get("SIGNOFF_DIR", "."))
+        except (StressError, NetlistError, RawError) as error:
+            print(f"stress: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if options.supply is None or not options.case:
+        parser.error("--supply and --case are needed")
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]

@@ -143,3 +143,69 @@ def test_judging_starts_at_the_given_time():
 def test_judging_after_the_end_of_the_run_fails():
     with pytest.raises(StressError):
         stress.judge(devices("g1", "g2"), wave_of(d1=0.0, d2=0.0, g1=1.0, g2=1.0, p=0.0, vdd=1.8), start=20e-9)
+
+
+STEP_CELLS = """.subckt sw a b pw vss
+XN a vss b pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XP b vss a b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+STEP_DECK = """Step test
+.subckt wrap a b vss
+Xsw a b pw vss sw
+Dwell pw a card area = 1 pj = 1
+.ends
+Vin in 0 1
+Xone in out 0 wrap
+.control
+foreach level 0 1
+  tran 1n 10n
+  write step{$level}.raw
+end
+.endc
+.end
+"""
+
+
+def write_step_folder(folder, forwards):
+    """A run folder with one raw file a case, the p-well of case k held forwards[k] above a."""
+    from tests.waves import write_raw
+    (folder / "cells.spice").write_text(STEP_CELLS)
+    (folder / "run.sp").write_text(STEP_DECK)
+    for index, forward in enumerate(forwards):
+        write_raw(folder / f"step{index}.raw", {"time": T, "in": np.full_like(T, 1.0),
+                                                "out": np.full_like(T, 1.2), "xone.pw": np.full_like(T, 1.0 + forward),
+                                                "vdd": np.full_like(T, 1.8)})
+
+
+def test_step_post_judges_every_device_of_every_case(tmp_path, capsys):
+    write_step_folder(tmp_path, [0.12, 0.25])
+    stress.step_post(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "junction_fwd_v = 0.2500" in printed
+    assert "step1.raw" in printed.splitlines()[-2]
+
+
+def test_step_post_picks_the_worst_case_in_either_order(tmp_path, capsys):
+    write_step_folder(tmp_path, [0.25, 0.12])
+    stress.step_post(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "junction_fwd_v = 0.2500" in printed
+    assert "step0.raw" in printed.splitlines()[-2]
+
+
+def test_step_post_reads_the_deck_devices_only_outside_control():
+    devices = stress.deck_devices([STEP_CELLS, STEP_DECK])
+    assert sorted(device.path for device in devices) == ["xone.dwell", "xone.xsw.xn", "xone.xsw.xp"]
+    assert [device.nets for device in devices if device.path == "xone.dwell"] == [["xone.pw", "in"]]
+
+
+def test_step_post_fails_without_raw_files_or_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(STEP_CELLS)
+    (tmp_path / "run.sp").write_text(STEP_DECK)
+    with pytest.raises(StressError):
+        stress.step_post(str(tmp_path))
+    from tests.waves import write_raw
+    write_raw(tmp_path / "step0.raw", {"time": T, "in": np.full_like(T, 1.0)})
+    with pytest.raises(StressError):
+        stress.step_post(str(tmp_path))
