@@ -1,5 +1,5 @@
 * One track-and-hold with the bench's source impedances and load
-.subckt th_bench vsrc vrefsrc clksrc selin selgnd selref vout vdd vss rsrc=1k
+.subckt th_bench vsrc vrefsrc clksrc selin selgnd selref vout vdd vss rsrc=1k cload=2p
 
 * sources
 Rin vsrc vin {rsrc}
@@ -13,7 +13,19 @@ Rcm cmsrc vcm 1k
 Ibias vdd ibias 10u
 
 * SAR array
-Cload vout vss 2p
+Cload vout vss {cload}
 
 Xth vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss track_hold
+.ends
+
+
+* The ADC's array, switched: disconnected in track while the ADC converts, connected again from 20 ns
+* after the falling clk, holding the previous sample's charge, until the rising clk at which the ADC
+* samples. A unit whose array is switched gets cload=1f, and sar_on is the bench's control.
+.subckt sar_array vout sar_on vdd vss
+XNsar vout sar_on array vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPsar vout sar_off array vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNsar_inv sar_off sar_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPsar_inv sar_off sar_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Carray array vss 2p
 .ends

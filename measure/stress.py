@@ -4,10 +4,11 @@ Every kit device of the netlist is found through the hierarchy. A 5 V device is 
 peak of each terminal pair, a 1.8 V device on the largest value a pair holds for 1 ns or longer.
 Junction forward bias covers every MOS source and drain against its body and every kit diode.
 
-Figures are judged from the end of the first clock period on. The run starts from the DC operating
-point, in which the boost capacitors hold no charge and the latches sit where the solver left them; the
-circuit never passes through that state after power-up, which the start-up bench covers with a supply
-ramp from all nodes at 0. What happens in the first period is printed but judges nothing.
+The steady and edge cases start from the DC operating point, in which the boost capacitors hold no
+charge and the latches sit where the solver left them. The circuit never passes through that state after
+power-up, so these cases are judged from the end of the first clock period and print the first period
+apart. The power-up case ramps the supply with the input already present and is judged over the whole
+run.
 """
 
 import argparse
@@ -133,7 +134,19 @@ STIMULUS = {
     "steady347": ("3u", "dc 3.47", "1k"),
     # full-scale edges in track and in hold from a low source impedance
     "edges": ("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)", "50"),
+    # supply ramp with the input already present, clock from 0.5 us
+    "powerup": ("3u", "dc 3.3", "1k"),
+    # the ADC's array switched, holding the previous sample: 0 V, then 3.47 V
+    "sar": ("4u", "pwl(0 0 1.75u 0 1.751u 3.47)", "1k"),
 }
+
+# Cases whose unit has the ADC's array switched
+SWITCHED_ARRAY = {"sar"}
+
+# Cases judged from the first instant. They start from the operating point with the supply at 0, so the
+# input has charged the deep n-wells and the input filter before the supply ramps. From all nodes at 0
+# instead, the input steps at t = 0 and its edge lifts the p-wells through the well capacitance.
+POWER_UP = {"powerup"}
 
 
 def write_deck(path, header, cells, root, supply, case, nets):
@@ -150,12 +163,17 @@ def write_deck(path, header, cells, root, supply, case, nets):
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f"Vdd vdd 0 {supply}",
-        f"Vclk clk_a 0 pulse(0 {supply} 0 1n 1n 499n 1u)",
+        f"Vdd vdd 0 pwl(0 0 200n {supply})" if case in POWER_UP else f"Vdd vdd 0 {supply}",
+        f"Vclk clk_a 0 pulse(0 {supply} {0.5e-6 if case in POWER_UP else 0} 1n 1n 499n 1u)",
         "Vref vref_a 0 1.65",
-        f"Vsel sel_a 0 {supply}",
+        f"Vsel sel_a 0 pwl(0 0 200n {supply})" if case in POWER_UP else f"Vsel sel_a 0 {supply}",
         f"Vin vsrc_a 0 {source}",
-        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={resistance}",
+        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={resistance}"
+        + (" cload=1f" if case in SWITCHED_ARRAY else ""),
+    ]
+    if case in SWITCHED_ARRAY:
+        lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
+    lines += [
         ".control",
     ]
     saved = ["time"] + nets
@@ -214,7 +232,8 @@ def run(case, supply, folder, header, netlist, root):
         raise StressError(f"ngspice failed on {deck} (exit {status.returncode}), see {log}")
     wave = read_raw(os.path.join(folder, "wave.raw"))
     os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
-    return judge(devices, wave, JUDGE_FROM), judge(devices, wave)[0]
+    start = 0.0 if case in POWER_UP else JUDGE_FROM
+    return judge(devices, wave, start), judge(devices, wave)[0], start
 
 
 def deck_devices(texts):
@@ -291,15 +310,16 @@ def main(argv=None):
     total = {}
     try:
         for case in options.case:
-            (worst, counted), whole = run(case, supply, folder, header, netlist, root)
+            (worst, counted), whole, start = run(case, supply, folder, header, netlist, root)
             print(f"case {case} at {supply} V: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS,"
-                  f" {counted['diode']} diodes, judged from {JUDGE_FROM:g} s")
+                  f" {counted['diode']} diodes, judged from {start:g} s")
             for key, (value, where) in worst.items():
                 print(f"  {key}: {value:.4f} at {where}")
                 if key not in total or value > total[key][0]:
                     total[key] = (value, where)
-            for key, (value, where) in whole.items():
-                print(f"  from 0 s, not judged, {key}: {value:.4f} at {where}")
+            if start > 0:
+                for key, (value, where) in whole.items():
+                    print(f"  from 0 s, not judged, {key}: {value:.4f} at {where}")
     except (StressError, NetlistError, RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
