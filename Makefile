@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sampler.toml
 
-.PHONY: all run test signoff check pending
+.PHONY: all run test signoff check pending crossings mismatch
 
 all: check
 
@@ -21,3 +21,12 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+# runs outside CI, recorded in doc/crossings.rst
+crossings:
+	signoff run crossings/crossings.toml -j 4
+	@cat build/signoff/crossings/spec/table.md
+
+mismatch:
+	signoff run mismatch/mismatch.toml -j 4
+	@cat build/signoff/mismatch/spec/table.md

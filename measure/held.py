@@ -31,6 +31,7 @@ class Sample:
     vref: float
     vdd: float
     vout: float
+    vout_track: float = float("nan")
 
     @property
     def ideal(self):
@@ -98,7 +99,7 @@ def samples(wave, unit="a"):
         else:
             source, level = "?", float("nan")
         result.append(Sample(float(fall), end, source, level, value_at(t, vref, fall), supply,
-                             value_at(t, vout, end)))
+                             value_at(t, vout, end), value_at(t, vout, fall - BEFORE_EDGE)))
     return result
 
 
@@ -183,6 +184,19 @@ def offset_gain(found):
     return 1e3 * offset, 100 * (3 * gain - 1)
 
 
+def injection_mv(found):
+    """Input-referred step of the held output against the end of track, at vin = vref, where the top
+    plate ends where it started: the charge that S_az and the switches leave on vx."""
+    _require_sources(found)
+    middle = [sample for sample in found if abs(sample.vin - sample.vref) < 1e-3]
+    if not middle:
+        raise MeasureError("no sample at the reference level")
+    sample = middle[-1]
+    if not np.isfinite(sample.vout_track):
+        raise MeasureError("the sample has no output at the end of track")
+    return 3e3 * (sample.vout - sample.vout_track)
+
+
 def startup_cycles(found, periods=12, settle=1e-3, line=25e-3):
     """Cycles until every later held sample lies within `settle` of the last of `periods`;
     the period count plus one if the last is off the ideal line by more than `line`."""
@@ -249,6 +263,7 @@ def main(argv):
             offset, gain = offset_gain(found[1:])
             print(f"offset_mv = {offset:.4f}")
             print(f"gain_err_pct = {gain:.5f}")
+            print(f"injection_mv = {injection_mv(found[1:]):.4f}")
         elif bench == "startup":
             found = samples(wave)
             _print_samples(found)

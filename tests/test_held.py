@@ -103,6 +103,29 @@ def test_offset_and_gain_signs():
     assert gain == pytest.approx(-0.6)
 
 
+def test_injection_is_the_held_step_at_the_reference_level():
+    found = [sample(v, 0.9 + (v - 1.65) / 3) for v in (0.0, 1.65, 3.3)]
+    found[1].vout_track = 0.9 - 0.002
+    assert held.injection_mv(found) == pytest.approx(6.0)
+    found[1].vout_track = 0.9 + 0.004
+    assert held.injection_mv(found) == pytest.approx(-12.0)
+
+
+def test_injection_fails_without_a_reference_sample_or_track_value():
+    found = [sample(v, 0.9 + (v - 1.65) / 3) for v in (0.0, 3.3)]
+    with pytest.raises(MeasureError):
+        held.injection_mv(found)
+    with pytest.raises(MeasureError):
+        held.injection_mv([sample(1.65, 0.9)])
+
+
+def test_samples_keep_the_output_at_the_end_of_track():
+    wave = track_hold_wave([1.65, 1.65], [0.95, 0.95])
+    found = held.samples(wave)
+    assert found[0].vout_track == pytest.approx(0.9)
+    assert found[0].vout == pytest.approx(0.95)
+
+
 def test_startup_counts_cycles_to_settle():
     target = ideal(3.3)
     values = [0.2, 0.9, target + 0.0005] + [target] * 9
