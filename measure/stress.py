@@ -154,11 +154,6 @@ def write_deck(path, header, cells, root, supply, case, nets):
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
-        # Gear integration, added so that the edges run at ss_cold would fail at once instead of at the time-out.
-        # Since the thick stages of the slow delay came in, that run stalls just after the falling input edge
-        # under Gear as under the trapezoidal rule, so Gear no longer serves that end; the runs at the other
-        # corners, and the steady runs, are made with it.
-        ".option method=gear",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
