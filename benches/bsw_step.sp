@@ -13,8 +13,8 @@ Ren en_src en 100
 Venr enr_src 0 PULSE(0 {vdd} 703n 1n 1n 493n 1u)
 Renr enr_src en_ref 100
 Cs top 0 1p
-Xin in top en vdd 0 bsw
-Xref ref top en_ref vdd 0 bsw
+Xin in top en en vdd 0 bsw
+Xref ref top en_ref en_ref vdd 0 bsw
 
 * both switches start precharged in hold
 .ic v(xin.xcore.bt)={vdd} v(xin.xcore.pg)={vdd} v(xin.xcore.dbl)={2*vdd} v(xin.xcore.dblx)={vdd}

@@ -1,7 +1,10 @@
 Clock generator cgen: phase gaps, p1e skew, enable overlap and supply current
 .option num_threads=1
 
-Xcgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd 0 cgen
+Xcgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1_out p2_out vdd 0 cgen
+
+* The bench starts after the power-up hold-off. Ready is floating at the operating point otherwise.
+.ic v(xcgen.ready)={vdd}
 
 * supply and clock
 Vdd vdd 0 {vdd}
@@ -17,7 +20,9 @@ Rsel_in sel_in_source sel_in 1k
 Rsel_gnd sel_gnd_source sel_gnd 1k
 Rsel_ref sel_ref_source sel_ref 1k
 
-* loads, switch input inverter and wire on each enable, S_az gates with wiring
+* loads, switch input inverter and wire on each enable, S_az gates with wiring, precharge gates on p1 and p2
+Cp1_out p1_out 0 25f
+Cp2_out p2_out 0 25f
 Cen_in en_in 0 40f
 Cen_gnd en_gnd 0 40f
 Cen_ref en_ref 0 40f

@@ -50,7 +50,7 @@ Rswi swsrc swi 1k
 XRswf swi swf 0 sky130_fd_pr__res_high_po w=1 l=6
 XCswf swf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vswen swen 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-Xsw swf swo swen vdd 0 bsw
+Xsw swf swo swen swen vdd 0 bsw
 Vswa swo swl 0
 Cswl swl 0 1p
 Iswl swl 0 pwl(0 0 5.8u 0 5.81u 20u)

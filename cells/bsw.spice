@@ -1,7 +1,7 @@
 * Bootstrapped switch: drawn core, timing logic and the well junctions
-.subckt bsw in out en vdd vss
+.subckt bsw in out en ck vdd vss
 
-Xctl en pre pre_b hold_b hold_g hold_w kick_b vdd vss bsw_ctl
+Xctl en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss bsw_ctl
 Xcore in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss bsw_core
 
 * well junctions

@@ -24,7 +24,7 @@ XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 p
 
 * bottom plate hold and follower
 XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * gate pull-down
 XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -45,6 +45,11 @@ XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 p
 XLH1 lift g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XLH2 pg kick_b lift bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNL lift g pg pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* pg clamp to the boost node, on late in hold
+* While the supply ramps the boost node is not charged yet, and the rising kick lifts pg above it. This
+* holds pg at bt wherever bt sits below vdd less a threshold, and is off once bt is precharged.
+XNC pg hold_b bt vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * turn-on kick
 * pg falls with kick at track start, so the top-plate PMOS turns on at any input.

@@ -1,5 +1,5 @@
 * Timing logic of the bootstrapped switch
-.subckt bsw_ctl en pre pre_b hold_b hold_g hold_w kick_b vdd vss
+.subckt bsw_ctl en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss
 
 * delay chain
 XI1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -78,11 +78,17 @@ XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0
 XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* precharge clock, NOR(en, en_late): last in hold, first in track
+* precharge clock, NOR(en, en_late, ck): last in hold, first in track
+* ck is the phase in which this switch is normally on, so the doubler is clocked every period even while
+* the switch is not selected, and at power-up while the enables are held low. The pull-up stack is thick
+* oxide: at track start its inner nodes float at vdd and the rising inputs kicked them 65 mV past the rail
+* for several ns against the grounded output.
 XP1a pre_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XP1b pre_nor en_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP1d pre_nor en_late pre_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1e pre_nor ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1d pre_low en_late pre_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1f pre_nor ck pre_low vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP3n pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -95,6 +101,7 @@ XCgate_mid gate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCwell_mid well_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCplate_mid plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCpre_mid pre_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCpre_low pre_low vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * wire loads, estimates
 Cw01 en_b1 vss 5f
@@ -118,5 +125,6 @@ Cw21 plate_mid vss 5f
 Cw22 plate_buf vss 5f
 Cw24 pre_nor vss 5f
 Cw25 pre_mid vss 5f
+Cw25l pre_low vss 5f
 Cw26 pre_b vss 5f
 .ends

@@ -1,5 +1,5 @@
 * Nonoverlapping clock generator with select latches
-.subckt cgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss
+.subckt cgen clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1 p2 vdd vss
 
 * clock input buffer
 XNckb clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -97,13 +97,39 @@ XPhold_shaped_b hold_shaped_b hold_shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=
 XNhold_done hold_done hold_shaped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhold_done hold_done hold_shaped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* power-up hold-off
+* The enables stay low until a p2 has charged the step capacitor and the next p1 has passed its charge on
+* to ready. The precharge of both switches is clocked from p1 and p2 meanwhile, so the first turn-on finds
+* the boost capacitors charged. One transfer takes ready to about 0.6 vdd, and ready keeps its charge for
+* as long as the supply is up.
+XPstep ready_step p2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCstep ready_step vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XNpass ready_step p1 ready vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPpass ready_step p1_b ready vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCready ready vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Low threshold, well under the 0.6 vdd of the first transfer.
+XNready_b ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPready_b ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNready_ok ready_ok ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPready_ok ready_ok ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* p2 for the reference enable, held low until ready
+* p2 falls every period, so it is on top.
+XNp2r_a p2r_b p2 p2r_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNp2r_b p2r_mid ready_ok vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPp2r_a p2r_b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPp2r_b p2r_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * select latches, open while p2 is high, minimum devices
+* Each latches its select and ready, so no enable rises before the hold-off ends or in mid-phase.
 
 * input select
 XPd_in sel_in_up sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_in held_in_b p2_b sel_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNck_in held_in_b p2 sel_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNd_in sel_in_down sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_in sel_in_down sel_in sel_in_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNr_in sel_in_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPr_in sel_in_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_in held_in held_in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_in held_in held_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_in held_in_up held_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -114,7 +140,9 @@ XNfq_in held_in_down held_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.
 XPd_gnd sel_gnd_up sel_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_gnd held_gnd_b p2_b sel_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNck_gnd held_gnd_b p2 sel_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNd_gnd sel_gnd_down sel_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_gnd sel_gnd_down sel_gnd sel_gnd_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNr_gnd sel_gnd_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPr_gnd sel_gnd_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_gnd held_gnd held_gnd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_gnd held_gnd held_gnd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_gnd held_gnd_up held_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -125,7 +153,9 @@ XNfq_gnd held_gnd_down held_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as
 XPd_ref sel_ref_up sel_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_ref held_ref_b p2_b sel_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNck_ref held_ref_b p2 sel_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNd_ref sel_ref_down sel_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNd_ref sel_ref_down sel_ref sel_ref_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNr_ref sel_ref_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPr_ref sel_ref_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_ref held_ref held_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_ref held_ref held_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_ref held_ref_up held_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -144,9 +174,9 @@ XPen_gnda en_gnd p1_b en_gnd_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.1
 XPen_gndb en_gnd_stack held_gnd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * held_ref can change only while p2 is high, so p2 or held_ref equals p2 or (p1 and held_ref)
 * outside the gaps and keeps en_ref high across them in a reference sample.
-XNen_refa en_ref p2_b en_ref_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNen_refa en_ref p2r_b en_ref_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XNen_refb en_ref_stack held_ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPen_refa en_ref p2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPen_refa en_ref p2r_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPen_refb en_ref held_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * wire estimates, 5 fF on every net between gates
@@ -182,4 +212,8 @@ Cheld_gnd_b held_gnd_b vss 5f
 Cheld_gnd held_gnd vss 5f
 Cheld_ref_b held_ref_b vss 5f
 Cheld_ref held_ref vss 5f
+Cready_b ready_b vss 5f
+Cready_ok ready_ok vss 5f
+Cp2r_b p2r_b vss 5f
+Cp2r_mid p2r_mid vss 5f
 .ends
