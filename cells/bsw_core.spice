@@ -86,20 +86,4 @@ XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58
 XTN gtie hold_w vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XTG gtie hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* wire loads, estimates
-Cw28 dbl vss 5f
-Cw29 dblx vss 5f
-Cw30 bt vss 5f
-Cw31 bb vss 5f
-Cw32 g vss 5f
-Cw33 pg vss 5f
-Cw34 pw vss 5f
-Cw35 gtie vss 5f
-Cw14 kick vss 5f
-Cw15 lift vss 5f
-Cw36 go vss 5f
-Cw37 gob vss 5f
-Cw40 gi vss 5f
-Cw38 tin vss 5f
-Cw39 tout vss 5f
 .ends
