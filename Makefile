@@ -7,19 +7,18 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 all: check
 
 # five input levels and the ground and reference samples at tt, held outputs against the ideal line
-run:
+run: layout
 	signoff sim $(CONFIG) track --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-layout: build/layout/bsw_core.gds
-
-build/layout/bsw_core.gds: layout/bsw_core.tcl
+# drawn switch core, always redrawn (a second)
+layout:
 	rm -rf build/layout
 	mkdir -p build
-	$(MAGIC) layout/bsw_core.tcl > build/bsw_core_layout.log 2>&1 || (tail -20 build/bsw_core_layout.log; exit 1)
-	test -s $@
+	$(MAGIC) layout/bsw_core.tcl < /dev/null > build/bsw_core_layout.log 2>&1 || (tail -20 build/bsw_core_layout.log; exit 1)
+	test -s build/layout/bsw_core.gds
 
 # both configurations, each to its verdict, before make fails
 signoff: layout

@@ -117,6 +117,7 @@ foreach {name model w l drain gate source body} $devices {
         set previous $body
     }
 
+    # ring centre line, drain and source strips and gate contact, as the kit's generator draws them
     set half_x [expr {$l / 2.0 + 0.815}]
     if {$model eq "nfet"} {
         set half_y [expr {$w / 2.0 + 0.81}]
@@ -172,7 +173,8 @@ foreach ring $rings {
                 [grid [expr {$right + $margin}]] [grid [expr {$height + $margin}]]
             sky130::mvsubconn_guard_draw
 
-            # The kit's ring gives a thick-oxide strip under 0.6 um on one side (hvi.1), so widen its diffusion.
+            # Widen the ring's diffusion. As the kit draws it, the thick oxide along its top is narrower
+            # than 0.6 um, which the kit's KLayout deck flags (hvi.1).
             set x0 [expr {$left - $margin}]
             set x1 [expr {$right + $margin}]
             set y0 [expr {-$margin}]
@@ -211,6 +213,7 @@ foreach {name side top_net bottom_net} $capacitors {
     box [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
 
+    # bottom plate edges as the kit's generator draws them
     set cx [expr {$x + $side / 2.0 + 0.93}]
     set plate_bottom [expr {$y}]
 
@@ -272,6 +275,7 @@ foreach net [concat $ports $inner] {
 
 select top cell
 save bsw_core
+catch {cellname delete (UNNAMED)}
 writeall force
 gds write bsw_core.gds
 quit -noprompt

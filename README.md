@@ -38,7 +38,33 @@ input, ground or the reference for the next sample, and cgen passes them on only
 | track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro, with 20 fF estimated wiring on each net between blocks |
 
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
-test-mode sequencer, the real-number model and the drawn switch are not built yet (see signoff/pending).
+test-mode sequencer and the real-number model are not built yet (see signoff/pending).
+
+## Layout
+
+Only the core of the bootstrapped switch (bsw_core) is drawn. layout/bsw_core.tcl places the kit's own Magic
+device generators from one table and wires them with straight rectangles, and `make layout` writes
+build/layout/bsw_core.gds in about a second. The NMOS on the p-well share one isolated p-well over a deep
+n-well on in, inside a substrate guard ring on vss. The PMOS on the boost node share one n-well on bt, and
+the boost capacitor and the other MIM capacitors sit in a row beside the devices. Every net has its own
+metal3 track, on which ports and probed inner nodes are labelled, so benches can still read nodes such as
+v(xsw.xcore.bt).
+
+![Drawn switch core](doc/bsw_core_layout.png)
+
+The picture is redrawn by `$PYTHON_EXE tools/layout_png.py` after `make layout`.
+
+Magic does not extract well diodes, so bsw keeps the kit's pw2dn and ps2dn diodes outside the drawn cell at
+the drawn sizes:
+
+| junction | area | perimeter |
+|---|---|---|
+| p-well to deep n-well (inside the n-well ring) | 499.34 um^2 | 94.38 um |
+| deep n-well to substrate | 600.80 um^2 | 102.62 um |
+
+They must be updated whenever the layout script moves the p-well. Every bench of signoff/sampler.toml
+simulates the extracted core (capacitance only), and signoff/bsw.toml checks DRC, LVS and the core's own
+on-resistance at 3.47 V on its own.
 
 ## Interface to the ADC
 
@@ -96,14 +122,15 @@ Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026
 
 ## Getting started
 
-The project needs ngspice (45), Python 3 with numpy and pytest, GNU make, the SKY130 PDK under
+The project needs ngspice (45), Magic, Python 3 with numpy and pytest, GNU make, the SKY130 PDK under
 `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of this machine, which supplies the models and
 corners to every bench and judges every figure against the specification's locked limits. Only SIGNOFF PASS,
 the last line of a `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
     make run      # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
-    make check    # unit tests of the measurements, then signoff run on signoff/sampler.toml, then the open items
+    make layout   # the drawn switch core into build/layout
+    make check    # unit tests, the layout, signoff run on signoff/sampler.toml and signoff/bsw.toml, open items
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
 commit 5732932 took 53 minutes on 8 cores and 203 CPU-minutes, against the architecture's 25 minutes and 100
@@ -117,9 +144,10 @@ runs one bench at one corner while working.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
+| layout/ | the script that draws the switch core |
 | benches/ | ngspice testbenches, one a row, and the fixture that wraps track_hold in its bench sources |
 | measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, and the planted faults in tests/faults/ |
 | doc/ | design review and design failures |
-| tools/ | the script that copies the table of results into this file |
+| tools/ | the script that copies the table of results into this file, and the one that draws the layout picture |
