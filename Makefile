@@ -10,7 +10,7 @@ all: check
 run: layout
 	signoff sim $(CONFIG) track --corner tt
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # drawn switch core, always redrawn (a second)
