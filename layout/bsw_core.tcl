@@ -34,15 +34,16 @@ set devices {
     XK2p  pfet 2    0.5 kick  kick_b vdd   vdd
 }
 
-# MIM capacitors, square: name, side, top plate, bottom plate
+# MIM capacitors, square, left to right above the tracks: name, side, top plate, bottom plate, and the
+# device whose left edge each one starts over
 set capacitors {
-    XCB   34 bt   bb
-    XCBB  16 bb   vss
-    XCK   9  pg   kick
-    XCGI  8  gi   bb
-    XCGO  8  go   gob
-    XCD1  7  dbl  pre
-    XCD2  7  dblx pre_b
+    XCBB  16 bb   vss   XD1
+    XCD1  7  dbl  pre   XD1
+    XCD2  7  dblx pre_b XD1
+    XCB   34 bt   bb    XTI
+    XCK   9  pg   kick  XMP
+    XCGI  8  gi   bb    XMP
+    XCGO  8  go   gob   XMP
 }
 
 set ports {in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss}
@@ -88,6 +89,20 @@ set risers {}
 proc riser {net x y layer} {
     global risers
     lappend risers [list $net $x $y $layer]
+}
+
+# first x from start towards stop that keeps a capacitor's line clear of every other line
+proc free_x {start stop} {
+    global risers
+    set step [expr {$stop > $start ? 0.05 : -0.05}]
+    for {set x $start} {($stop - $x) * $step >= 0} {set x [expr {$x + $step}]} {
+        set clear 1
+        foreach r $risers {
+            if {abs([lindex $r 1] - $x) < 0.6} {set clear 0; break}
+        }
+        if {$clear} {return $x}
+    }
+    error "no room for a capacitor line between $start and $stop"
 }
 
 # guard ring corner: li to metal2
@@ -147,6 +162,7 @@ foreach {name model w l drain gate source body} $devices {
     corner_tap $body $x [expr {2 * $half_y}]
 
     dict set top $name [expr {2 * $half_y}]
+    dict set left_edge $name $x
     set x [expr {$x + 2 * $half_x + $device_gap}]
 }
 lappend rings [list $previous $group_left $x]
@@ -201,10 +217,11 @@ foreach net $tracks {
 }
 set channel_top [expr {$channel + $index * $track_pitch + 1.0}]
 
-# capacitors beside the row, above the tracks
-set x [expr {$row_end + 3.0}]
+# capacitors above the tracks
+set x -1.0e9
 set y [expr {$channel_top + 2.0}]
-foreach {name side top_net bottom_net} $capacitors {
+foreach {name side top_net bottom_net anchor} $capacitors {
+    set x [expr {max($x, [dict get $left_edge $anchor])}]
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $side
     dict set p l $side
@@ -213,18 +230,18 @@ foreach {name side top_net bottom_net} $capacitors {
     box [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
 
-    # bottom plate edges as the kit's generator draws them
+    # plate edges as the kit's generator draws them
     set cx [expr {$x + $side / 2.0 + 0.93}]
-    set plate_bottom [expr {$y}]
+    set plate_bottom $y
 
     # bottom plate: metal3 tab down to metal2
-    set bx [expr {$cx + $side / 2.0 + 0.5}]
+    set bx [free_x [expr {$cx + $side / 2.0 + 0.5}] [expr {$cx - $side / 2.0}]]
     rect metal3 [expr {$bx - 0.2}] [expr {$plate_bottom - 1.0}] [expr {$bx + 0.2}] [expr {$plate_bottom + 0.1}]
     via2 $bx [expr {$plate_bottom - 0.8}]
     riser $bottom_net $bx [expr {$plate_bottom - 0.8}] metal2
 
     # top plate: metal4 tab down past the bottom plate, then to metal3 and metal2
-    set tx [expr {$cx - $side / 2.0}]
+    set tx [free_x [expr {$cx - $side / 2.0}] [expr {$cx + $side / 2.0 - 1.2}]]
     set m4_bottom [expr {$y + 0.2 + 0.195}]
     rect metal4 [expr {$tx - 0.2}] [expr {$plate_bottom - 1.9}] [expr {$tx + 0.2}] [expr {$m4_bottom + 0.5}]
     via3 $tx [expr {$plate_bottom - 1.7}]

@@ -6,8 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1600
-HEIGHT = 600
+WIDTH = 1200
 SHOWN = {"64/18", "64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
 
 
@@ -27,7 +26,9 @@ def main(gds="build/layout/bsw_core.gds", png="doc/bsw_core_layout.png"):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 1, 1, 0, db.DBox(), False)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image_with_options(png, WIDTH, height, 1, 1, 0, db.DBox(), False)
     print(f"wrote {png}, {os.path.getsize(png)} bytes")
 
 
