@@ -115,11 +115,11 @@ proc corner_tap {net x y} {
 # device row
 set x 0.0
 set previous ""
-set rings {}
+set groups {}
 foreach {name model w l drain gate source body} $devices {
     if {$body ne $previous} {
         if {$previous ne ""} {
-            lappend rings [list $previous $group_left $x]
+            lappend groups [list $previous $group_left $x]
             set x [expr {$x - $device_gap}]
         }
         # wells apart: guard ring and deep n-well around pw, wide gaps around the n-wells
@@ -158,6 +158,8 @@ foreach {name model w l drain gate source body} $devices {
     riser $drain [expr {$cx + $strip_x}] $via_y metal2
     via1 [expr {$cx - $strip_x}] $via_y
     riser $source [expr {$cx - $strip_x}] $via_y metal2
+    # The gate line stays on metal1 up to its track, because a third metal2 line does not fit
+    # between the drain and source lines of a 0.5 um device.
     riser $gate $cx [expr {$cy + $gate_y}] metal1
     corner_tap $body $x [expr {2 * $half_y}]
 
@@ -165,12 +167,11 @@ foreach {name model w l drain gate source body} $devices {
     dict set left_edge $name $x
     set x [expr {$x + 2 * $half_x + $device_gap}]
 }
-lappend rings [list $previous $group_left $x]
-set row_end [expr {$x - $device_gap}]
+lappend groups [list $previous $group_left $x]
 
 # wells and rings
-foreach ring $rings {
-    lassign $ring body left right
+foreach group $groups {
+    lassign $group body left right
     set right [expr {$right - $device_gap}]
     set height 0
     foreach {name model w l drain gate source b} $devices {
@@ -209,7 +210,7 @@ foreach ring $rings {
 }
 
 # tracks above the devices, one per net
-set channel [expr {$pw_top + 2.0}]
+set channel [expr {max($pw_top, [tcl::mathfunc::max {*}[dict values $top]] + 0.8) + 2.0}]
 set index 0
 foreach net $tracks {
     dict set track $net [expr {$channel + $index * $track_pitch}]
