@@ -1,20 +1,32 @@
 PYTHON ?= python3
 CONFIG := signoff/sampler.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test signoff check pending crossings mismatch
+.PHONY: all run test layout signoff check pending crossings mismatch
 
 all: check
 
 # five input levels and the ground and reference samples at tt, held outputs against the ideal line
-run:
+run: layout
 	signoff sim $(CONFIG) track --corner tt
 	@sed -n '/^held samples/,$$p' build/signoff/sampler.sim.track/spec/track/tt/post.log
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# drawn switch core, always redrawn (a second)
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/bsw_core.tcl < /dev/null > build/bsw_core_layout.log 2>&1 || (tail -20 build/bsw_core_layout.log; exit 1)
+	test -s build/layout/bsw_core.gds
+
+# both configurations, each to its verdict, before make fails
+signoff: layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/bsw.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -23,10 +35,10 @@ pending:
 check: test signoff pending
 
 # runs outside CI, recorded in doc/crossings.rst
-crossings:
+crossings: layout
 	signoff run crossings/crossings.toml -j 4
 	@cat build/signoff/crossings/spec/table.md
 
-mismatch:
+mismatch: layout
 	signoff run mismatch/mismatch.toml -j 4
 	@cat build/signoff/mismatch/spec/table.md
