@@ -11,7 +11,7 @@ Ven en_src 0 PWL(0 0 200n 0 201n {vdd})
 Ren en_src en 100
 Cout out 0 1p
 Itest out 0 PWL(0 0 500n 0 510n 20u)
-Xsw in out en vdd 0 bsw
+Xsw in out en en vdd 0 bsw
 
 .ic v(xsw.xcore.bt)={vdd} v(xsw.xcore.pg)={vdd} v(xsw.xcore.dbl)={2*vdd} v(xsw.xcore.dblx)={vdd}
 

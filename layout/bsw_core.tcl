@@ -17,9 +17,10 @@ set devices {
     XTG   nfet 4    0.5 gtie  hold_g vss   vss
     XNWH  nfet 6    0.5 pw    hold_w vss   vss
     XNG   nfet 6    0.5 g     hold_g vss   vss
+    XNC   nfet 1    0.5 pg    hold_b bt    vss
     XTI   nfet 4    0.5 tin   go     pw    pw
     XSI   nfet 4    0.5 in    gtie   tin   pw
-    XNBF  nfet 8    0.5 bb    g      in    pw
+    XNBF  nfet 12   0.5 bb    g      in    pw
     XMS   nfet 12   0.5 out   g      in    pw
     XNPG  nfet 2    0.5 pg    g      in    pw
     XNL   nfet 1    0.5 lift  g      pg    pw
