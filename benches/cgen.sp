@@ -21,8 +21,8 @@ Rsel_ref sel_ref_source sel_ref 1k
 Cen_in en_in 0 40f
 Cen_gnd en_gnd 0 40f
 Cen_ref en_ref 0 40f
-Cp1e p1e 0 150f
-Cp1e_b p1e_b 0 250f
+Cp1e p1e 0 180f
+Cp1e_b p1e_b 0 280f
 
 * p1 as seen on the enables, and an overlap detector that rises from 1 to 2 while any two enables are above vdd/2
 * The offset of 1 keeps a clean window from integrating to exactly 0, which would look like a missed window.

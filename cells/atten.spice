@@ -11,9 +11,87 @@ XCf3 vx vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * autozero switch S_az
 * lvt on both sides because VCM sits at 0.81 V at the low supply, where plain 1.8 V devices barely conduct
-XNaz vx p1e vout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XPaz vx p1e_b vout vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XNaz vx p1e vout pw_az sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XPaz vx p1e_b vout nw_az sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+
+* S_az wells, on vout in track and on their rails in hold
+* While vx moves, the channels of S_az pull p1e and p1e_b a few mV past the rails for over 1 ns, so no thin gate
+* on them may face a body on a rail in track. A body left on vout in hold would be forward-biased by the held
+* output, so each well goes back to its rail when S_az opens.
+
+* vout ties, thin lvt at S_az's own length
+* A tie can lift its well only to one threshold below the gate, which is where S_az turns on, so the well cannot
+* pass vx before S_az has pulled vx to vout. The widths keep both wells within 0.2 V of vout under 1 ns input
+* edges in track. The PMOS is twice the NMOS for its lower mobility.
+XNpw_vout pw_az p1e vout pw_az sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPnw_vout nw_az p1e_b vout nw_az sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* rail ties, thick because their gates face the rails
+* Sized to put each well within 50 mV of its rail in under 1 ns, well ahead of the hold kick.
+XNpw_vss pw_az p1e_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPnw_vdd nw_az p1e vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* well junctions, estimated areas in um^2 and um
+* The p-well of the NMOS half sits on its own deep n-well at vdd. The models carry no card for a plain n-well on
+* the substrate, so the ps2dn card stands in for the n-well of the PMOS half.
+XDpw_az pw_az vdd atten_pw2dn area=150 perim=60
+XDdnw_az vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=380 perim=84
+XDnw_az vss nw_az sky130_fd_pr__model__parasitic__diode_ps2dn area=220 perim=96
 
 * ground switch S_gnd, 5 V because top reaches 3.47 V
 XNgnd top en_gnd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* wire estimates
+Cw_pw_az pw_az vss 5f
+Cw_nw_az nw_az vss 5f
+.ends
+
+* Well junction card
+* The kit's pw2dn card with rs left out and every other parameter as the kit gives it. The kit's rs of 900e-12
+* becomes picoohms at the drawn area, and with the p-well moving against a deep n-well on the supply ngspice
+* stopped with a time step too small, in the whole circuit and with the diode alone on a ramp.
+.subckt atten_pw2dn a c
++ area=1 perim=1
+Datten_pw2dn a c atten_pw2dn_junction area = {area} pj = {perim}
+.model atten_pw2dn_junction d
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
 .ends

@@ -38,28 +38,43 @@ XPholda hold_off clk_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=
 XPholdb hold_off track_done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * track phase, drives the p1e drivers and the p1 delay
-XNtrack track_on track_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPtrack track_on track_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Three times the width it first had, for the 35 fF of thick gates of the first p1e stage.
+XNtrack track_on track_off vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XPtrack track_on track_off vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* p1e and p1e_b drivers, output stages sized for 150 fF and 250 fF
-* The always-on transmission gate stands in for the inverter of the other branch,
-* so both outputs see two stages and cross near the same instant. The p1e_b pull-up
-* is wider than the usual ratio to line its rise up with the fall of p1e.
-XNp1e_pre p1e_pre track_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPp1e_pre p1e_pre track_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNtg track_on vdd p1e_b_pre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPtg track_on vss p1e_b_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNp1e p1e p1e_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPp1e p1e p1e_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XNp1e_b p1e_b p1e_b_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XPp1e_b p1e_b p1e_b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
+* p1e and p1e_b drivers
+* Every device from p1e_pre on is thick oxide. While vx moves at track start, S_az's channels hold p1e and
+* p1e_b a few mV past the rails, and the output stages pass part of that back through their gate-drain
+* capacitance, so a thin device anywhere on this chain would hold a pair across a rail for over 1 ns.
+* A thick device gives about a fifth of the thin current per um at 1.62 V.
 
-* p1 after p1e, set by the long pfet and a 3 um MIM
+* first stage, sized for about 70 fF: the p1e gates through the transmission gate and the p1e_b pre-driver
+XNp1e_pre p1e_pre track_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XPp1e_pre p1e_pre track_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* The always-on transmission gate stands in for the p1e_b pre-driver, so both outputs see three stages and
+* cross near the same instant. Its width gives about the delay of that pre-driver.
+XNtg p1e_pre vdd p1e_drive vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XPtg p1e_pre vss p1e_drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* p1e_b pre-driver, sized for the 90 fF of the p1e_b output stage
+XNp1e_b_pre p1e_b_pre p1e_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XPp1e_b_pre p1e_b_pre p1e_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 as=4.06 ad=4.06 ps=28.58 pd=28.58
+
+* output stages, sized for 180 fF on p1e and 280 fF on p1e_b
+* The p1e_b pull-up is wider than the usual ratio to line its rise up with the fall of p1e.
+XNp1e p1e p1e_drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPp1e p1e p1e_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 as=4.06 ad=4.06 ps=28.58 pd=28.58
+XNp1e_b p1e_b p1e_b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPp1e_b p1e_b p1e_b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58
+
+* p1 after p1e, set by the long pfet and a 3.4 um MIM
 * Only the device that ends the phase is long, so the gap comes from one slow edge
-* and the other edge stays fast. Three inverters restore the slow ramp.
+* and the other edge stays fast. Three inverters restore the slow ramp. The MIM grew from 3 um when the p1e
+* chain became thick and a stage longer, which had cut the gap to 1.3 ns at ff_hot.
 XNp1_slow p1_slow track_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPp1_slow p1_slow track_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XCp1_slow p1_slow vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCp1_slow p1_slow vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XNp1_shaped p1_shaped p1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPp1_shaped p1_shaped p1_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNp1_shaped_b p1_shaped_b p1_shaped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -157,6 +172,7 @@ Chold_off hold_off vss 5f
 Ctrack_on track_on vss 5f
 Cp1e_pre p1e_pre vss 5f
 Cp1e_b_pre p1e_b_pre vss 5f
+Cp1e_drive p1e_drive vss 5f
 Cp1_slow p1_slow vss 5f
 Cp1_shaped p1_shaped vss 5f
 Cp1_shaped_b p1_shaped_b vss 5f

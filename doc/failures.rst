@@ -117,3 +117,36 @@ pulled pg down and left the top-plate PMOS at about 1.0 V of source-gate drive, 
 l = 1 um, lifted pg back to the boost node before the gate had risen, so the gate stayed low. That PMOS is now
 l = 4 um: the pull-up stack holds pg in hold and it only has to keep it there. The start-up bench at ss_cold then
 read 2 cycles, and the gate rose past 4 V 21.6 ns after clk.
+
+Autozero switch gates held past the rails
+-----------------------------------------
+The stress bench at 1.98 V read 1.9838 V at ss_cold at the p1e driver, and the junction bench 1.9876 V at
+ff_hot at the same node. When p1e closes S_az at track start, vx moves by up to 0.6 V at about 0.4 V/ns, and
+the gate-to-channel capacitance of S_az drives about 30 uA into p1e. The on pull-up carries it to vdd, so p1e
+sat 3.75 mV past the rail for over 1 ns, and S_az's own gate-to-body pair (p1e against a body on vss) held the
+same value. p1e_b was dragged below ground in the same way against a PMOS body on vdd. A thick driver alone
+would only have moved the worst pair onto S_az.
+
+Each half of S_az now sits in its own well, the NMOS in an isolated p-well over a deep n-well on vdd and the
+PMOS in its own n-well. In track a thin lvt tie of S_az's length, gated like its half of S_az, puts each well on
+vout. In hold a thick tie puts it back on its rail, because a body left on vout would be forward-biased by the
+held output. Every device of the p1e and p1e_b drivers after track_on is thick. With this, the stress bench at
+ss_cold, ss_hot and ff_hot and the junction bench at ff_hot found no thin pair of S_az, its ties or the drivers
+held past 1.9800 V (S_az itself at most 1.72 V), and the junctions of S_az and its ties at most 0.10 V forward
+in the steady runs and 0.19 V under the input edges. The body effect of S_az is gone as well, so az_ron fell
+from 504 to 174 Ohm at ss_cold.
+
+The first cut kept the thin first stage and the transmission gate from track_on. In the stress bench at ss_hot,
+p1e_b was pulled 28 mV below ground through the weaker thick pull-down while vx fell, and its recovery coupled
+through the output stage into p1e_b_pre. The transmission gate carried that current into track_on, which was
+then held 15 to 35 uV past the rail for over 1 ns. The transmission gate now sits between two thick stages in
+the p1e branch and p1e_b_pre has its own thick inverter, so track_on drives only gates. The p1e chain grew by a
+stage, which cut the p1e-to-p1 gap to 1.3 ns at ff_hot in the cgen bench, and the MIM of the p1 delay went from
+3 to 3.4 um (1.57 ns).
+
+The kit's pw2dn card on the new p-well stopped the first stress run at ss_cold 8 ns in with a time step too
+small, although the junction was 0.64 V reverse-biased. The card alone, on a ramp from 0 to 1.9 V through
+5 kOhm against 1.98 V, stopped near 1.1 V at -40, 27 and 105 C, and it ran with rs left out. The kit's rs of
+900e-12 becomes picoohms at the drawn area. The ps2dn card, whose anode is on ground, ran on the same ramps.
+atten therefore carries a copy of the pw2dn card with rs left out and every other parameter as the kit gives it.
+This stall is not the one at the forward sidewall knee, which leaving out rs does not cure.
