@@ -14,17 +14,22 @@ XCf3 vx vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XNaz vx p1e vout pw_az sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XPaz vx p1e_b vout nw_az sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* S_az wells, on vout in track and on their rails in hold
+* S_az wells, on vx and vout in track and on their rails in hold
 * While vx moves, the channels of S_az pull p1e and p1e_b a few mV past the rails for over 1 ns, so no thin gate
 * on them may face a body on a rail in track. A body left on vout in hold would be forward-biased by the held
 * output, so each well goes back to its rail when S_az opens.
 
-* vout ties, thin lvt at S_az's own length
-* A tie can lift its well only to one threshold below the gate, which is where S_az turns on, so the well cannot
-* pass vx before S_az has pulled vx to vout. The widths keep both wells within 0.2 V of vout under 1 ns input
-* edges in track. The PMOS is twice the NMOS for its lower mobility.
+* track ties
+* A tie can lift its well only to one threshold below the gate, which is about where S_az turns on, so the well
+* cannot pass vx or vout before S_az has pulled them together. The vout ties are lvt at S_az's own length.
+* Under 1 ns input edges in track vx leads vout by up to 0.25 V at ss_hot, which forward-biased a well on vout
+* alone by as much against vx, so the vx ties pull each well toward the middle. They are plain devices, because
+* in hold they sit at zero gate drive on the floating vx, where an lvt tie leaked 1.5 uA at ff_hot.
+* The PMOS ties are twice the NMOS for the lower mobility.
 XNpw_vout pw_az p1e vout pw_az sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNpw_vx pw_az p1e vx pw_az sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XPnw_vout nw_az p1e_b vout nw_az sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPnw_vx nw_az p1e_b vx nw_az sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * rail ties, thick because their gates face the rails
 * Sized to put each well within 50 mV of its rail in under 1 ns, well ahead of the hold kick.

@@ -128,13 +128,20 @@ same value. p1e_b was dragged below ground in the same way against a PMOS body o
 would only have moved the worst pair onto S_az.
 
 Each half of S_az now sits in its own well, the NMOS in an isolated p-well over a deep n-well on vdd and the
-PMOS in its own n-well. In track a thin lvt tie of S_az's length, gated like its half of S_az, puts each well on
-vout. In hold a thick tie puts it back on its rail, because a body left on vout would be forward-biased by the
-held output. Every device of the p1e and p1e_b drivers after track_on is thick. With this, the stress bench at
-ss_cold, ss_hot and ff_hot and the junction bench at ff_hot found no thin pair of S_az, its ties or the drivers
-held past 1.9800 V (S_az itself at most 1.72 V), and the junctions of S_az and its ties at most 0.10 V forward
-in the steady runs and 0.19 V under the input edges. The body effect of S_az is gone as well, so az_ron fell
-from 504 to 174 Ohm at ss_cold.
+PMOS in its own n-well. In track, thin ties gated like their half of S_az put each well on vout and vx. In hold
+a thick tie puts it back on its rail, because a body left on vout would be forward-biased by the held output.
+Every device of the p1e and p1e_b drivers after track_on is thick. With this, the stress bench at tt, ss_cold,
+ss_hot and ff_hot and the junction bench at ss_hot and ff_hot found no thin pair of S_az, its ties or the
+drivers held past 1.9800 V (S_az and its ties at most 1.71 V), and the junctions of S_az and its ties at most
+0.11 V forward in the steady runs and 0.17 V under the input edges. The body effect of S_az is gone as well,
+so az_ron fell from 504 to 209 Ohm at ss_cold.
+
+The first wells had lvt ties to vout alone. Under the input edges of the junction bench at ss_hot, vx fell up to
+0.25 V ahead of vout, and the drain junction of S_az on vx was forward-biased by 0.27 V against a p-well on
+vout. Wider vout ties left 0.26 V, because the p-well already followed vout closely. Ties from each well to vx
+as well took it to 0.18 V, but as lvt devices they leaked 1.5 uA out of the floating vx in hold at ff_hot (an
+operating point of atten alone), since in hold they sit at zero gate drive against a well on its rail. Plain
+devices of 0.5 um length leak about 30 pA there, and with them the junction read 0.17 V.
 
 The first cut kept the thin first stage and the transmission gate from track_on. In the stress bench at ss_hot,
 p1e_b was pulled 28 mV below ground through the weaker thick pull-down while vx fell, and its recovery coupled
@@ -150,3 +157,5 @@ small, although the junction was 0.64 V reverse-biased. The card alone, on a ram
 900e-12 becomes picoohms at the drawn area. The ps2dn card, whose anode is on ground, ran on the same ramps.
 atten therefore carries a copy of the pw2dn card with rs left out and every other parameter as the kit gives it.
 This stall is not the one at the forward sidewall knee, which leaving out rs does not cure.
+With the kit's card the operating point of the az_ron bench at ss_cold also put the p-well at 2.08 V, above the
+supply, and read 174 Ohm.
