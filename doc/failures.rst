@@ -132,7 +132,7 @@ PMOS in its own n-well. In track, thin ties gated like their half of S_az put ea
 a thick tie puts it back on its rail, because a body left on vout would be forward-biased by the held output.
 Every device of the p1e and p1e_b drivers after track_on is thick. With this, the stress bench at tt, ss_cold,
 ss_hot and ff_hot and the junction bench at ss_hot and ff_hot found no thin pair of S_az, its ties or the
-drivers held past 1.9800 V (S_az and its ties at most 1.71 V), and the junctions of S_az and its ties at most
+drivers held more than 3 uV past the supply (S_az and its ties at most 1.71 V), and the junctions of S_az and its ties at most
 0.11 V forward in the steady runs and 0.17 V under the input edges. The body effect of S_az is gone as well,
 so az_ron fell from 504 to 209 Ohm at ss_cold.
 
@@ -141,7 +141,10 @@ The first wells had lvt ties to vout alone. Under the input edges of the junctio
 vout. Wider vout ties left 0.26 V, because the p-well already followed vout closely. Ties from each well to vx
 as well took it to 0.18 V, but as lvt devices they leaked 1.5 uA out of the floating vx in hold at ff_hot (an
 operating point of atten alone), since in hold they sit at zero gate drive against a well on its rail. Plain
-devices of 0.5 um length leak about 30 pA there, and with them the junction read 0.17 V.
+devices of 0.5 um length leak about 30 pA there, and with them the junction read 0.17 V. Their off-state
+conductance on vx still raised the noise estimate at ff_hot from 476.8 to 487.7 uV, because the noise bench
+integrates from 1 Hz. Ties of 1 um length read 483.5 uV and 0.20 V at the junction, and at half that width
+478.7 uV and 0.23 V, so the 0.5 um ties were kept for the junction margin.
 
 The first cut kept the thin first stage and the transmission gate from track_on. In the stress bench at ss_hot,
 p1e_b was pulled 28 mV below ground through the weaker thick pull-down while vx fell, and its recovery coupled
