@@ -45,6 +45,9 @@ XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 p
 XLH1 lift g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XLH2 pg kick_b lift bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNL lift g pg pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* lift ballast: the falling gate at hold entry kicked lift 0.35 V below the p-well through the gate
+* capacitance of XLH1 and XNL before the stack pulled it up to bt.
+XCL lift bt sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * pg clamp to the boost node, on late in hold
 * While the supply ramps the boost node is not charged yet, and the rising kick lifts pg above it. This

@@ -45,6 +45,7 @@ set capacitors {
     XCK   9  pg   kick  XMP
     XCGI  8  gi   bb    XMP
     XCGO  8  go   gob   XMP
+    XCL   4  lift bt    XLH1
 }
 
 set ports {in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss}
