@@ -20,7 +20,9 @@ XCB bt bb sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 XCBB bb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * precharge
-XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Short: with a source near 1.2 V its threshold is about 1.3 V at -40 C, and at l = 2 it put back only
+* 0.17 V of the boost charge in a 500 ns hold at ss_cold.
+XNP bt dbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * bottom plate hold and follower
 XNBH bb hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -30,7 +32,7 @@ XNBF bb g in pw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58
 XNG g hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * top-plate PMOS and level shifter
-XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * Long and weak: the pull-up stack holds pg at bt in hold, and this device only keeps it there. At l = 1 it
 * lifted pg back from the kick before the gate had risen, and the switch stayed off at ss_cold, 1.62 V.
 XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -44,19 +46,12 @@ XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 p
 * input; between two off PMOS it was stranded a threshold above the boost node.
 XLH1 lift g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XLH2 pg kick_b lift bt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XNL lift g pg pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* lift ballast: the falling gate at hold entry kicked lift 0.35 V below the p-well through the gate
-* capacitance of XLH1 and XNL before the stack pulled it up to bt.
-XCL lift bt sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* pg clamp to the boost node, on late in hold
-* While the supply ramps the boost node is not charged yet, and the rising kick lifts pg above it. This
-* holds pg at bt wherever bt sits below vdd less a threshold, and is off once bt is precharged.
-XNC pg hold_b bt vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Narrow: at hold entry its channel charge kicked lift 0.4 V below the p-well when it was 1 um wide.
+XNL lift g pg pw sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * turn-on kick
 * pg falls with kick at track start, so the top-plate PMOS turns on at any input.
-XCK pg kick sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCK pg kick sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Wide pull-down: in track every input edge moves pg, and the kick capacitor drives its charge into kick,
 * which must stay within 0.3 V of ground.
 XK2n kick kick_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58

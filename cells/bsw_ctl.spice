@@ -50,12 +50,17 @@ XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.
 XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* kick_b, one stage behind hold_g so that the gate pull-down is off before pg falls
-* The slow output edge lets the top-plate PMOS feed the gate while pg falls, which limits the undershoot on g.
+* kick_b, NOR(not en, hold_g): down as soon as en falls, up only once the gate pull-down is off
+* At hold entry the rising kick lifts pg before the gate falls, so the top-plate PMOS is off first. With
+* the kick after the gate, the falling gate coupled pg and lift 0.4 V below the p-well at ss_cold.
 * Thick oxide: kick_b drives the gate of the pg pull-up stack, whose drain and source swing with the boost
 * node, and the gate coupling held a 1.8 V driver 11 mV past the rail for over 1 ns at 1.98 V.
-XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XKinv en_fast_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XKinp en_fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XK1a kick_b en_fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XK1b kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XK1c kick_mid hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XK1d kick_b en_fast_b kick_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
 * en_late falls last, so it is on top.
@@ -127,4 +132,6 @@ Cw24 pre_nor vss 5f
 Cw25 pre_mid vss 5f
 Cw25l pre_low vss 5f
 Cw26 pre_b vss 5f
+Cw27 kick_mid vss 5f
+Cw27e en_fast_b vss 5f
 .ends

@@ -7,7 +7,7 @@ set devices {
     XD2   nfet 1    0.5 vdd   dbl    dblx  vss
     XD3   nfet 0.42 0.5 vdd   vdd    dbl   vss
     XD4   nfet 0.42 0.5 vdd   vdd    dblx  vss
-    XNP   nfet 0.42 2   bt    dbl    vdd   vss
+    XNP   nfet 1    0.5 bt    dbl    vdd   vss
     XNPI  nfet 0.42 1   vdd   vdd    gi    vss
     XNPO  nfet 0.42 1   vdd   vdd    go    vss
     XNBHO nfet 0.42 1   gob   hold_b vss   vss
@@ -17,17 +17,16 @@ set devices {
     XTG   nfet 4    0.5 gtie  hold_g vss   vss
     XNWH  nfet 6    0.5 pw    hold_w vss   vss
     XNG   nfet 6    0.5 g     hold_g vss   vss
-    XNC   nfet 1    0.5 pg    hold_b bt    vss
     XTI   nfet 4    0.5 tin   go     pw    pw
     XSI   nfet 4    0.5 in    gtie   tin   pw
     XNBF  nfet 12   0.5 bb    g      in    pw
     XMS   nfet 12   0.5 out   g      in    pw
     XNPG  nfet 2    0.5 pg    g      in    pw
-    XNL   nfet 1    0.5 lift  g      pg    pw
+    XNL   nfet 0.42 0.5 lift  g      pg    pw
     XNBFO nfet 4    0.5 gob   g      out   pw
     XSO   nfet 4    0.5 out   gtie   tout  pw
     XTO   nfet 4    0.5 tout  gi     pw    pw
-    XMP   pfet 6    0.5 g     pg     bt    bt
+    XMP   pfet 10   0.5 g     pg     bt    bt
     XMLS  pfet 0.42 4   pg    g      bt    bt
     XLH1  pfet 4    0.5 lift  g      bt    bt
     XLH2  pfet 4    0.5 pg    kick_b lift  bt
@@ -42,10 +41,9 @@ set capacitors {
     XCD1  7  dbl  pre   XD1
     XCD2  7  dblx pre_b XD1
     XCB   34 bt   bb    XTI
-    XCK   9  pg   kick  XMP
+    XCK   12 pg   kick  XMP
     XCGI  8  gi   bb    XMP
     XCGO  8  go   gob   XMP
-    XCL   4  lift bt    XLH1
 }
 
 set ports {in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss}

@@ -6,9 +6,10 @@ Junction forward bias covers every MOS source and drain against its body and eve
 
 The steady and edge cases start from the DC operating point, in which the boost capacitors hold no
 charge and the latches sit where the solver left them. The circuit never passes through that state after
-power-up, so these cases are judged from the end of the first clock period and print the first period
-apart. The power-up case ramps the supply with the input already present and is judged over the whole
-run.
+power-up. The hold-off of the clock generator keeps the enables low through the first period, so the
+first turn-on, still on a boost capacitor charged from that state, falls in the second. These cases are
+judged from the end of the second period and print the first two apart. The power-up case ramps the
+supply with the input already present and is judged over the whole run.
 """
 
 import argparse
@@ -24,7 +25,7 @@ from measure.raw import RawError, read_raw
 HOLD_WINDOW = 1e-9
 GRID_STEP = 10e-12
 V18_LIMIT = 1.98
-JUDGE_FROM = 1e-6
+JUDGE_FROM = 2e-6
 
 
 class StressError(Exception):
@@ -129,9 +130,9 @@ def needed_nets(devices):
 
 
 STIMULUS = {
-    # steady input, 3 periods
-    "steady0": ("3u", "dc 0", "1k"),
-    "steady347": ("3u", "dc 3.47", "1k"),
+    # steady input, 4 periods
+    "steady0": ("4u", "dc 0", "1k"),
+    "steady347": ("4u", "dc 3.47", "1k"),
     # full-scale edges in track and in hold from a low source impedance
     "edges": ("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)", "50"),
     # supply ramp with the input already present, clock from 0.5 us
