@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/sampler.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test layout signoff check pending crossings mismatch
+.PHONY: all run test layout signoff check pending crossings mismatch powerup
 
 all: check
 
@@ -42,3 +42,7 @@ crossings: layout
 mismatch: layout
 	signoff run mismatch/mismatch.toml -j 4
 	@cat build/signoff/mismatch/spec/table.md
+
+powerup: layout
+	signoff run powerup/powerup.toml -j 2
+	@cat build/signoff/powerup/spec/table.md

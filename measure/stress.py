@@ -137,6 +137,9 @@ STIMULUS = {
     "edges": ("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)", "50"),
     # supply ramp with the input already present, clock from 0.5 us
     "powerup": ("3u", "dc 3.3", "1k"),
+    # the same with a 20 us ramp, and with a 200 ns ramp and the clock 5 us late
+    "powerup_slow": ("24u", "dc 3.3", "1k"),
+    "powerup_late": ("8u", "dc 3.3", "1k"),
     # the ADC's array switched, holding the previous sample: 0 V, then 3.47 V
     "sar": ("4u", "pwl(0 0 1.75u 0 1.751u 3.47)", "1k"),
 }
@@ -147,11 +150,15 @@ SWITCHED_ARRAY = {"sar"}
 # Cases judged from the first instant. They start from the operating point with the supply at 0, so the
 # input has charged the deep n-wells and the input filter before the supply ramps. From all nodes at 0
 # instead, the input steps at t = 0 and its edge lifts the p-wells through the well capacitance.
-POWER_UP = {"powerup"}
+POWER_UP = {"powerup", "powerup_slow", "powerup_late"}
+RAMP = {"powerup_slow": 20e-6}
+CLOCK_DELAY = {"powerup_late": 5e-6}
 
 
 def write_deck(path, header, cells, root, supply, case, nets):
     stop, source, resistance = STIMULUS[case]
+    ramp = RAMP.get(case, 200e-9)
+    delay = CLOCK_DELAY.get(case, 0.5e-6) if case in POWER_UP else 0
     lines = [
         f"Stress run {case} at {supply} V",
         ".option num_threads=1",
@@ -159,10 +166,10 @@ def write_deck(path, header, cells, root, supply, case, nets):
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f"Vdd vdd 0 pwl(0 0 200n {supply})" if case in POWER_UP else f"Vdd vdd 0 {supply}",
-        f"Vclk clk_a 0 pulse(0 {supply} {0.5e-6 if case in POWER_UP else 0} 1n 1n 499n 1u)",
+        f"Vdd vdd 0 pwl(0 0 {ramp:g} {supply})" if case in POWER_UP else f"Vdd vdd 0 {supply}",
+        f"Vclk clk_a 0 pulse(0 {supply} {delay:g} 1n 1n 499n 1u)",
         "Vref vref_a 0 1.65",
-        f"Vsel sel_a 0 pwl(0 0 200n {supply})" if case in POWER_UP else f"Vsel sel_a 0 {supply}",
+        f"Vsel sel_a 0 pwl(0 0 {ramp:g} {supply})" if case in POWER_UP else f"Vsel sel_a 0 {supply}",
         f"Vin vsrc_a 0 {source}",
         f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={resistance}"
         + (" cload=1f" if case in SWITCHED_ARRAY else ""),
