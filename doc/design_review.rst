@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below is a case they worked through by hand. A second reading of the
-plan added three cases (R-1 to R-3), and the review of the first whole circuit added RV-4 and RV-7. The last column says which test or run covers the finding now, and which
-finding waits for a later part. Where a run is named, its figure is in the table of results of the README.
+plan added three cases (R-1 to R-3). The first whole circuit was then read as netlists and waveforms
+(RV-1 to RV-8), and the plan as changed by it went to a fresh reviewer (RV-9 to RV-14). The last column says
+which test or run covers the finding now, and which finding waits for a later part. Where a row is named, its
+figure at every corner is in the table of results of the README.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +147,33 @@ finding waits for a later part. Where a run is named, its figure is in the table
        for a slow edge of its own (3.48 ns at tt).
      - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). The valid output and its rule belong to
        the sequencer, which is not built yet, and stand in the pending list.
+   * - RV-1
+     - Full-scale 1 ns input edges from 50 Ohm in track forward-biased eight junctions of the switch, worst
+       1.05 V at tt: the gate, the tie gate and the lift node could only follow the boost node down through
+       devices gated by pg, which lagged the input, and equal ties held the p-well midway between in and
+       out.
+     - serious
+     - Cross-coupled p-well ties, each in series with a device that is on only in track, with their gates
+       lifted above the driving terminal; a wider pg follower and kick pull-down; the lift node held on pg
+       in track. An input filter (about 2 kOhm and 1.8 pF) slows the edges at the switch to a few ns. The
+       attempts are in the design failures.
+     - Own row junction_forward at every corner at its own supply (edges and the switched-array case), and
+       junction_pairs_1v8 and junction_pairs_5v on the same runs.
+   * - RV-2
+     - The ss_cold junction run stalled at the forward sidewall knee of the pw2dn diode and held CI until
+       the 30-minute time-out.
+     - serious
+     - Every well junction stays below the knee of its temperature in the junction run. The card is not
+       patched beyond the rs = 0 of the kit's own pw2dn_noresistor variant (see RV-8).
+     - Every corner of junction_forward finishes in the CI run.
+   * - RV-3
+     - S_az's channel drove current into p1e while vx moved at track start, and the thin pull-up held p1e
+       3.75 mV past 1.98 V for over 1 ns.
+     - serious
+     - S_az in its own wells, tied to vout in track and to the rails in hold; every device of the p1e and
+       p1e_b chains thick oxide; the same rule for the other drivers that a moving 5 V load or a slow ramp
+       lifts past a rail.
+     - Locked row stress_1v8 at every corner, and own row junction_pairs_1v8 under input edges.
    * - RV-4
      - The track noise on vx was weighted by 1 + (Cs + Cp)/Cf at the output, with kT/Cs added on top. Charge
        on the floating vx node reaches the output as ((Cs + Cp + Cf) dvx - Cs dtop - Cf dvout)/Cf, so
@@ -161,6 +190,22 @@ finding waits for a later part. Where a run is named, its figure is in the table
        tt, 283 uV at ss_hot and ss_cold. Own row ``noise_charge`` runs the same combination on a passive
        network against kT times the vx capacitance (0.04 %), and tests/test_noise.py runs it with the sign of
        each node or the sense gain changed, which moves it by 15 % or more. Covered now.
+   * - RV-5
+     - Power-up was judged nowhere, and at tt the reference switch's level shifter went 0.80 V forward at
+       the first clock edge.
+     - serious
+     - The clock generator holds the enables low until a p2 and the next p1 have passed, and the precharge
+       of each switch is clocked from its own phase meanwhile (RV-13).
+     - Own rows powerup_junction, powerup_pairs_1v8 and powerup_pairs_5v over the whole start-up run. Not
+       met: the junction row still reads about 0.7 V while the supply ramps, and stands in the pending list.
+       The 20 us ramp and the late clock are run by make powerup and recorded in doc/crossings.rst.
+   * - RV-6
+     - The switch-step junction row read a hand-picked node list, and the steady junction at 1.98 V was
+       judged by no row.
+     - minor
+     - The step bench saves every node, and measure.stress judges every junction of every device of the
+       switch pair.
+     - Own rows bsw_junction and stress_junction; tests/test_stress.py for the step judgement.
    * - RV-7
      - The noise and loop benches fed top through switch resistances copied from other runs (500 Ohm, and
        1.5 kOhm in all).
@@ -170,3 +215,51 @@ finding waits for a later part. Where a run is named, its figure is in the table
        (1 kOhm in track, 100 Ohm in hold) plus that value before the small-signal runs.
      - Locked rows ``noise``, ``pm_track`` and ``pm_hold``. The switch read 341 Ohm at ff_hot and 335 Ohm at
        ss_cold, and the own row ``bsw_ron`` reads 339 Ohm at 1.65 V at ff_hot. Covered now.
+   * - RV-8
+     - Edited copies of the kit's well diode cards sat in the switch cell.
+     - minor
+     - The deep n-well diode is the kit's card. The kit's p-well card stalls ngspice at zero bias through
+       its rs (bsw_ron at tt, with the first cut too), so the p-well diode is the kit's card with rs = 0, as
+       the kit's own pw2dn_noresistor variant is. Magic extracts no well diode, so both sit in the upper
+       level at the drawn areas.
+     - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas to the GDS.
+   * - RV-9
+     - Cross ties gated straight by in and out conduct while the p-well is grounded and pull a terminal to
+       ground.
+     - serious
+     - Each cross tie is in series with a device gated by the tie gate, which is on only in track after the
+       slow release.
+     - Locked rows function and offset at every corner, and junction_forward.
+   * - RV-10
+     - Plain and cross ties together hold the p-well midway while in - out lies below the cross ties'
+       threshold.
+     - serious
+     - No plain tie is left. The cross-tie gates are lifted by about a threshold from small precharged
+       capacitors on the bottom plate and on out.
+     - junction_forward at ss_cold, which finishes.
+   * - RV-11
+     - S_az with its body on vout in hold is forward-biased by up to 0.61 V, and a native thick NMOS leaks
+       at 105 C.
+     - serious
+     - Wells tied to vout only in track and to the rails in hold.
+     - junction_forward, inl and settling at every corner.
+   * - RV-12
+     - The ADC's array reconnected before p1e falls shares its charge into the sampled node.
+     - serious
+     - The array is connected no earlier than 20 ns after the falling clk, as the README's interface to the
+       ADC states.
+     - Own row settling_sar (0 V then 3.47 V) at every corner, and the switched-array case of the stress and
+       junction runs.
+   * - RV-13
+     - Enables held low at power-up leave the doubler unclocked, so the boost capacitor stops at 0.4 to 0.7
+       V.
+     - serious
+     - The precharge NOR of each switch takes its own phase (p1 or p2) as a third input, so the doubler is
+       clocked every period. The hold-off releases after a p2 and the next p1.
+     - Locked row startup and the planted fault doubler_top_plate; own powerup rows.
+   * - RV-14
+     - A pumped boost capacitor breaks the 5.4 V gate budget at 3.47 V, and a falling input drags the thin
+       drivers of the switch's hold signals below ground.
+     - minor
+     - The stress runs hold 3.47 V for four periods in a row, and the drivers follow the RV-3 rule.
+     - Locked rows stress_5v and stress_1v8 at every corner.

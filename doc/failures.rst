@@ -6,12 +6,14 @@ design now.
 
 Well diodes stall the transient
 -------------------------------
-The kit's pw2dn and ps2dn cards carry a series resistance of 900e-12, which at an area of a few hundred
-square microns becomes picoohms. With the p-well at zero bias against the deep n-well, which is the whole of
-track, ngspice cut its time step to femtoseconds at the first hold entry of the whole circuit and never
-finished an 8 us run. The bootstrapped switch now carries local copies of the two junction cards with the
-series resistance left out (``bsw_pw2dn`` and ``bsw_ps2dn`` in cells/bsw.spice). Every other parameter is the
-kit's. The whole circuit then runs at about 4.6 CPU-seconds a simulated microsecond.
+The kit's pw2dn card carries a series resistance of 900e-12, which at an area of a few hundred square
+microns becomes picoohms. With the p-well at zero bias against the deep n-well, which is the whole of track,
+ngspice cut its time step to femtoseconds and never finished the run. The first cut carried local copies of
+both junction cards without it. The kit's own cards were tried again with the split switch: bsw_ron at tt
+stalled 11 ns after enable, when the p-well ties reached zero bias, and the first cut's switch with the kit's
+cards stalled at the same point. The p-well diode is therefore the kit's card with rs = 0, as in the kit's own
+pw2dn_noresistor variant (``bsw_pw2dn`` in cells/bsw.spice), and the deep n-well diode is the kit's ps2dn card
+as it is.
 
 Floating stack nodes in the clock generator
 -------------------------------------------
@@ -48,9 +50,11 @@ The start of every run read as stress
 -------------------------------------
 From all nodes at 0, the first edge of every phase drove junctions and 1.8 V devices far past their limits for
 a few ns (about 1 V of forward bias on the top-plate level shifter) while the boost and doubler nodes charged.
-This is start-up, not the steady stress that the stress row bounds. measure.stress now judges from 1 us on and
-prints the figures of the whole run beside them, marked as not judged; tests/test_stress.py holds a peak before
-and after that instant.
+This is start-up, not the steady stress that the stress row bounds. measure.stress judged from 1 us on and
+printed the figures of the whole run beside them, marked as not judged; tests/test_stress.py holds a peak
+before and after that instant. Since the power-up hold-off came in, the first turn-on falls in the second
+period, still on a boost capacitor charged from the operating point, so the steady and edge cases are judged
+from 2 us on (see the entry on the drawn core). Power-up itself has its own rows.
 
 Gate coupling from the boost node into 1.8 V drivers
 ----------------------------------------------------
@@ -162,3 +166,62 @@ atten therefore carries a copy of the pw2dn card with rs left out and every othe
 This stall is not the one at the forward sidewall knee, which leaving out rs does not cure.
 With the kit's card the operating point of the az_ron bench at ss_cold also put the p-well at 2.08 V, above the
 supply, and read 174 Ohm.
+
+Junction forward bias under fast input edges
+--------------------------------------------
+The junction run (full-scale 1 ns edges from 50 Ohm, in track and in hold, each corner at its own supply) read
+1.05 V at tt with the first cut. Each attempt below was run with ``signoff sim`` on the junction bench.
+
+1. Cross-coupled p-well ties, each in series with a device gated by the tie gate, the tie gates lifted by the
+   full supply (from the switch gate and from a small boost capacitor on out), a wider pg follower and kick
+   driver, and the lift node held on pg by its own NMOS in track: 0.60 V at tt. The middle node between a
+   cross tie and its series device was left floating at hold entry and coupled 0.6 V below the p-well, and the
+   ties of both terminals still held the p-well between in and out while out lagged.
+2. Tie gates lifted by about a threshold only, from capacitors precharged through diode-connected devices:
+   0.39 V at tt, then 0.46 V with wider ties. On a 3.5 V/ns edge the lifted gates and the bottom plate lag the
+   input themselves, so no tie network kept pace.
+3. An input filter in the macro (res_high_po, about 2 kOhm, and a 30 x 30 um MIM, about 1.8 pF): the switch
+   sees edges of a few ns, and the edges read 0.06 V at tt. The remaining figure was the bottom plate dipping at
+   hold entry, where the gate pull-down drains the boost node through the top-plate PMOS (0.43 V at ff_hot).
+   A 16 x 16 um bottom-plate ballast and a stronger gate pull-down brought the schematic to 0.26 V at ff_hot,
+   0.27 V at ss_cold, 0.17 V at ss_hot and 0.19 V at tt, and the ss_cold run finishes. The filter costs 1000
+   um^2 and a 6 ns pole with the 1 kOhm source, far above the signal band.
+
+The trapezoidal rule finishes the ss_cold run again, so the stress runs no longer use Gear.
+
+The drawn core at the cold corner
+---------------------------------
+With the extracted core the switch turned on too slowly at ss_cold (bsw_turn_on about 300 % at 20 ns): the
+40 fF of wiring on pg leaves the turn-on kick with pg at 0.35 V against a boost node at 1.67 V, where the
+top-plate PMOS barely conducts. The kick capacitor went from 9 to 12 um and the top-plate PMOS from 6 to 10 um
+(2.8 %). The larger PMOS then coupled the falling gate at hold entry into pg and lift, 0.42 V below the p-well
+(bsw_junction at ss_cold). Two fixes were tried and not kept: a 4 x 4 um MIM from lift to bt, which the lift
+tie empties into pg at turn-on and so slowed the switch again, and an NMOS clamp from pg to bt late in hold,
+which loaded pg the same way. The kick driver now takes NOR(not en, hold_g), so at hold entry the kick lifts
+pg before the gate falls and the top-plate PMOS is off first (0.27 V). The precharge device was 0.42/2 um: at
+-40 C with its source near 1.2 V it put back 0.17 V of boost charge in a 500 ns hold, so the junction run at
+ss_cold still read 0.44 V on the tie-gate pull-up. At 1/0.5 um it reads 0.26 V.
+
+Power-up
+--------
+Judged over the whole start-up run (200 ns supply ramp, 3.3 V at the input), the junctions read 0.77 V at tt
+with the first cut, at the reference switch's level shifter while the supply ramps and at the first turn-ons,
+on boost capacitors that the doubler had not charged. Attempts, each run with ``signoff sim`` on the powerup
+bench at tt:
+
+1. A hold-off in the clock generator that keeps the enables low until a p2 and the next p1 have passed, with
+   the precharge of each switch clocked from its own phase meanwhile: 0.70 V. The first turn-ons are clean
+   now. What is left happens while the supply itself ramps, when the rising kick node lifts pg above a boost
+   node that no precharge device can charge yet.
+2. An NMOS clamp from pg to the boost node, gated by the bottom-plate hold: 0.60 V, and it was removed again
+   because it slowed turn-on on the drawn core (see above). The run reads 0.74 V at tt without it.
+
+Not met. The next step is a boost node that follows the supply during the ramp (a PMOS precharge from vdd
+gated by the switch gate, which the doubler fault would then no longer reach) or a kick driver supplied from
+the boost node.
+
+Precharge clock stack
+---------------------
+The three-input precharge NOR of the switch logic let its inner nodes float at vdd at track start, and the
+rising inputs kicked them 65 mV past the rail for several ns against the grounded output (2.04 V held at
+ff_hot in the junction run). Its pull-up stack is thick oxide now.
