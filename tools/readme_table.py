@@ -10,21 +10,23 @@ START = "<!-- results:start -->"
 END = "<!-- results:end -->"
 
 
-def main():
+def main(argv):
     root = pathlib.Path(__file__).resolve().parent.parent
-    run = root / "build" / "signoff" / "sampler"
+    # the project root of the run, which may be another clone
+    source = pathlib.Path(argv[1]).resolve() if len(argv) > 1 else root
+    run = source / "build" / "signoff" / "sampler"
     table = (run / "spec" / "table.md").read_text().strip()
     report = json.loads((run / "report.json").read_text())
     verdict = report.get("verdict", "unknown")
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=source, capture_output=True,
                             text=True, check=True).stdout.strip()
     block = "\n".join([
         START,
         f"Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of "
         f"{stamp:%Y-%m-%d %H:%M} UTC on the tree of commit {commit}, verdict {verdict}. "
-        "Every figure is from transistor-level schematic netlists with estimated wire loads; "
-        "nothing is extracted yet.",
+        "Every figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted "
+        "with capacitance only, every other block schematic with estimated wire loads.",
         "",
         table,
         END,
@@ -41,4 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -15,27 +15,34 @@ Miller amplifier.
 
 ## Block diagram
 
-    vin  --[bsw xin,  en_in ]--+
-    vref --[bsw xref, en_ref]--+-- top --||-- vx --+------||------+-- vout (2 pF SAR array)
-    vss  --[S_gnd,    en_gnd]--+     Cs 1 pF       |   Cf 3 x 1 pF  |
-                                                   +--[S_az, p1e]---+
-                                                   +-- amp(-)   out +
-                                          vcm ------- amp(+)    vbn -- bias -- ibias
-    clk, sel_in, sel_gnd, sel_ref -- cgen -- en_in, en_gnd, en_ref, p1e, p1e_b
+    vin  --[filter]--[bsw xin,  en_in, p1]--+
+    vref ------------[bsw xref, en_ref, p2]--+-- top --||-- vx --+------||------+-- vout (2 pF SAR array)
+    vss  ------------[S_gnd,    en_gnd    ]--+     Cs 1 pF       |   Cf 3 x 1 pF  |
+                                                                 +--[S_az, p1e]---+
+                                                                 +-- amp(-)   out +
+                                                        vcm ------- amp(+)    vbn -- bias -- ibias
+    clk, sel_in, sel_gnd, sel_ref -- cgen -- en_in, en_gnd, en_ref, p1e, p1e_b, p1, p2
 
 Track is clk high and hold is clk low. In track S_az shorts Cf and the amplifier sits in unity gain, so vx
 and vout rest at vcm plus the offset. The falling p1e opens S_az and takes the sample on vx. In hold the
 reference switch moves the top plate of Cs to vref, and Cs pushes its charge onto Cf. The selects pick the
 input, ground or the reference for the next sample, and cgen passes them on only while p2 is high.
 
+The input filter (about 2 kOhm of high-resistance poly and a 1.8 pF MIM) slows a full-scale input edge to a
+few ns at the switch, so that the p-well and the nodes on the boost n-well follow it. After power-up cgen
+holds every enable low until a p2 and the next p1 have passed, while the precharge of each switch is clocked
+from its own phase, so the first turn-on finds the boost capacitors charged.
+
 | cell | ports | contents |
 |---|---|---|
-| bsw | in out en vdd vss | bootstrapped 5 V switch, boost MIM, clock doubler, p-well and bottom-plate switches, level shifter with turn-on kick, well diodes |
+| bsw | in out en ck vdd vss | upper level: bsw_ctl, bsw_core and the kit's well diodes at the drawn areas; ck is the phase that clocks its precharge |
+| bsw_core | in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss | every device above vdd, drawn: 5 V switch, boost MIM, clock doubler and precharge, level shifter with turn-on kick, cross-coupled p-well ties with lifted gates, p-well, gate and bottom-plate holds |
+| bsw_ctl | en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss | 1.8 V timing logic and slow delay that order the phases of the core |
 | atten | top vx vout p1e p1e_b en_gnd vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS) |
 | amp | inp inn out vbn vdd vss | NMOS lvt input pair, PMOS mirror, PMOS second stage, 10 pF Miller MIM with a high-poly nulling resistor |
 | bias | ibias vbn vdd vss | diode-connected NMOS for the 10 uA bench current, filtered |
-| cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss | nonoverlap generator, select latches open only in p2, thick-oxide p1e and p1e_b drivers |
-| track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro, with 20 fF estimated wiring on each net between blocks |
+| cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1 p2 vdd vss | nonoverlap generator, select latches open only in p2, power-up hold-off, thick-oxide p1e and p1e_b drivers |
+| track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro with its input filter, and 20 fF estimated wiring on each net between blocks |
 
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
 test-mode sequencer and the real-number model are not built yet (see signoff/pending).
@@ -73,8 +80,13 @@ on-resistance at 3.47 V on its own.
 - vout is still slewing for a few hundred ns after hold starts, so no edge early in hold is a sampling
   instant. The valid output of the test-mode sequencer, when built, qualifies the sample taken at the next
   rising clk; it is not a strobe.
-- The 2 pF SAR array may be connected or disconnected at any time. With 0.2 pF on vout through a whole run, vx
-  stayed inside the rails at both supply extremes (the run is named in the design review, R-2).
+- The ADC disconnects its 2 pF array in track while it converts, and may connect it again, holding the
+  previous sample's charge, from 20 ns after the falling clk until the rising clk at which it samples. Connected
+  before p1e falls, it would share its charge through S_az into the sampled node. The own row `settling_sar`
+  and the switched-array case of the stress and junction runs hold the macro to this, with a 0 V sample
+  followed by 3.47 V.
+- After power-up the first enabled sample is the one after the first p2 and p1 of the running clock, so the
+  ADC must discard the samples of the first two clock periods.
 
 ## Results
 
@@ -128,9 +140,12 @@ corners to every bench and judges every figure against the specification's locke
 the last line of a `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
-    make run      # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
-    make layout   # the drawn switch core into build/layout
-    make check    # unit tests, the layout, signoff run on signoff/sampler.toml and signoff/bsw.toml, open items
+    make run        # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
+    make layout     # the drawn switch core into build/layout
+    make check      # unit tests, the layout, signoff run on signoff/sampler.toml and signoff/bsw.toml, open items
+    make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
+    make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
+    make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
 commit 5732932 took 53 minutes on 8 cores and 203 CPU-minutes, against the architecture's 25 minutes and 100
@@ -145,9 +160,10 @@ runs one bench at one corner while working.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the script that draws the switch core |
+| crossings/, mismatch/, powerup/ | configurations of the runs made outside CI, recorded in doc/crossings.rst |
 | benches/ | ngspice testbenches, one a row, and the fixture that wraps track_hold in its bench sources |
 | measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, and the planted faults in tests/faults/ |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the runs made outside CI, and the layout picture |
 | tools/ | the script that copies the table of results into this file, and the one that draws the layout picture |
