@@ -215,10 +215,15 @@ bench at tt:
    node that no precharge device can charge yet.
 2. An NMOS clamp from pg to the boost node, gated by the bottom-plate hold: 0.60 V, and it was removed again
    because it slowed turn-on on the drawn core (see above). The run reads 0.74 V at tt without it.
+3. The kick pull-up supplied from the boost node through two PMOS in the boost n-well, gated by kick_b and by
+   the switch gate, so that kick never rises above bt: 0.51 V at tt. At hold entry, though, kick then rose
+   to the boost node at vin + vdd and threw pg far above it, and the step bench at ss_cold read 45 % turn-on
+   error and 0.58 V of junction bias. It was removed.
 
-Not met. The next step is a boost node that follows the supply during the ramp (a PMOS precharge from vdd
-gated by the switch gate, which the doubler fault would then no longer reach) or a kick driver supplied from
-the boost node.
+Not met after three attempts. What is left is the supply ramp itself, while no precharge device conducts
+yet and the kick node rises with the supply. The next step would be a boost node that follows the supply
+during the ramp, for example a PMOS precharge from vdd gated by the switch gate, which the planted doubler
+fault would then no longer reach.
 
 Precharge clock stack
 ---------------------
