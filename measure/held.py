@@ -14,6 +14,8 @@ import numpy as np
 from measure.raw import RawError, read_raw
 
 BEFORE_EDGE = 2e-9
+# benches/settle_one.sp stretches track and hold from here on
+SINGLE_UNIT_SPLIT = 13.9e-6
 ENABLE_LOOKBACK = 5e-9
 FULL_SCALE_STEP = 1.0
 
@@ -153,6 +155,16 @@ def settle_error_mv(normal, stretched, later=5):
     return 1e3 * worst, parts
 
 
+def split_at(found, split):
+    """Samples of a single-unit settling run: those held before `split` at 1 MS/s, and the stretched ones
+    after it, led by the last 1 MS/s sample so that the first stretched sample follows a step."""
+    normal = [sample for sample in found if sample.t_hold < split]
+    stretched = [sample for sample in found if sample.t_hold >= split]
+    if not normal or not stretched:
+        raise MeasureError(f"no samples on both sides of {split:.4g} s")
+    return normal, [normal[-1]] + stretched
+
+
 def inl_mv(found, levels=33):
     """Input-referred INL after end-point correction, over the last `levels` samples."""
     if len(found) < levels:
@@ -235,7 +247,7 @@ def _print_samples(found):
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m measure.held track|settle|inl|offgain|startup|power [DIR]", file=sys.stderr)
+        print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power [DIR]", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
@@ -249,6 +261,14 @@ def main(argv):
             normal, stretched = samples(wave, "a"), samples(wave, "b")
             _print_samples(normal)
             _print_samples(stretched)
+            worst, parts = settle_error_mv(normal, stretched)
+            for label, (later, slow) in parts.items():
+                print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")
+            print(f"err_mv = {worst:.4f}")
+        elif bench == "settle_one":
+            found = samples(wave)
+            _print_samples(found)
+            normal, stretched = split_at(found, SINGLE_UNIT_SPLIT)
             worst, parts = settle_error_mv(normal, stretched)
             for label, (later, slow) in parts.items():
                 print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")

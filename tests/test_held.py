@@ -73,6 +73,26 @@ def test_settle_takes_the_worse_reference_and_direction():
     assert worst == pytest.approx(0.8)
 
 
+def timed(t_hold, vin, vout):
+    return Sample(t_hold, t_hold + 0.5e-6, "in", vin, 1.65, 1.8, vout)
+
+
+def test_split_leads_the_stretched_samples_with_the_last_normal_one():
+    found = [timed(0.5e-6, 0, 0.35), timed(1.5e-6, 3.3, 1.45), timed(16e-6, 3.3, 1.4502),
+             timed(21e-6, 0, 0.3501)]
+    normal, stretched = held.split_at(found, 13.9e-6)
+    assert [sample.t_hold for sample in normal] == [0.5e-6, 1.5e-6]
+    assert [sample.t_hold for sample in stretched] == [1.5e-6, 16e-6, 21e-6]
+
+
+def test_split_fails_with_nothing_on_one_side():
+    found = [timed(0.5e-6, 0, 0.35), timed(1.5e-6, 3.3, 1.45)]
+    with pytest.raises(MeasureError):
+        held.split_at(found, 13.9e-6)
+    with pytest.raises(MeasureError):
+        held.split_at(found, 0.1e-6)
+
+
 def test_settle_fails_without_a_step():
     flat = [sample(0, 0.35)] * 8
     with pytest.raises(MeasureError):

@@ -1,0 +1,118 @@
+Runs outside CI
+===============
+
+These runs are too long or too many for CI and were made once, each with its make target and on the tree of
+the commit named with it. They use the drawn and extracted switch core unless the run says otherwise.
+
+Crossings
+---------
+
+CROSSINGS_TABLE
+
+Mismatch
+--------
+
+``make mismatch`` runs settling, INL and the step of the held output at vin = vref over 10 fixed-seed
+mismatch samples at tt. The last figure is what S_az and the switches leave on vx, referred to the input:
+at vin = vref the top plate ends where it started, so the held output moves against the end of track only
+by that charge. The run was made on the tree of commit 6e30504, with the switch core still simulated from
+its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - settling after a full-scale step, every mismatch sample
+     - at most 0.54
+     - 3.6138
+     - mV
+     - tt sample 7
+     - 0.2498
+     - 3.6138
+     - missed on the schematic
+   * - input-referred INL over 33 levels, every mismatch sample
+     - at most 3.2
+     - 0.0662
+     - mV
+     - tt sample 5
+     - 0.0345
+     - 0.0662
+     - met on the schematic
+   * - input-referred step of the held output against the end of track at vin = vref, every mismatch sample
+     - at least -15, at most 15
+     - -11.947
+     - mV
+     - tt sample 5
+     - -11.947
+     - -11.402
+     - met on the schematic
+
+INL and the injection are met in every sample. The settling row is not, and the figure is not a settling
+error: the settling bench compares the sample after a step with the same sample taken by a second unit with
+track and hold stretched, and under mismatch that unit has its own offset. Every sample agrees with its own
+sample five periods later within 0.024 mV (up and down), and the whole of the miss is the difference
+against the stretched unit (0.07 to 3.6 mV). A settling check under mismatch needs the stretched reference
+taken by the same unit, later in the same run. That bench is not built, and the row stands in the pending
+list.
+
+Power-up
+--------
+
+``make powerup`` runs the power-up case of the stress command with a 20 us supply ramp, and with a 200 ns
+ramp and the clock starting 5 us late, both at tt with 3.3 V already at the input and judged over the whole
+run. The run was made on the tree of commit 4750790.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - largest forward bias of any junction over a 20 us supply ramp with 3.3 V at the input
+     - at most 0.3
+     - 0.5876
+     - V
+     - tt
+     - 0.5876
+     - 0.5876
+     - missed
+   * - largest 1.8 V terminal-pair voltage held for 1 ns over a 20 us supply ramp
+     - at most 1.98
+     - 1.9289
+     - V
+     - tt
+     - 1.9289
+     - 1.9289
+     - met
+   * - largest forward bias of any junction with the clock starting 5 us after a 200 ns supply ramp
+     - at most 0.3
+     - 0.7352
+     - V
+     - tt
+     - 0.7352
+     - 0.7352
+     - missed
+   * - largest 1.8 V terminal-pair voltage held for 1 ns with the clock starting 5 us late
+     - at most 1.98
+     - 1.9627
+     - V
+     - tt
+     - 1.9627
+     - 1.9627
+     - met
+
+Both miss the junction limit at the reference switch's level shifter (its pg above the boost node) while the
+supply ramps and before any precharge device conducts, as the powerup row of CI does with its 200 ns ramp.
+The attempts are in the design failures, and the rows stand in the pending list.
