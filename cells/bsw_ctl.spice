@@ -4,14 +4,15 @@
 * delay chain
 XI1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XI1p en_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* Short and wide: when en rises, the stack node of the bottom-plate NOR discharges through the channel that
-* en_d4 gates, and at l = 0.5 this device let it drag en_d4 below ground for over 1 ns at 1.98 V.
-XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* The next two stages are twice as wide as the first, for the thick gates that they drive.
+XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* Every device on en_d4 is thick. When en rises, the stack node of the bottom-plate NOR discharges through the
+* channel that en_d4 gates and drags en_d4 below ground for over 1 ns, however strong its driver.
+XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * slow delay for the p-well release and the precharge
 * Weak inverters into MIM loads. The p-well stays grounded for several ns after en rises, until the top node
@@ -34,10 +35,10 @@ XL5n late_d late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 a
 XL5p late_d late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
 XL6n late_e late_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XL6p late_e late_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* The last stage takes a sharp edge and is thin and strong: a thick one on a slow input let it hold en_late
-* 59 mV below ground for over 1 ns through its gate-drain capacitance.
-XL4n en_late late_e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XL4p en_late late_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
+* The last stage and every gate on en_late are thick. The late_d ramp still held late_e and en_late just past
+* the rails for over 1 ns.
+XL4n en_late late_e vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XL4p en_late late_e vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * gate pull-down and kick, NAND(en, en_d2): up first in hold, down last in track
 * The later-falling input is on top, so the stack node is not left floating when the upper gate falls.
@@ -45,10 +46,14 @@ XG1a gate_nand en_d2 gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=
 XG1b gate_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG1c gate_nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XG1d gate_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Wider for the thick stage behind it.
+XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Thick, like the drivers of hold_w and hold_b: the load is a 5 V gate whose drain follows the input, and a
+* falling input dragged the thin driver's output below ground for over 1 ns. The pull-up is wide, so that hold_g
+* still leads hold_w and hold_b at hold entry, and the pull-down is wide for the turn-on at ss_cold.
+XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * kick_b, one stage behind hold_g so that the gate pull-down is off before pg falls
 * The slow output edge lets the top-plate PMOS feed the gate while pg falls, which limits the undershoot on g.
@@ -58,25 +63,37 @@ XK1n kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.2
 XK1p kick_b hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * p-well hold, NAND(en_d2, en_late): after the gate in hold, after the slow delay in track
-* en_late falls last, so it is on top.
-XW1a well_nand en_late well_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW1b well_mid en_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW1c well_nand en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* en_late falls last, so it is on top. The NAND and its buffer are thick, because the rising en_d2 kicked
+* well_nand past the rail for over 1 ns. The pull-ups are wide, so that hold_w still rises with hold_b.
+XW1a well_nand en_late well_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XW1b well_mid en_d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XW1c well_nand en_d2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XW1d well_nand en_late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XW2n well_buf well_nand vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
-* bottom-plate hold, NOR(en, en_d4): after the p-well in hold, first in track
+* bottom-plate hold, NOR(en, en_d4): with the p-well in hold, first in track
+* The bottom plate floats from hold_g to hold_b, so hold_b comes up as early as hold_w and no later.
 XB1a plate_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XB1b plate_nor en_d4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XB1d plate_nor en_d4 plate_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1b plate_nor en_d4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XB1d plate_nor en_d4 plate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Wider for the thick stage behind it.
+XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* local copy of ck
+* At hold entry pre_low discharges through the channel gated by ck and drags that gate below ground for over
+* 1 ns. The copy keeps that kick off p1 and p2, which fan out to thin logic in cgen, so every device on it and
+* on ck itself is thick.
+XC1n ck_b ck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC1p ck_b ck vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XC2n ck_d ck_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC2p ck_d ck_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * precharge clock, NOR(en, en_late, ck): last in hold, first in track
 * ck is the phase in which this switch is normally on, so the doubler is clocked every period even while
@@ -84,15 +101,17 @@ XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58
 * oxide: at track start its inner nodes float at vdd and the rising inputs kicked them 65 mV past the rail
 * for several ns against the grounded output.
 XP1a pre_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP1b pre_nor en_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP1e pre_nor ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP1b pre_nor en_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP1e pre_nor ck_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP1c pre_mid en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP1d pre_low en_late pre_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP1f pre_nor ck pre_low vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP3n pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XP3p pre pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1f pre_nor ck_d pre_low vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Thick: pre and pre_b drive the doubler capacitors, and the doubler nodes held them just past the rails for
+* over 1 ns.
+XP2n pre_b pre_nor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XP2p pre_b pre_nor vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XP3n pre pre_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XP3p pre pre_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * stack node ballast
 * Inner nodes of the gate stacks float once both devices are off, and a falling gate kicks them past the rail.
@@ -127,4 +146,6 @@ Cw24 pre_nor vss 5f
 Cw25 pre_mid vss 5f
 Cw25l pre_low vss 5f
 Cw26 pre_b vss 5f
+Cw27 ck_b vss 5f
+Cw28 ck_d vss 5f
 .ends

@@ -162,3 +162,54 @@ atten therefore carries a copy of the pw2dn card with rs left out and every othe
 This stall is not the one at the forward sidewall knee, which leaving out rs does not cure.
 With the kit's card the operating point of the az_ron bench at ss_cold also put the p-well at 2.08 V, above the
 supply, and read 174 Ohm.
+
+Thin devices held past the rails by coupling
+--------------------------------------------
+Once S_az had its own wells, the stress bench at 1.98 V still read 1.9840 V at ss_hot, 1.9846 V at ff_hot and
+1.9823 V at ss_cold. A pair over 1.98 V was always a thin device on a node that sits at a rail while some
+current flows into it for over 1 ns, so the excess was a few tenths of a mV to 4 mV. We listed every thin pair
+held past 1.98 V from the waveforms of the three corners, not only the worst one, because the figure is printed
+to 0.1 mV and 0.05 mV already counts. The nodes fell into a few groups:
+
+=====================================  ==================================================  ===========================================
+node                                   what held it past the rail                          fix
+=====================================  ==================================================  ===========================================
+ready, ready_step                      floating at vdd, kicked by the rising p1 (4 mV)     thick pass gate and ready_b inverter
+ck_shaped, p1_shaped, track_shaped     slow input ramp through the stage's own Cgd         every stage after the slow node thick
+hold_done, track_done                  NAND stack node charging through the done device    done stages and done devices thick
+en_gnd                                 drain of S_gnd on top                               thick en_gnd NOR
+hold_g, hold_w, hold_b                 drains of their 5 V loads in the core               thick output stages
+well_nand                              the rising en_d2                                    thick p-well NAND and buffer
+en_d4, en_late                         stack nodes discharging through their channels      thick devices on both nodes
+p1, p2                                 pre_low discharging through the device gated by ck  thick local copy of ck in each switch
+pre, pre_b                             the doubler capacitors                              thick precharge buffers
+=====================================  ==================================================  ===========================================
+
+The first round (all of the above except the done stages, p1 and the ck copy) moved the worst pair to the thin
+done stage behind the thick shaped_b stage, 1.9854 V at ss_hot, because a thick shaped stage ramps its output
+over about 3 ns. With the done stages thick as well, the three corners read 1.9803, 1.9801 and 1.9803 V, now at
+the select latches: the thick en_gnd NOR has larger gates, and each edge of p1_b kicked held_gnd_b, which the
+latch holds only through two minimum devices in series, 0.3 mV past the rail for over 1 ns. Each enable NOR
+now takes its select from a static inverter of the latched select (pick_in_b, pick_gnd_b, pick_ref_b), and the
+stress bench read 1.9800 V at ss_hot, ff_hot and ss_cold.
+
+The thick output stages of the switch logic are slower, and hold_b came up 1.0 ns after hold_g at hold entry
+instead of 0.68 ns. The bottom plate floats in that time, and its dip read -0.304 V at the bottom-plate hold
+device in the stress bench at ff_hot (0.287 V before). The thick stages were then sized for the edges that
+start hold (wide pull-ups on hold_g, hold_w and hold_b, a wider en_d2 driver and a short en_b3 stage), and the
+stress bench read 0.2748 V there. Making the keepers of the select latches thick as well (see the power-up
+entry below) was tried and not kept: the larger clocked gates kicked held_gnd_b and held_ref_b 1.2 mV past the
+rail at ss_hot.
+
+Thin devices past the rails at power-up
+---------------------------------------
+The power-up bench at ff_hot read 2.0706 V across the lower keeper of the input select latch. Through the whole
+supply ramp p2 is high and the latch is open, so the inner node of its NMOS keeper floats, and the ramp couples
+it 0.09 V below ground, where it stays until the first p2 falls 300 ns later. The other pairs over 1.98 V came
+from the hold-off: ready_b, lifted past the rail while ready ramps up at the first transfer and then slow to
+fall; p2_b and p1_b, which carried the step and transfer currents through the channels that they gated; and
+p1, kicked by the same transfer. The step and transfer gates now have thick inverters of their own (step_b,
+transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin gates. Thick keepers took the
+latch pair away, but they cost the stress row (see the coupling entry above), so the keepers are thin again
+and the bench reads 2.068 V at ff_hot. A latch whose keeper has no floating node at power-up has not been
+tried; the row stays in the pending list.
