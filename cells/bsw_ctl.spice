@@ -51,7 +51,8 @@ XG2n gate_buf gate_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.
 XG2p gate_buf gate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Thick, like the drivers of hold_w and hold_b: the load is a 5 V gate whose drain follows the input, and a
 * falling input dragged the thin driver's output below ground for over 1 ns. The pull-up is wide, so that hold_g
-* still leads hold_w and hold_b at hold entry, and the pull-down is wide for the turn-on at ss_cold.
+* still leads hold_w and hold_b at hold entry, and the pull-down is wide, because hold_g must be down before
+* the turn-on kick.
 XG3n hold_g gate_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 

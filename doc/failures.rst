@@ -171,9 +171,9 @@ current flows into it for over 1 ns, so the excess was a few tenths of a mV to 4
 held past 1.98 V from the waveforms of the three corners, not only the worst one, because the figure is printed
 to 0.1 mV and 0.05 mV already counts. The nodes fell into a few groups:
 
-=====================================  ==================================================  ===========================================
+=====================================  ==================================================  ======================================
 node                                   what held it past the rail                          fix
-=====================================  ==================================================  ===========================================
+=====================================  ==================================================  ======================================
 ready, ready_step                      floating at vdd, kicked by the rising p1 (4 mV)     thick pass gate and ready_b inverter
 ck_shaped, p1_shaped, track_shaped     slow input ramp through the stage's own Cgd         every stage after the slow node thick
 hold_done, track_done                  NAND stack node charging through the done device    done stages and done devices thick
@@ -183,7 +183,7 @@ well_nand                              the rising en_d2                         
 en_d4, en_late                         stack nodes discharging through their channels      thick devices on both nodes
 p1, p2                                 pre_low discharging through the device gated by ck  thick local copy of ck in each switch
 pre, pre_b                             the doubler capacitors                              thick precharge buffers
-=====================================  ==================================================  ===========================================
+=====================================  ==================================================  ======================================
 
 The first round (all of the above except the done stages, p1 and the ck copy) moved the worst pair to the thin
 done stage behind the thick shaped_b stage, 1.9854 V at ss_hot, because a thick shaped stage ramps its output
@@ -201,6 +201,11 @@ stress bench read 0.2748 V there. Making the keepers of the select latches thick
 entry below) was tried and not kept: the larger clocked gates kicked held_gnd_b and held_ref_b 1.2 mV past the
 rail at ss_hot.
 
+With all of this the stress bench reads 1.9800 V at tt, ss_cold, ss_hot and ff_hot (the largest pair left is
+20 uV past the rail, at the select input through its 10 kOhm bench resistor), and the junction bench at ff_hot
+reads 1.9800 V. The thick delay stages lengthen every gap of the clock generator, to 2.68 ns from p1e to p1 at
+ff_hot and to about 9 ns at ss_cold.
+
 Thin devices past the rails at power-up
 ---------------------------------------
 The power-up bench at ff_hot read 2.0706 V across the lower keeper of the input select latch. Through the whole
@@ -213,3 +218,11 @@ transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin
 latch pair away, but they cost the stress row (see the coupling entry above), so the keepers are thin again
 and the bench reads 2.068 V at ff_hot. A latch whose keeper has no floating node at power-up has not been
 tried; the row stays in the pending list.
+
+Slow turn-on at the cold corner
+-------------------------------
+The switch-step bench at ss_cold reads a drive error of 63 % at 0 V and more at higher inputs on the tree
+before the thick stages came in, and 66 % after them, and the start-up bench at ss_cold reads 4 cycles on both
+trees. At track start the kick takes pg down to about 0.2 V with the boost node near 1.45 V, but the gate then
+rises by only about 0.25 V in the first 5 ns and is still 0.6 V short of its final value 50 ns later. The thick
+stages of the switch logic do not cause it. Not fixed.

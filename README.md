@@ -34,7 +34,7 @@ input, ground or the reference for the next sample, and cgen passes them on only
 | atten | top vx vout p1e p1e_b en_gnd vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS) |
 | amp | inp inn out vbn vdd vss | NMOS lvt input pair, PMOS mirror, PMOS second stage, 10 pF Miller MIM with a high-poly nulling resistor |
 | bias | ibias vbn vdd vss | diode-connected NMOS for the 10 uA bench current, filtered |
-| cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss | nonoverlap generator, select latches open only in p2, thick-oxide p1e and p1e_b drivers |
+| cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b vdd vss | nonoverlap generator, select latches open only in p2, thick-oxide delay stages, hold-off and p1e, p1e_b and en_gnd drivers |
 | track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro, with 20 fF estimated wiring on each net between blocks |
 
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
