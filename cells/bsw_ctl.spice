@@ -30,7 +30,7 @@ XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 a
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Two thick stages sharpen the edge. The ramp of late_a couples into late_c and held it 4.6 mV past the rail for
 * over 1 ns at 1.98 V, which a thin gate on late_c cannot bear. Each is a little wider than the stage before it,
-* so that late_e reaches the thin last stage with an edge of well under 1 ns.
+* so that late_e reaches the last stage with a sharper edge.
 XL5n late_d late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XL5p late_d late_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
 XL6n late_e late_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -14,8 +14,8 @@ XNck_slow ck_slow clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 a
 XPck_slow ck_slow clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCck_slow ck_slow vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Every stage after the slow node is thick. Its input ramps for a few ns and couples the output just past the
-* rail for as long, which held thin pairs over 1.98 V for over 1 ns at 1.98 V. A thick device gives about a fifth
-* of the thin current per um, so each stage is wider than the thin one it replaced.
+* rail for as long, which held thin pairs past 1.98 V for over 1 ns at the 1.98 V supply. A thick device gives
+* about a fifth of the thin current per um, so each stage is wider than the thin one it replaced.
 XNck_shaped ck_shaped ck_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPck_shaped ck_shaped ck_slow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XNck_shaped_b ck_shaped_b ck_shaped vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
