@@ -216,7 +216,7 @@ fall; p2_b and p1_b, which carried the step and transfer currents through the ch
 p1, kicked by the same transfer. The step and transfer gates now have thick inverters of their own (step_b,
 transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin gates. Thick keepers took the
 latch pair away, but they cost the stress row (see the coupling entry above), so the keepers are thin again
-and the bench reads 2.068 V at ff_hot. A latch whose keeper has no floating node at power-up has not been
+and the bench reads 2.0673 V at ff_hot. A latch whose keeper has no floating node at power-up has not been
 tried; the row stays in the pending list.
 
 Slow turn-on at the cold corner
