@@ -221,8 +221,8 @@ tried; the row stays in the pending list.
 
 Slow turn-on at the cold corner
 -------------------------------
-The switch-step bench at ss_cold reads a drive error of 63 % at 0 V and more at higher inputs on the tree
-before the thick stages came in, and 66 % after them, and the start-up bench at ss_cold reads 4 cycles on both
-trees. At track start the kick takes pg down to about 0.2 V with the boost node near 1.45 V, but the gate then
-rises by only about 0.25 V in the first 5 ns and is still 0.6 V short of its final value 50 ns later. The thick
-stages of the switch logic do not cause it. Not fixed.
+The switch-step bench at ss_cold reads a drive error of 310 % (worst of the seven inputs, at 3.47 V) on the
+tree before the thick stages came in and 316 % after them, and the start-up bench at ss_cold reads 4 cycles on
+both trees. At track start the kick takes pg down to about 0.2 V with the boost node near 1.45 V, but the gate
+then rises by only about 0.25 V in the first 5 ns and is still 0.6 V short of its final value 50 ns later. The
+thick stages of the switch logic do not cause it. Not fixed.
