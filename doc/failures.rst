@@ -212,12 +212,16 @@ The power-up bench at ff_hot read 2.0706 V across the lower keeper of the input 
 supply ramp p2 is high and the latch is open, so the inner node of its NMOS keeper floats, and the ramp couples
 it 0.09 V below ground, where it stays until the first p2 falls 300 ns later. The other pairs over 1.98 V came
 from the hold-off: ready_b, lifted past the rail while ready ramps up at the first transfer and then slow to
-fall; p2_b and p1_b, which carried the step and transfer currents through the channels that they gated; and
-p1, kicked by the same transfer. The step and transfer gates now have thick inverters of their own (step_b,
-transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin gates. Thick keepers took the
-latch pair away, but they cost the stress row (see the coupling entry above), so the keepers are thin again
-and the bench reads 2.0673 V at ff_hot. A latch whose keeper has no floating node at power-up has not been
-tried; the row stays in the pending list.
+fall; p2_b and p1_b, which carried the step and transfer currents through the channels that they gated; and p1,
+kicked by the same transfer. The step and transfer gates now have thick inverters of their own (step_b,
+transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin gates.
+
+Thick keepers of the same widths took the latch pair away, and the power-up bench read 1.9802 V at ff_hot (the
+last pairs at held_in_b when ready_ok first rises). They cost the stress row, though: 1.9803 V at ss_cold and
+1.9801 V at tt, with held_gnd_b and held_ref_b held just past the rail by the weaker thick keepers, and 1.2 mV
+past it with keepers about five times as wide at ss_hot. The keepers are therefore thin, and the power-up bench reads
+2.0673 V at ff_hot. A latch whose keeper has no floating node at power-up has not been tried; the row stays in
+the pending list.
 
 Slow turn-on at the cold corner
 -------------------------------
