@@ -24,7 +24,9 @@ XCL1 late_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * The stages that take a slow ramp are thick oxide: on a slow input both devices conduct for long, and the
 * gate-drain coupling of the ramp held a 1.8 V output just past the rail for over 1 ns at 1.98 V.
 XL2n late_a late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* Twice the usual width: the rise of late_a sets when the p-well is released in track, and the switch must
+* be on within 20 ns at -40 C.
+XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
 XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

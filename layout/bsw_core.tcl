@@ -19,7 +19,7 @@ set devices {
     XNG   nfet 6    0.5 g     hold_g vss   vss
     XTI   nfet 4    0.5 tin   go     pw    pw
     XSI   nfet 4    0.5 in    gtie   tin   pw
-    XNBF  nfet 12   0.5 bb    g      in    pw
+    XNBF  nfet 16   0.5 bb    g      in    pw
     XMS   nfet 12   0.5 out   g      in    pw
     XNPG  nfet 2    0.5 pg    g      in    pw
     XNL   nfet 0.42 0.5 lift  g      pg    pw
