@@ -7,8 +7,8 @@ Xcore in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss bsw_core
 * well junctions
 * Magic extracts the p-well and deep n-well as nets without their diodes, so the kit's diodes sit here at
 * the drawn areas (um^2 and um). The deep n-well is tied to in.
-XDPW pw in bsw_pw2dn area=499.34 perim=94.38
-XDDN vss in sky130_fd_pr__model__parasitic__diode_ps2dn area=600.80 perim=102.62
+XDPW pw in bsw_pw2dn area=624.02 perim=102.38
+XDDN vss in sky130_fd_pr__model__parasitic__diode_ps2dn area=733.72 perim=110.62
 
 * wiring between logic and core, estimates
 Cw_pre pre vss 5f

@@ -66,8 +66,8 @@ the drawn sizes:
 
 | junction | area | perimeter |
 |---|---|---|
-| p-well to deep n-well (inside the n-well ring) | 499.34 um^2 | 94.38 um |
-| deep n-well to substrate | 600.80 um^2 | 102.62 um |
+| p-well to deep n-well (inside the n-well ring) | 624.02 um^2 | 102.38 um |
+| deep n-well to substrate | 733.72 um^2 | 110.62 um |
 
 They must be updated whenever the layout script moves the p-well. Every bench of signoff/sampler.toml
 simulates the extracted core (capacitance only), and signoff/bsw.toml checks DRC, LVS and the core's own
