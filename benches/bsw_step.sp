@@ -5,7 +5,10 @@ Bootstrapped switch step response, drive error and junction bias of every device
 * input switch and reference switch on one top node, as in the macro
 Vdd vdd 0 {vdd}
 Vin vin_src 0 0
-Rin vin_src in 1k
+Rin vin_src in_pin 1k
+* the macro's input filter, as track_hold places it before the input switch
+XRin in_pin in 0 sky130_fd_pr__res_high_po w=1 l=6
+XCin in 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vref ref_src 0 1.65
 Rref ref_src ref 100
 Ven en_src 0 PULSE(0 {vdd} 200n 1n 1n 499n 1u)

@@ -27,7 +27,9 @@ XL2n late_a late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 a
 * Twice the usual width: the rise of late_a sets when the p-well is released in track, and the switch must
 * be on within 20 ns at -40 C.
 XL2p late_a late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.98 pd=3.98
-XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Smaller than the first: late_a sits between thick stages, and its rise sets the p-well release, which
+* held the switch at 6 % of its drive 20 ns after enable at ss_hot with 6 um.
+XCL2 late_a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XL3n late_c late_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL3p late_c late_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Two thick stages sharpen the edge. The ramp of late_a couples into late_c and held it 4.6 mV past the rail for
