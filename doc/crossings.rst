@@ -54,13 +54,38 @@ its schematic.
      - -11.402
      - met on the schematic
 
-INL and the injection are met in every sample. The settling row is not, and the figure is not a settling
-error: the settling bench compares the sample after a step with the same sample taken by a second unit with
-track and hold stretched, and under mismatch that unit has its own offset. Every sample agrees with its own
-sample five periods later within 0.024 mV (up and down), and the whole of the miss is the difference
-against the stretched unit (0.07 to 3.6 mV). A settling check under mismatch needs the stretched reference
-taken by the same unit, later in the same run. That bench is not built, and the row stands in the pending
-list.
+INL and the injection are met in every sample. The settling row of that run is not, and its figure is not
+a settling error: the bench then compared the sample after a step with the same sample taken by a second
+unit with track and hold stretched, and under mismatch that unit has its own offset. Every sample agreed
+with its own sample five periods later within 0.024 mV (up and down), and the whole of the miss was the
+difference against the stretched unit (0.07 to 3.6 mV).
+
+The configuration now takes both references from one unit (benches/settle_one.sp: the steps at 1 MS/s,
+then the same steps sampled with 2 us of track and 2 us of hold later in the same run). Its settling row
+alone was run over the same 10 samples with ``signoff sim mismatch/mismatch.toml settle --samples 10`` on
+the tree of commit 3502687, with the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - settling after a full-scale step, both references taken by the same unit, every mismatch sample
+     - at most 0.54
+     - 0.0446
+     - mV
+     - tt sample 2
+     - 0.0281
+     - 0.0446
+     - met on the schematic
+
+The CI settling row keeps its two units, which are equal without mismatch.
 
 Power-up
 --------
