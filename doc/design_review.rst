@@ -61,19 +61,18 @@ figure at every corner is in the table of results of the README.
      - A p-well tie that conducts before the switch forward-biases the top node's n+ junction by about 0.6 V
        (the emitter of the parasitic npn).
      - serious
-     - The p-well is held at ground until a slow delay has passed, then tied to in and out by small NMOS
-       whose gate rises weakly from the boost node.
-     - Own rows ``bsw_junction`` and ``junction_forward`` at every corner, with the kit's pw2dn and ps2dn
-       diodes placed. Run now: ``bsw_junction`` is met; ``junction_forward`` is not (1.05 V at tt, and the
-       ss_cold run stalls after the falling input edge) and stands in the pending list.
+     - The p-well is held at ground until a slow delay has passed, then tied to the lower of in and out by
+       the cross-coupled ties of RV-1.
+     - Own rows ``bsw_junction`` and ``junction_forward`` at every corner, with the kit's diodes placed at the
+       drawn areas. Covered now.
    * - DR-8
      - At hold entry the wrong order drops the deep n-well under the p-well, shorts vin to ground or pulls
        the bottom plate below 0.
      - serious
      - Deep n-well on in. Hold entry runs PMOS off, gate down, p-well and bottom plate to ground, then
        precharge, from one delay chain.
-     - Own rows ``bsw_junction`` (also the lowest bottom-plate voltage) and ``junction_forward``. Run now;
-       ``junction_forward`` fails with input edges and stands in the pending list.
+     - Own rows ``bsw_junction`` (also the lowest bottom-plate voltage), ``junction_forward`` and
+       ``stress_junction``. Covered now.
    * - DR-9
      - Selects that change while p1 is high make two enables overlap and tie vin to ground.
      - serious
@@ -110,25 +109,22 @@ figure at every corner is in the table of results of the README.
      - minor
      - The sequencer appears only in the function and start-up decks. The cost of a simulated microsecond is
        recorded.
-     - Recorded in the README: the CI run of commit 5732932 took 53 minutes and 203 CPU-minutes on 8 cores,
-       over the 25-minute budget and the specification's aim of 30 minutes, because the junction run at ss_cold
-       stalls until the 30-minute time-out; the track bench at tt costs 8.8 CPU-seconds a simulated
-       microsecond. Not met; it stands in the pending list. The sequencer waits.
+     - Recorded in the README with the CI run that made it. The stalled junction run is gone (RV-2). The
+       sequencer waits.
    * - DR-15
      - The hold kick takes vx near 0.05 V at 1.62 V with 3.47 V in, so a larger parasitic forward-biases
        S_az's junctions.
      - minor
      - vx kept inside the rails, judged through the S_az junctions.
-     - Own row ``junction_forward`` at every corner at its own supply. Run now; it fails and stands in the
-       pending list.
+     - Own row ``junction_forward`` at every corner at its own supply, which judges the S_az well junctions
+       too. Covered now.
    * - R-1
      - Junction bias checked only at 1.98 V with a steady input misses a p-well still high when the reference
        switch pulls top down (ss_cold, 1.62 V, 3.3 V in) and an input falling during track.
      - serious
      - The junction run uses each corner's own supply and full-scale input edges in track and in hold from
        50 Ohm.
-     - Own row ``junction_forward`` at every corner. Run now; it fails (1.05 V at tt, and the ss_cold run
-       stalls after the falling edge until the time-out) and stands in the pending list.
+     - Own row ``junction_forward`` at every corner. Covered now.
    * - R-2
      - With the SAR array disconnected at hold start, the kick takes vx above 1.98 V or below 0.
      - serious, did not hold
@@ -137,8 +133,7 @@ figure at every corner is in the table of results of the README.
        and between 0.406 and 1.517 V at ss_cold and 1.62 V with 3.47 V in, and the stress figures stayed
        within their limits except the 1.8 V figure already in the pending list (1.9840 V, the same device).
      - Run once with measure.stress on the tree that added the ``hold_after_clk`` row, by hand with the two
-       corner headers; not part of CI. The array may be connected or disconnected at any time. Settling with
-       the array switched while it holds its previous charge is not run; it stands in the pending list.
+       corner headers; not part of CI. The switched array is now run in CI as RV-12 describes.
    * - R-3
      - valid rises while vout is still slewing, and no sampling instant is defined.
      - serious
