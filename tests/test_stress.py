@@ -178,20 +178,13 @@ def write_step_folder(folder, forwards):
                                                 "vdd": np.full_like(T, 1.8)})
 
 
-def test_step_post_judges_every_device_of_every_case(tmp_path, capsys):
-    write_step_folder(tmp_path, [0.12, 0.25])
+@pytest.mark.parametrize("forwards, worst_file", [([0.12, 0.25], "step1.raw"), ([0.25, 0.12], "step0.raw")])
+def test_step_post_picks_the_worst_case_in_either_order(tmp_path, capsys, forwards, worst_file):
+    write_step_folder(tmp_path, forwards)
     stress.step_post(str(tmp_path))
     printed = capsys.readouterr().out
     assert "junction_fwd_v = 0.2500" in printed
-    assert "step1.raw" in printed.splitlines()[-2]
-
-
-def test_step_post_picks_the_worst_case_in_either_order(tmp_path, capsys):
-    write_step_folder(tmp_path, [0.25, 0.12])
-    stress.step_post(str(tmp_path))
-    printed = capsys.readouterr().out
-    assert "junction_fwd_v = 0.2500" in printed
-    assert "step0.raw" in printed.splitlines()[-2]
+    assert worst_file in printed.splitlines()[-2]
 
 
 def test_step_post_reads_the_deck_devices_only_outside_control():
