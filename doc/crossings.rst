@@ -7,7 +7,119 @@ the commit named with it. They use the drawn and extracted switch core unless th
 Crossings
 ---------
 
-CROSSINGS_TABLE
+``make crossings`` runs each block's shortest bench (bsw_ron and bsw_step for the switch, az_ron for the
+attenuator, loop for the amplifier and its bias, cgen for the clock generator) at four crossings of the
+specification's ranges: ss at -40 C and 1.98 V (ss_cold_high), ff at 105 C and 1.62 V (ff_hot_low), and the
+resistors and capacitors against the transistors, ss at -40 C and 1.62 V with res and cap low
+(ss_cold_rc_low) and ff at 105 C and 1.98 V with res and cap high (ff_hot_rc_high). Its rows hold the same
+limits as in CI. The run was made on the tree of commit 1ba05f1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - amplifier phase margin in the hold loop with its real load
+     - at least 60
+     - 73.111
+     - deg
+     - ff_hot_low
+     - 73.111
+     - 88.818
+     - met on the schematic
+   * - amplifier phase margin in the unity-gain track loop with its real load
+     - at least 60
+     - 65.186
+     - deg
+     - ff_hot_low
+     - 65.186
+     - 86.31
+     - met on the schematic
+   * - bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in
+     - at most 1000
+     - 605.65
+     - Ohm
+     - ff_hot_low
+     - 318.97
+     - 605.65
+     - met on the schematic
+   * - gate drive 20 ns after enable against its final value, worst of seven input levels
+     - at most 5
+     - 285.06
+     - %
+     - ss_cold_rc_low
+     - 0.37454
+     - 285.06
+     - missed on the schematic
+   * - largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels
+     - at most 0.3
+     - 0.3048
+     - V
+     - ss_cold_rc_low
+     - 0.24
+     - 0.3048
+     - missed on the schematic
+   * - autozero switch on-resistance, worst from 0.5 to 1.3 V
+     - at most 1000
+     - 209.02
+     - Ohm
+     - ss_cold_rc_low
+     - 105.03
+     - 209.02
+     - met on the schematic
+   * - longest time two enables are high together
+     - at most 0
+     - 0
+     - ns
+     - ss_cold_high
+     - 0
+     - 0
+     - met on the schematic
+   * - p1e falls before p1
+     - at least 1
+     - 3.189
+     - ns
+     - ff_hot_rc_high
+     - 3.189
+     - 7.356
+     - met on the schematic
+   * - p2 rises after p1 falls
+     - at least 2
+     - 5.177
+     - ns
+     - ff_hot_rc_high
+     - 5.177
+     - 7.483
+     - met on the schematic
+   * - p2 falls before p1 rises
+     - at least 2
+     - 5.811
+     - ns
+     - ff_hot_rc_high
+     - 5.811
+     - 9.013
+     - met on the schematic
+   * - vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising
+     - at least 1
+     - 3.5936
+     - ns
+     - ff_hot_rc_high
+     - 3.5936
+     - 7.916
+     - met on the schematic
+
+Every block works at every crossing, and every row is met but the switch's turn-on and junction rows at
+ss_cold_rc_low. There the kick leaves pg about 0.25 V above ground against a boost node near 1.5 V, so the
+top-plate PMOS has little more than its threshold at -40 C and the gate takes about 40 ns to rise (285 %
+of drive error at 20 ns at 3.47 V in, 50 % at 0 V). The switch is fully on well within the 500 ns of track
+(on-resistance met at every crossing), but the row is missed, and the case stands in the pending list with
+its cause. The bottom plate then floats longer at turn-on, which is the 0.305 V of bsw_junction there.
 
 Mismatch
 --------
