@@ -258,7 +258,8 @@ def main(argv):
             _print_samples(found)
             print(f"err_mv = {track_error_mv(found):.4f}")
         elif bench == "settle":
-            normal, stretched = samples(wave, "a"), samples(wave, "b")
+            # The first period may fall in the power-up hold-off, which leaves every enable low.
+            normal, stretched = samples(wave, "a")[1:], samples(wave, "b")[1:]
             _print_samples(normal)
             _print_samples(stretched)
             worst, parts = settle_error_mv(normal, stretched)
@@ -266,7 +267,7 @@ def main(argv):
                 print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")
             print(f"err_mv = {worst:.4f}")
         elif bench == "settle_one":
-            found = samples(wave)
+            found = samples(wave)[1:]
             _print_samples(found)
             normal, stretched = split_at(found, SINGLE_UNIT_SPLIT)
             worst, parts = settle_error_mv(normal, stretched)

@@ -186,6 +186,19 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
     assert "err_mv = 12.0000" in capsys.readouterr().out
 
 
+def test_main_settle_skips_a_first_period_without_enables(tmp_path, capsys):
+    levels = [0.0, 0.0] + [3.3] * 6 + [0.0] * 6
+    sources = ["none"] + ["in"] * 13
+    normal = [ideal(v) for v in levels]
+    normal[2] += 0.0003
+    normal[8] -= 0.0002
+    wave = track_hold_wave(levels, normal, sources, unit="a")
+    wave.update(track_hold_wave(levels, [ideal(v) for v in levels], sources, unit="b"))
+    write_raw(tmp_path / "wave.raw", wave)
+    assert held.main(["held", "settle", str(tmp_path)]) == 0
+    assert "err_mv = 0.3000" in capsys.readouterr().out
+
+
 def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
     assert held.main(["held", "track", str(tmp_path)]) == 1
     (tmp_path / "wave.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
