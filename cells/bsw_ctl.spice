@@ -65,10 +65,10 @@ XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2
 * the kick after the gate, the falling gate coupled pg and lift 0.4 V below the p-well at ss_cold.
 * Thick oxide: kick_b drives the gate of the pg pull-up stack, whose drain and source swing with the boost
 * node, and the gate coupling held a 1.8 V driver 11 mV past the rail for over 1 ns at 1.98 V.
-* Thick as well: the gates of the NOR, whose drains swing with kick_b, held the thin inverter's output
-* 0.1 mV past the rail for over 1 ns.
-XKinv en_fast_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XKinp en_fast_b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Wide and thin: the NOR's gates, whose drains swing with kick_b, held a 1 um inverter's output 0.1 mV
+* below ground for over 1 ns. A thick inverter held kick_b back at hold entry until after the gate fell.
+XKinv en_fast_b en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XKinp en_fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XK1a kick_b en_fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XK1b kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XK1c kick_mid hold_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
