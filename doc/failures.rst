@@ -296,4 +296,25 @@ The switch-step bench at ss_cold reads a drive error of 310 % (worst of the seve
 tree before the thick stages came in and 316 % after them, and the start-up bench at ss_cold reads 4 cycles on
 both trees. At track start the kick takes pg down to about 0.2 V with the boost node near 1.45 V, but the gate
 then rises by only about 0.25 V in the first 5 ns and is still 0.6 V short of its final value 50 ns later. The
-thick stages of the switch logic do not cause it. Not fixed.
+thick stages of the switch logic do not cause it. Those runs were made on a tree that still carried the lift
+ballast to bt, which empties into pg at turn-on (see the entry on the drawn core); with it gone and the larger
+kick capacitor and top-plate PMOS, the step bench read 2.6 % at ss_cold.
+
+After the thick stages were merged the step bench read 88 % at ss_cold and then 6.5 % at ss_hot. Two causes:
+the thick stages of the slow delay released the p-well 2.4 ns later, and until then the body effect of the
+grounded p-well slows the switch and the bottom-plate follower; and hold_b now comes up with hold_w, so the
+boost capacitor is no longer pumped above vdd at hold entry (1.62 V instead of 1.75 V at ss_cold). The rising
+stage of late_a is twice as wide and drives a 5 um MIM instead of 6 um, and the bottom-plate follower is 16 um
+wide. A 4 um MIM released the p-well before the ties came up, and the input's dip at turn-on then coupled the
+floating p-well 0.41 V below ground at ss_cold; 5 um keeps it above -0.3 V. The step bench now feeds the input
+switch through the macro's input filter, as the macro does, and reads 0.74 % at ss_cold, 0.64 % at ss_hot,
+0.50 % at tt and 0.47 % at ff_hot.
+
+Thin en inverter of the kick NOR
+--------------------------------
+The kick NOR needs en inverted early at hold entry. A 1/2 um thin inverter was held 0.1 mV below ground for over
+1 ns by the gates of the thick NOR (stress_1v8 1.9801 V at tt and ss_hot). A thick inverter cured that but was
+slow at ss_cold, so kick_b no longer led the falling gate and lift went 0.36 V below the p-well (bsw_junction).
+The inverter is thin and 3/4 um wide: the stress bench reads 1.9800 V at tt and ss_hot, with the excess under
+the 0.1 mV that the figure shows, and bsw_junction 0.28 V at ss_cold. This is a stronger driver scaling the
+excess down, not a structure that removes it.
