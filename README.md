@@ -91,45 +91,53 @@ on-resistance at 3.47 V on its own.
 ## Results
 
 <!-- results:start -->
-Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 03:55 UTC on the tree of commit 5732932, verdict OPEN. Every figure is from transistor-level schematic netlists with estimated wire loads; nothing is extracted yet.
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 11:07 UTC on the tree of commit 2624243, verdict OPEN. Every figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.0992 | mV | ss_hot | 0.0357 | 0.0992 | met on the schematic |
-| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.1842 | mV | ss_hot | 0.0356 | 0.1842 | met on the schematic |
-| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 477.84 | uV | ff_hot temp=105 | 410.79 | 477.84 | met on the schematic |
-| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | 20.24 | mV | tt sample 23 | 5.4041 | 20.24 | met on the schematic |
-| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.08115 | % | tt sample 12 | -0.08115 | 0.02066 | met on the schematic |
-| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | 16.083 | mV | ss_cold | 9.8522 | 16.083 | met on the schematic |
-| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.13241 | % | ff_hot | -0.13241 | -0.02633 | met on the schematic |
-| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.3609 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.3255 | 5.3609 | met on the schematic |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.9838 | V | ss_cold vdd=1.98 vin_max=3.47 | 1.9811 | 1.9838 | missed on the schematic |
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1083 | mV | ss_hot | 0.0391 | 0.1083 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2002 | mV | ss_hot | 0.0347 | 0.2002 | met on the schematic |
+| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 348.73 | uV | ff_hot temp=105 | 288.74 | 348.73 | met on the schematic |
+| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -15.379 | mV | tt sample 18 | -15.379 | 7.4175 | met on the schematic |
+| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.06548 | % | tt sample 14 | -0.06548 | 0.0406 | met on the schematic |
+| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.862 | mV | ff_hot | -12.862 | 9.102 | met on the schematic |
+| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14866 | % | ff_hot | -0.14866 | -0.02669 | met on the schematic |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2445 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.1059 | 5.2445 | met |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.98 | V | tt vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
 | SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 |  | dB |  |  |  | not measured |
-| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.34787 | mW | tt | 0.34787 | 0.34787 | met on the schematic |
-| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.1842 | mV | ss_hot | 0.0356 | 0.1842 | met on the schematic (stretch) |
+| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35453 | mW | tt | 0.35453 | 0.35453 | met on the schematic |
+| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2002 | mV | ss_hot | 0.0347 | 0.2002 | met on the schematic (stretch) |
 | SNDR, stretch goal (model) | at least 64 |  | dB |  |  |  | not measured (stretch) |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 3.9488 | mV | tt | 3.9488 | 3.9488 | met on the schematic |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.4938 | mV | ss_cold | 3.9488 | 5.4938 | met on the schematic |
-| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 73.41 | deg | ff_hot | 73.41 | 89.31 | met on the schematic |
-| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 65.017 | deg | ff_hot | 65.017 | 85.196 | met on the schematic |
-| clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.2897 | mV | tt | 1.2897 | 1.2897 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.0654 | mV | ff_hot | 0.4522 | 5.0654 | met on the schematic |
+| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.855 | deg | ff_hot | 72.855 | 88.74 | met on the schematic |
+| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.994 | deg | ff_hot | 64.994 | 85.984 | met on the schematic |
+| clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 3 | cycles | ss_cold | 2 | 3 | met on the schematic |
 | largest difference of settled output between the model and the transistors at five input levels | at most 1 |  | mV |  |  |  | not measured |
 | failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 |  | V |  |  |  | not measured |
-| bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 546.94 | Ohm | ss_hot | 335.31 | 546.94 | met on the schematic |
-| gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.39337 | % | ss_hot | 0.010011 | 0.39337 | met on the schematic |
-| largest junction forward bias of the switch pair over its turn-on and hold-entry steps | at most 0.3 | 0.29264 | V | ff_hot | 0.23683 | 0.29264 | met on the schematic |
-| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 504.31 | Ohm | ss_cold | 142.6 | 504.31 | met on the schematic |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2796 | V | ss_cold | 0.2376 | 0.2796 | met |
+| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2352 | mV | ss_hot | 0.0358 | 0.2352 | met on the schematic |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.7775 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1816 | V | ss_cold | 4.9433 | 5.1816 | met |
+| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2838 | V | ss_cold vdd=1.98 vin_max=3.47 | 0.2553 | 0.2838 | met |
+| largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.8665 | V | ss_cold | 0.6746 | 0.8665 | missed |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 2.0672 | V | ff_hot | 1.7745 | 2.0672 | missed |
+| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9431 | V | ff_hot | 4.4731 | 4.9431 | met |
+| bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 767.42 | Ohm | ss_hot | 419.22 | 767.42 | met on the schematic |
+| gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.73762 | % | ss_cold | 0.46798 | 0.73762 | met on the schematic |
+| largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2823 | V | ss_cold | 0.2587 | 0.2823 | met on the schematic |
+| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 209.02 | Ohm | ss_cold | 105.03 | 209.02 | met on the schematic |
 | longest time two enables are high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| p1e falls before p1 | at least 1 | 1.756 | ns | ff_hot | 1.756 | 5.865 | met on the schematic |
-| p2 rises after p1 falls | at least 2 | 3.046 | ns | ff_hot | 3.046 | 6.772 | met on the schematic |
-| p2 falls before p1 rises | at least 2 | 3.13 | ns | ff_hot | 3.13 | 6.893 | met on the schematic |
-| vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 2.267 | ns | ff_hot | 2.267 | 6.844 | met on the schematic |
-| noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.366 | % | tt temp=105 | 0.366 | 0.366 | met |
+| p1e falls before p1 | at least 1 | 2.677 | ns | ff_hot | 2.677 | 8.979 | met on the schematic |
+| p2 rises after p1 falls | at least 2 | 4.315 | ns | ff_hot | 4.315 | 10.653 | met on the schematic |
+| p2 falls before p1 rises | at least 2 | 4.999 | ns | ff_hot | 4.999 | 11.903 | met on the schematic |
+| vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 3.1397 | ns | ff_hot | 3.1397 | 9.317 | met on the schematic |
+| noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.0614 | % | tt temp=105 | 0.0614 | 0.0614 | met |
+| frozen vx charge as the noise bench forms it, against kT times the vx capacitance on a passive network | at most 2 | 0.0431 | % | tt temp=105 | 0.0431 | 0.0431 | met |
 <!-- results:end -->
 
 ## Getting started
@@ -148,11 +156,11 @@ signoff/pending.
     make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
-commit 5732932 took 53 minutes on 8 cores and 203 CPU-minutes, against the architecture's 25 minutes and 100
-CPU-minutes: the junction run at ss_cold never finishes and holds the run until the sign-off's 30-minute
-time-out (see signoff/pending). The track bench at tt costs 8.8 CPU-seconds a simulated microsecond (70 s for
-8.01 us, run alone with ngspice on the same deck). `signoff sim signoff/sampler.toml BENCH --corner CORNER`
-runs one bench at one corner while working.
+commit 2624243, in a fresh clone with an empty HOME, took 24 minutes on 8 cores and 156 CPU-minutes, over the
+20 minutes that leave room for the model and the sequencer within the specification's aim of 30 (see
+signoff/pending). The whole circuit with the extracted switch core costs 8.4 CPU-seconds a simulated
+microsecond (the track bench at tt, 67 s for 8.01 us, run alone with ngspice on the CI's deck).
+`signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one corner while working.
 
 ## Layout of the repository
 
