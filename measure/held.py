@@ -188,22 +188,23 @@ def offset_gain(found):
     low, high = by_level[0], by_level[-1]
     if high.vin - low.vin < FULL_SCALE_STEP:
         raise MeasureError("the levels do not span the input range")
+    gain = (high.vout - low.vout) / (high.vin - low.vin)
+    offset = 3 * _reference_sample(found).error
+    return 1e3 * offset, 100 * (3 * gain - 1)
+
+
+def _reference_sample(found):
     middle = [sample for sample in found if abs(sample.vin - sample.vref) < 1e-3]
     if not middle:
         raise MeasureError("no sample at the reference level")
-    gain = (high.vout - low.vout) / (high.vin - low.vin)
-    offset = 3 * middle[-1].error
-    return 1e3 * offset, 100 * (3 * gain - 1)
+    return middle[-1]
 
 
 def injection_mv(found):
     """Input-referred step of the held output against the end of track, at vin = vref, where the top
     plate ends where it started: the charge that S_az and the switches leave on vx."""
     _require_sources(found)
-    middle = [sample for sample in found if abs(sample.vin - sample.vref) < 1e-3]
-    if not middle:
-        raise MeasureError("no sample at the reference level")
-    sample = middle[-1]
+    sample = _reference_sample(found)
     if not np.isfinite(sample.vout_track):
         raise MeasureError("the sample has no output at the end of track")
     return 3e3 * (sample.vout - sample.vout_track)
@@ -245,6 +246,13 @@ def _print_samples(found):
               f" {sample.ideal:9.5f} {1e3 * sample.error:9.3f}")
 
 
+def _print_settling(normal, stretched):
+    worst, parts = settle_error_mv(normal, stretched)
+    for label, (later, slow) in parts.items():
+        print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")
+    print(f"err_mv = {worst:.4f}")
+
+
 def main(argv):
     if len(argv) < 2:
         print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power [DIR]", file=sys.stderr)
@@ -262,18 +270,12 @@ def main(argv):
             normal, stretched = samples(wave, "a")[1:], samples(wave, "b")[1:]
             _print_samples(normal)
             _print_samples(stretched)
-            worst, parts = settle_error_mv(normal, stretched)
-            for label, (later, slow) in parts.items():
-                print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")
-            print(f"err_mv = {worst:.4f}")
+            _print_settling(normal, stretched)
         elif bench == "settle_one":
             found = samples(wave)[1:]
             _print_samples(found)
             normal, stretched = split_at(found, SINGLE_UNIT_SPLIT)
-            worst, parts = settle_error_mv(normal, stretched)
-            for label, (later, slow) in parts.items():
-                print(f"step {label}: {later:.4f} mV against five periods later, {slow:.4f} mV against stretched")
-            print(f"err_mv = {worst:.4f}")
+            _print_settling(normal, stretched)
         elif bench == "inl":
             found = samples(wave)
             _print_samples(found)
