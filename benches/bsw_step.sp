@@ -32,7 +32,7 @@ foreach level 0 0.3 0.6 1.0 1.65 2.5 3.47
   alter vin dc = $level
   * every node, for the junctions of every device in measure.stress
   save all
-  tran 0.1n 1.75u
+  tran 1n 1.75u
 
   * drive 20 ns after the second track starts, against its end
   meas tran g_early find v(xin.xcore.g) at=1.2205u

@@ -14,7 +14,7 @@ Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench
 * the bias current comes from vdd inside the fixture, so i(vdd) carries it
 .control
 save time vdd vdd#branch
-tran 1n 6u
+tran 5n 6u
 write wave.raw
 .endc
 .end

@@ -25,7 +25,7 @@ Xb vsrc_b vref_b clk_b sel_a 0 0 vout_b vdd 0 th_bench
 .control
 save time vdd clk_a vsrc_a vref_a vout_a xa.xth.en_in xa.xth.en_gnd xa.xth.en_ref
 save clk_b vsrc_b vref_b vout_b xb.xth.en_in xb.xth.en_gnd xb.xth.en_ref
-tran 1n 14.01u
+tran 5n 14.01u
 write wave.raw
 .endc
 .end

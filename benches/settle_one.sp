@@ -25,7 +25,7 @@ Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench
 
 .control
 save time vdd clk_a vsrc_a vref_a vout_a xa.xth.en_in xa.xth.en_gnd xa.xth.en_ref
-tran 1n 23.01u
+tran 5n 23.01u
 write wave.raw
 .endc
 .end
