@@ -15,6 +15,13 @@ cards stalled at the same point. The p-well diode is therefore the kit's card wi
 pw2dn_noresistor variant (``bsw_pw2dn`` in cells/bsw.spice), and the deep n-well diode is the kit's ps2dn card
 as it is.
 
+The kit's card was run once more, alone, from the header that the sign-off writes at tt: a 0 to 1.9 V ramp in
+100 ns through 5 kOhm against 1.98 V stopped with a time step too small at 0.91 V, 1.07 V reverse-biased, and
+the same card with rs = 0 ran to the end. Gear integration, a larger gmin, trtol = 1, chgtol, abstol, reltol,
+rshunt, vntol and xmu each stopped it within a few ns of the same point. With the kit's card in both cells,
+bsw_ron at tt stopped 10 ns after enable. Both cells therefore keep the card with rs = 0, and
+tests/test_well_cards.py holds every other parameter of both copies to the kit's card.
+
 Floating stack nodes in the clock generator
 -------------------------------------------
 The inner node of each nonoverlap NAND floats once both of its NMOS are off, and the falling gate kicked it
