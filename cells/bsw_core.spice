@@ -59,6 +59,12 @@ XK2n kick kick_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 
 * 0.28 V above the boost node before the pull-up stack caught it.
 XK2p kick kick_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* pg pull-down to the bottom plate
+* With the capacitors low the kick left pg 0.25 V above ground, and at ss, -40 C the top-plate PMOS then took
+* about 40 ns to lift the gate. This takes pg on down to bb. It turns off once bb passes vdd less a threshold,
+* and below that it only ties pg to bb, where XNPG holds it in track anyway.
+XNPB pg kick_b bb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * main switch
 XMS out g in pw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 

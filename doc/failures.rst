@@ -318,3 +318,49 @@ slow at ss_cold, so kick_b no longer led the falling gate and lift went 0.36 V b
 The inverter is thin and 3/4 um wide: the stress bench reads 1.9800 V at tt and ss_hot, with the excess under
 the 0.1 mV that the figure shows, and bsw_junction 0.28 V at ss_cold. This is a stronger driver scaling the
 excess down, not a structure that removes it.
+
+Slow turn-on with resistors and capacitors low
+----------------------------------------------
+At the crossing ss_cold_rc_low (ss, -40 C, 1.62 V, resistors and capacitors low) the switch-step bench read
+285 % of drive error at 20 ns and 0.2936 V of junction bias (``signoff sim`` on crossings/crossings.toml,
+bsw_step). The inner nodes at 3.47 V in show the cause. With the MIM capacitors low the kick capacitor is
+smaller against the fixed load of pg, and the kick takes pg from 1.62 V down to only 0.25 V. As the gate
+takes its charge, the floating bottom plate sags to -0.17 V and the boost node with it to 1.40 V, so the
+top-plate PMOS has 1.15 to 1.3 V of source-gate drive, little more than its threshold at -40 C. The gate
+creeps to 0.9 V in 20 ns, and the bootstrap takes off only once the gate passes the threshold of the
+bottom-plate follower, 21 ns after enable. At ss_cold, with the capacitors high, pg reaches 0.21 V and the
+take-off comes 10 ns earlier, so the CI corner had little margin too. Each attempt below was run with the
+same bench at ss_cold_rc_low.
+
+1. A minimum NMOS from pg to the bottom plate, gated by kick_b, in the substrate (XNPB, 0.42/0.5 um). It takes
+   pg on from where the kick leaves it down to bb (0.09 V 3 ns after the kick), and the gate passes 1 V 8 ns
+   after enable. It turns off once bb passes vdd less a threshold, and below that it only ties pg to bb,
+   where XNPG holds it in track anyway. The bench read 0.18 % and 0.2994 V. The junction figure was the lift
+   node at hold entry with 1.0 V in, which sat 0.2936 V below the p-well before the change as well.
+2. The lift track of the drawn core moved from between pg and gtie to between pg and bt. At hold entry lift
+   floats for a moment, after the gate has turned XNL off and before it has turned XLH1 on, and gtie falls
+   by 2.4 V with the gate. The extracted netlist carried 2 fF from gtie to lift, and now carries 0.02 fF. With
+   both changes lift stays within 0.15 V of the p-well, and the bench read 0.18 % and 0.279 V (the worst
+   junction now in the switch logic, at the local copy of ck).
+
+The boost voltage in track is about 30 mV lower at ss_cold_rc_low with the pull-down (1.455 V against
+1.484 V of drive at 0 V in). The switch rows read as follows afterwards, each from ``signoff sim`` on
+crossings/crossings.toml for the crossings and on signoff/sampler.toml for the CI corners:
+
+==============  ===============  ==================  =============
+corner          bsw_turn_on (%)  bsw_junction (V)    bsw_ron (Ohm)
+==============  ===============  ==================  =============
+ss_cold_rc_low  0.18             0.2790              640
+ss_cold_high    0.56             0.2837              326
+ff_hot_low      0.33             0.2246              623
+ff_hot_rc_high  0.51             0.2633              410
+tt              0.46             0.2580              453
+ss_cold         0.58             0.2796              574
+ss_hot          0.73             0.2371              783
+ff_hot          0.45             0.2635              425
+==============  ===============  ==================  =============
+
+At the CI corners the junction bench read 0.2558, 0.2799, 0.2375 and 0.2637 V of forward bias (tt, ss_cold,
+ss_hot, ff_hot), at most 1.9800 V on a 1.8 V pair and 5.1533 V on a 5 V pair. The stress bench read 1.9800 V
+on a 1.8 V pair at all four, at most 5.2235 V on a 5 V pair and at most 0.2836 V of forward bias. Start-up at
+ss_cold takes 3 cycles.

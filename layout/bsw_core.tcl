@@ -13,6 +13,7 @@ set devices {
     XNBHO nfet 0.42 1   gob   hold_b vss   vss
     XNBH  nfet 1    1   bb    hold_b vss   vss
     XK2n  nfet 4    0.5 kick  kick_b vss   vss
+    XNPB  nfet 0.42 0.5 pg    kick_b bb    vss
     XTN   nfet 4    0.5 gtie  hold_w vss   vss
     XTG   nfet 4    0.5 gtie  hold_g vss   vss
     XNWH  nfet 6    0.5 pw    hold_w vss   vss
@@ -51,7 +52,9 @@ set inner {bt bb g pg gtie lift kick dbl dblx gi go gob tin tout}
 
 # track order from the devices up
 # pg lies next to kick, because every other neighbour loads the turn-on kick.
-set tracks {vss hold_w hold_g hold_b kick_b kick pg lift gtie g bt bb in out pw tin tout gi go gob vdd dbl dblx pre pre_b}
+# lift lies between pg and bt. Beside gtie, which falls with the gate at hold entry, it was coupled 0.3 V
+# below the p-well.
+set tracks {vss hold_w hold_g hold_b kick_b kick pg lift bt g gtie bb in out pw tin tout gi go gob vdd dbl dblx pre pre_b}
 
 # spacing, um
 set device_gap 1.2
