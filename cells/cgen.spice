@@ -163,6 +163,15 @@ XPp2r_b p2r_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.5
 
 * select latches, open while p2 is high, minimum devices
 * Each latches its select and ready, so no enable rises before the hold-off ends or in mid-phase.
+* A low ready_ok sets held_b directly rather than through the clocked stack, so its first rise, which comes
+* while the latch is closed, lands on a driven node. Inside the stack it kicked the floating node above the
+* clocked PMOS 0.1 V past the rail, and that leaked into held_in_b for several ns.
+* Each bridge ties the inner node of a keeper stack to held_b whenever the rail device of that stack is off.
+* Through the supply ramp p2 is high and held low, and held_in_down had floated 0.09 V below ground until the
+* first p2 fell (2.07 V across XNfck_in at ff_hot). The bridges have no clocked gate, so they never open a path
+* from held_b to a rail.
+* sel_in_up still floats while the latch is closed with sel_in high. The first fall of p2 kicks it about 0.18 V
+* past the rail, and its leak through XPck_in holds held_in_b 0.06 mV past the rail for over 1 ns at ff_hot.
 
 * input select
 XPd_in sel_in_up sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -170,39 +179,45 @@ XPck_in held_in_b p2_b sel_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.
 XNck_in held_in_b p2 sel_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_in sel_in_down sel_in sel_in_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_in sel_in_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPr_in sel_in_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPr_in held_in_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_in held_in held_in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_in held_in held_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_in held_in_up held_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfck_in held_in_b p2 held_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNfck_in held_in_b p2_b held_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNfq_in held_in_down held_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPbridge_in held_in_down held_in held_in_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNbridge_in held_in_up held_in held_in_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * ground select
 XPd_gnd sel_gnd_up sel_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_gnd held_gnd_b p2_b sel_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNck_gnd held_gnd_b p2 sel_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_gnd sel_gnd_down sel_gnd sel_gnd_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_gnd sel_gnd_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPr_gnd sel_gnd_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPr_gnd held_gnd_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_gnd held_gnd held_gnd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_gnd held_gnd held_gnd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_gnd held_gnd_up held_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfck_gnd held_gnd_b p2 held_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNfck_gnd held_gnd_b p2_b held_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNfq_gnd held_gnd_down held_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPbridge_gnd held_gnd_down held_gnd held_gnd_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNbridge_gnd held_gnd_up held_gnd held_gnd_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * reference select
 XPd_ref sel_ref_up sel_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_ref held_ref_b p2_b sel_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNck_ref held_ref_b p2 sel_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_ref sel_ref_down sel_ref sel_ref_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_ref sel_ref_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPr_ref sel_ref_up ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPr_ref held_ref_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNhq_ref held_ref held_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPhq_ref held_ref held_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfq_ref held_ref_up held_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPfck_ref held_ref_b p2 held_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XNfck_ref held_ref_b p2_b held_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNfq_ref held_ref_down held_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPbridge_ref held_ref_down held_ref held_ref_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNbridge_ref held_ref_up held_ref held_ref_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * latched selects, buffered for the enables
 * Each edge of p1_b or p2r_b kicks the stack node of an enable NOR, and through the gate of the device beside

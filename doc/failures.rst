@@ -286,9 +286,39 @@ transfer_b), and three thick stages sharpen ready_b before ready_ok reaches thin
 Thick keepers of the same widths took the latch pair away, and the power-up bench read 1.9802 V at ff_hot (the
 last pairs at held_in_b when ready_ok first rises). They cost the stress row, though: 1.9803 V at ss_cold and
 1.9801 V at tt, with held_gnd_b and held_ref_b held just past the rail by the weaker thick keepers, and 1.2 mV
-past it with keepers about five times as wide at ss_hot. The keepers are therefore thin, and the power-up bench reads
-2.0673 V at ff_hot. A latch whose keeper has no floating node at power-up has not been tried; the row stays in
-the pending list.
+past it with keepers about five times as wide at ss_hot. The keepers are therefore thin, and with them the
+power-up bench read 2.0672 V at ff_hot. Two latches whose keeper has no floating node were tried next, each run
+with the power-up bench at ff_hot.
+
+Minimum ties from each inner node to its rail, an NMOS on held_down gated by p2 and a PMOS on held_up gated by
+p2_b, took the pair across XNfck_in away, and the bench read 1.9801 V at held_in_b. The ties are on while the
+latch is open, and p2_b follows p2 by a gate delay, so at each edge of p2 a tie and the clocked keeper device
+conduct together and pull on a held_b that nothing holds in that instant. In the same run held_in_b rose to
+0.34 V as the latch closed (0.04 V without the ties) and held_gnd_b fell to 1.61 V as it opened (1.93 V). The
+ties were not kept.
+
+The 1.9801 V came from the clocked input stage. Its PMOS node sel_in_up floats while the latch is closed with
+sel_in high, and the first rise of ready_ok, which comes in the first track phase, kicked it to 2.09 V through
+the gate of XPr_in. It then leaked back through the off XPck_in into held_in_b, which sat 0.07 mV past the rail
+for over 1 ns. The run without the ties shows the same excess under the larger keeper pair.
+
+In the latch that is now in the design, each keeper stack has a bridge, a minimum PMOS from held_b to held_down
+and a minimum NMOS from held_b to held_up, both gated by held. A bridge conducts when the rail device of its
+stack is off, so the inner node is always on its rail or on held_b. The bridges have no clocked gate, so they
+never open a path from held_b to a rail, and at the p2 edges held_b moves no more than before (0.014 V and
+1.932 V in the two places above). ready_ok pulls held_b up directly instead of through the clocked stack, so
+its first rise lands on a driven node. A low ready_ok now sets held_b at once, and its rise still waits for p2.
+Through the ramp held_in_down stays on held_b, but the bench at ff_hot still read 1.9801 V, now at XPr_in. With
+the ready_ok device out of the stack, sel_in_up floats through the whole hold-off, and the first fall of p2
+kicked it to 2.16 V through the gate of XPck_in. The same leak then held held_in_b 0.055 mV past the rail for
+over 1 ns.
+
+With the bridges the power-up bench reads 1.9737 V at tt, 1.8191 V at ss_cold and 1.7750 V at ss_hot, all in the
+switch logic. The stress bench reads 1.9800 V at tt, ss_cold, ss_hot and ff_hot with the junctions at most
+0.2838 V, the cgen bench meets its rows at the four corners, the track bench reads 1.29 mV at tt and 3.17 mV at
+ss_cold, and the start-up bench reads 3 cycles at ss_cold, as it did without them. The row stays in the pending
+list. Both attempts end at sel_in_up, the one node of the latch that still floats beside the rail. The next step
+would give it a bridge of its own, for example a transmission gate to held_b that conducts while sel_in is high.
 
 Slow turn-on at the cold corner
 -------------------------------
