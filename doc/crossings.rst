@@ -12,7 +12,7 @@ attenuator, loop for the amplifier and its bias, cgen for the clock generator) a
 specification's ranges: ss at -40 C and 1.98 V (ss_cold_high), ff at 105 C and 1.62 V (ff_hot_low), and the
 resistors and capacitors against the transistors, ss at -40 C and 1.62 V with res and cap low
 (ss_cold_rc_low) and ff at 105 C and 1.98 V with res and cap high (ff_hot_rc_high). Its rows hold the same
-limits as in CI. The run was made on the tree of commit 1ba05f1.
+limits as in CI. The run was made on the tree of commit 7e8040b.
 
 .. list-table::
    :header-rows: 1
@@ -27,44 +27,44 @@ limits as in CI. The run was made on the tree of commit 1ba05f1.
      - Status
    * - amplifier phase margin in the hold loop with its real load
      - at least 60
-     - 73.111
+     - 73.115
      - deg
      - ff_hot_low
-     - 73.111
-     - 88.818
+     - 73.115
+     - 88.821
      - met on the schematic
    * - amplifier phase margin in the unity-gain track loop with its real load
      - at least 60
-     - 65.186
+     - 65.187
      - deg
      - ff_hot_low
-     - 65.186
+     - 65.187
      - 86.31
      - met on the schematic
    * - bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in
      - at most 1000
-     - 605.65
+     - 639.63
      - Ohm
-     - ff_hot_low
-     - 318.97
-     - 605.65
+     - ss_cold_rc_low
+     - 326.15
+     - 639.63
      - met on the schematic
    * - gate drive 20 ns after enable against its final value, worst of seven input levels
      - at most 5
-     - 285.06
+     - 0.55829
      - %
-     - ss_cold_rc_low
-     - 0.37454
-     - 285.06
-     - missed on the schematic
+     - ss_cold_high
+     - 0.1832
+     - 0.55829
+     - met on the schematic
    * - largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels
      - at most 0.3
-     - 0.3048
+     - 0.2837
      - V
-     - ss_cold_rc_low
-     - 0.24
-     - 0.3048
-     - missed on the schematic
+     - ss_cold_high
+     - 0.2246
+     - 0.2837
+     - met on the schematic
    * - autozero switch on-resistance, worst from 0.5 to 1.3 V
      - at most 1000
      - 209.02
@@ -87,7 +87,7 @@ limits as in CI. The run was made on the tree of commit 1ba05f1.
      - ns
      - ff_hot_rc_high
      - 3.189
-     - 7.356
+     - 7.355
      - met on the schematic
    * - p2 rises after p1 falls
      - at least 2
@@ -103,23 +103,22 @@ limits as in CI. The run was made on the tree of commit 1ba05f1.
      - ns
      - ff_hot_rc_high
      - 5.811
-     - 9.013
+     - 9.014
      - met on the schematic
    * - vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising
      - at least 1
-     - 3.5936
+     - 3.5934
      - ns
      - ff_hot_rc_high
-     - 3.5936
-     - 7.916
+     - 3.5934
+     - 7.9167
      - met on the schematic
 
-Every block works at every crossing, and every row is met but the switch's turn-on and junction rows at
-ss_cold_rc_low. There the kick leaves pg about 0.25 V above ground against a boost node near 1.5 V, so the
-top-plate PMOS has little more than its threshold at -40 C and the gate takes about 40 ns to rise (285 %
-of drive error at 20 ns at 3.47 V in, 50 % at 0 V). The switch is fully on well within the 500 ns of track
-(on-resistance met at every crossing), but the row is missed, and the case stands in the pending list with
-its cause. The bottom plate then floats longer at turn-on, which is the 0.305 V of bsw_junction there.
+Every block works at every crossing, and every row is met. The switch's turn-on and junction rows missed at
+ss_cold_rc_low on the tree of commit 1ba05f1 (285 % and 0.305 V): there the kick left pg about 0.25 V above
+ground, so the top-plate PMOS had little more than its threshold at -40 C and the gate took about 40 ns to
+rise. A small NMOS now pulls pg down to the bottom plate at turn-on (see the design failures), and the same
+crossing reads 0.18 % and 0.279 V.
 
 Mismatch
 --------
