@@ -1,0 +1,182 @@
+bakstep-sampler datasheet
+=========================
+
+The sampler is a track-and-hold macro in SKY130 for the 10-bit, 1 MS/s monitor ADC of an optical-link
+transceiver. It samples nodes from 0 to 3.3 V while running from a single 1.8 V supply, and hands the SAR
+converter a held copy at one third of the input, referred to the reference:
+
+    vout = vdd/2 + (vin - vref)/3
+
+The input switch is a 5 V NMOS whose gate is lifted to the input plus the supply by a precharged boost
+capacitor, so it can pass inputs above the supply with an on-resistance that hardly moves with the input.
+A bottom-plate sampled 1 pF capacitor then gives its charge to a 3 pF feedback capacitor around a two-stage
+Miller amplifier. A test-mode sequencer samples ground, the reference and the input once each on request,
+so that the ADC can calibrate offset and gain in the field.
+
+Block diagram
+-------------
+
+::
+
+    vin  --[filter]--[bsw, en_in]--+
+    vref ------------[bsw, en_ref]-+-- top --||-- vx --+------||------+-- vout (to the SAR array)
+    vss  ------------[S_gnd, en_gnd]+      Cs 1 pF     |    Cf 3 pF    |
+                                                       +---[S_az]------+
+                                                       +-- amp(-)  out-+
+                                              vcm ------- amp(+)
+    clk ----------------------- cgen -- en_in, en_gnd, en_ref, p1e, p1, p2
+    clk, rst_n, test -- seq -- sel_in, sel_gnd, sel_ref --> cgen,   valid --> ADC
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vin
+     - analog in
+     - input, 0 to 3.3 V (3.47 V with margin), from a source of up to 1 kOhm
+   * - vref
+     - analog in
+     - reference, 1.65 V from at most 100 Ohm
+   * - vcm
+     - analog in
+     - amplifier common mode, vdd/2 from at most 1 kOhm
+   * - ibias
+     - current in
+     - 10 uA bias current into the pin
+   * - clk
+     - digital in
+     - 1 MHz sample clock, high for track and low for hold
+   * - rst_n
+     - digital in
+     - active-low reset of the sequencer to normal mode
+   * - test
+     - digital in
+     - a rising edge starts one test sequence
+   * - vout
+     - analog out
+     - held output for the SAR ADC, loaded by its 2 pF array
+   * - valid
+     - digital out
+     - high through the hold of each test sample, qualifying the sample that the ADC takes at the next
+       rising clk
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Input vin
+     - 0
+     -
+     - 3.3
+     - V
+   * - Sample rate
+     -
+     - 1
+     -
+     - MS/s
+   * - Load on vout
+     -
+     - 2
+     -
+     - pF
+
+Every figure below comes from the four corners of the sign-off: tt (1.8 V, 27 C), ss at -40 C and at
+105 C with 1.62 V and resistors and capacitors high, and ff at 105 C with 1.98 V and resistors and capacitors
+low. Mismatch figures come from 30 fixed-seed samples at tt.
+
+Interface to the ADC
+--------------------
+
+Track is clk high and hold is clk low. The ADC samples vout at the rising clk that ends a hold, and vout stays
+held for at least 1 ns after that edge before it returns to vcm for the next track. vout is still slewing and
+settling for a few hundred ns after hold starts (see the settling plot), so no earlier edge is a sampling
+instant.
+
+::
+
+    clk      ____/‾‾‾‾‾‾‾‾‾‾‾‾\____________/‾‾‾‾‾‾‾‾‾‾‾‾\____________/‾‾‾‾
+                 |    track    |    hold    |    track    |    hold    |
+    vout     ~~~~~ vcm ~~~~~~~~ \_ settles _/ vcm ~~~~~~~~~ \_ settles _/
+    ADC samples vout                        ^                          ^
+    ADC array     connected     | off 20 ns |  disconnected, converts  |
+    valid    ______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___ (test samples only)
+
+The ADC disconnects its 2 pF array in track while it converts, and may connect it again, holding the previous
+sample's charge, from 20 ns after the falling clk until the rising clk at which it samples. Connected earlier,
+it would share its charge through the autozero switch into the sampled node.
+
+In test mode a rising edge on test, synchronised to clk, starts one sequence: the next three samples take
+ground, the reference and the input. valid is high through the hold of each of them and still high at the
+rising clk that ends it, and low at every other rising clk. Further test edges are ignored until the sequence
+ends, and rst_n returns the sequencer to normal mode with valid low. The selects change only at the start of
+hold and reach the switches through latches that are open in hold, so a test edge never cuts a track short.
+
+After power-up the first enabled sample is the one after the first hold and track of the running clock, so the
+ADC must discard the samples of the first two clock periods.
+
+Electrical characteristics
+--------------------------
+
+.. characteristics:start
+
+Not written yet: tools/datasheet_table.py writes this table from a full sign-off run.
+
+.. characteristics:end
+
+Main curves
+-----------
+
+.. image:: held_error.png
+
+Held-output error against the ideal line over a 33-level input staircase at each corner.
+
+.. image:: settling.png
+
+vout settling in the hold after a full-scale input step at each corner.
+
+The plots are drawn by tools/datasheet_plots.py from the run folders of the sign-off run named on each.
+
+Area
+----
+
+Only the core of the bootstrapped switch is drawn: 12,780 um^2 for each of the two instances (input and
+reference switch), from the layout check of signoff/bsw.toml. The other blocks are schematics, so the macro's
+area is not known yet.
+
+Caveats
+-------
+
+- Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
+  the figure adds the frozen kT/C charge on the sampling node to .noise runs of the track and hold networks.
+  The hold term keeps the band below 1 kHz, where the off autozero PMOS holds vx through about 1 TOhm, which
+  makes the figure conservative.
+- The power-up rows of the project stand open in signoff/pending: while the supply itself ramps, junctions of
+  the reference switch see up to 0.87 V of forward bias for a few ns, and one 1.8 V device is held 0.06 mV past
+  1.98 V for over 1 ns.
+- The p-well diodes of the switch and the autozero switch use the kit's pw2dn card with its series resistance
+  set to zero, because ngspice cannot run the card as the kit gives it.

@@ -1,0 +1,88 @@
+"""Plots of the datasheet, made from the run folders of a full sign-off run.
+
+Usage: python3 tools/datasheet_plots.py ROOT, where ROOT is the project root of the run (a clone that ran
+make check). Writes the PNGs into doc/ of this tree.
+"""
+
+import os
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure.held import samples  # noqa: E402
+from measure.raw import read_raw  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+DOC = pathlib.Path(__file__).resolve().parent.parent / "doc"
+SIZE = (6.4, 3.6)
+
+
+def run_folder(root, bench, corner):
+    folder = root / "build" / "signoff" / "sampler" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"no run folder {folder}")
+    return folder
+
+
+def held_error(root, stamp):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        # the first period may fall in the power-up hold-off
+        found = [s for s in samples(read_raw(run_folder(root, "inl", corner) / "wave.raw"))[1:] if s.source == "in"]
+        vin = np.array([s.vin for s in found])
+        error = np.array([s.error for s in found]) * 1e3
+        axes.plot(vin, error, marker=".", label=corner)
+    axes.set_xlabel("input (V)")
+    axes.set_ylabel("held output - ideal line (mV)")
+    axes.set_title("Held-output error, 33-level staircase (inl bench)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "held_error.png", dpi=100)
+    plt.close(figure)
+
+
+def settling(root, stamp):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        wave = read_raw(run_folder(root, "settle", corner) / "wave.raw")
+        found = samples(wave, "a")
+        # first input sample after the step up at 1.75 us
+        step = next(s for s in found if s.source == "in" and s.vin > 3.0)
+        t = wave["time"]
+        window = (t >= step.t_hold) & (t <= step.t_end)
+        final = np.interp(step.t_end, t, wave["vout_a"])
+        error = np.abs(wave["vout_a"][window] - final) * 1e3
+        axes.semilogy((t[window] - step.t_hold) * 1e9, np.maximum(error, 1e-3), label=corner)
+    axes.axhline(0.54, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("time into hold (ns)")
+    axes.set_ylabel("|vout - end-of-hold value| (mV)")
+    axes.set_title("vout settling after a full-scale step, 0 to 3.3 V (settle bench)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "settling.png", dpi=100)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 tools/datasheet_plots.py ROOT COMMIT", file=sys.stderr)
+        return 2
+    root = pathlib.Path(argv[1]).resolve()
+    stamp = f"signoff run of commit {argv[2]}"
+    held_error(root, stamp)
+    settling(root, stamp)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
