@@ -218,7 +218,9 @@ figure at every corner is in the table of results of the README.
        its rs (bsw_ron at tt, with the first cut too), so the p-well diode is the kit's card with rs = 0, as
        the kit's own pw2dn_noresistor variant is. Magic extracts no well diode, so both sit in the upper
        level at the drawn areas.
-     - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas to the GDS.
+     - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas to the GDS, and
+       tests/test_well_cards.py every parameter of both local p-well cards but rs to the kit's card. The
+       kit's card as it is stays open in signoff/pending (kit_well_cards).
    * - RV-9
      - Cross ties gated straight by in and out conduct while the p-well is grounded and pull a terminal to
        ground.
