@@ -203,7 +203,7 @@ Power-up
 
 ``make powerup`` runs the power-up case of the stress command with a 20 us supply ramp, and with a 200 ns
 ramp and the clock starting 5 us late, both at tt with 3.3 V already at the input and judged over the whole
-run. The run was made on the tree of commit 4750790.
+run. The run was made on the tree of commit 9e2a22a.
 
 .. list-table::
    :header-rows: 1
@@ -218,35 +218,35 @@ run. The run was made on the tree of commit 4750790.
      - Status
    * - largest forward bias of any junction over a 20 us supply ramp with 3.3 V at the input
      - at most 0.3
-     - 0.5876
+     - 0.6277
      - V
      - tt
-     - 0.5876
-     - 0.5876
+     - 0.6277
+     - 0.6277
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns over a 20 us supply ramp
      - at most 1.98
-     - 1.9289
+     - 1.9737
      - V
      - tt
-     - 1.9289
-     - 1.9289
+     - 1.9737
+     - 1.9737
      - met
    * - largest forward bias of any junction with the clock starting 5 us after a 200 ns supply ramp
      - at most 0.3
-     - 0.7352
+     - 0.7695
      - V
      - tt
-     - 0.7352
-     - 0.7352
+     - 0.7695
+     - 0.7695
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns with the clock starting 5 us late
      - at most 1.98
-     - 1.9627
+     - 1.9737
      - V
      - tt
-     - 1.9627
-     - 1.9627
+     - 1.9737
+     - 1.9737
      - met
 
 Both miss the junction limit at the reference switch's level shifter (its pg above the boost node) while the
