@@ -227,6 +227,10 @@ bench at tt:
    to the boost node at vin + vdd and threw pg far above it, and the step bench at ss_cold read 45 % turn-on
    error and 0.58 V of junction bias. It was removed.
 
+The pg pull-down to the bottom plate that mended the cold turn-on with resistors and capacitors low (see
+below) raised the figure to 0.92 V at ss_cold and 0.77 V at tt (powerup bench, four corners, 0.68 V at ss_hot
+and ff_hot). The worst junction is still the drain of the pg pull-up PMOS against its n-well on bt.
+
 Not met after three attempts. What is left is the supply ramp itself, while no precharge device conducts
 yet and the kick node rises with the supply. The next step would be a boost node that follows the supply
 during the ramp, for example a PMOS precharge from vdd gated by the switch gate, which the planted doubler
