@@ -16,6 +16,7 @@ import argparse
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -129,52 +130,60 @@ def needed_nets(devices):
     return sorted({net for device in devices for net in device.nets if net != "0"})
 
 
-STIMULUS = {
+@dataclass(frozen=True)
+class Case:
+    stop: str
+    source: str
+    resistance: str
+    # supply ramp in seconds, or None for a supply that is up from the operating point
+    ramp: float = None
+    clock_delay: float = 0.5e-6
+    switched_array: bool = False
+
+    @property
+    def power_up(self):
+        return self.ramp is not None
+
+
+# Power-up cases are judged from the first instant. They start from the operating point with the supply at 0,
+# so the input has charged the deep n-wells and the input filter before the supply ramps. From all nodes at 0
+# instead, the input steps at t = 0 and its edge lifts the p-wells through the well capacitance.
+CASES = {
     # steady input, 4 periods
-    "steady0": ("4u", "dc 0", "1k"),
-    "steady347": ("4u", "dc 3.47", "1k"),
+    "steady0": Case("4u", "dc 0", "1k"),
+    "steady347": Case("4u", "dc 3.47", "1k"),
     # full-scale edges in track and in hold from a low source impedance
-    "edges": ("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)", "50"),
+    "edges": Case("5u", "pwl(0 3.47 2.25u 3.47 2.251u 0 2.75u 0 2.751u 3.47 3.75u 3.47 3.751u 0 4.25u 0 4.251u 3.47)",
+                  "50"),
     # supply ramp with the input already present, clock from 0.5 us
-    "powerup": ("3u", "dc 3.3", "1k"),
+    "powerup": Case("3u", "dc 3.3", "1k", ramp=200e-9),
     # the same with a 20 us ramp, and with a 200 ns ramp and the clock 5 us late
-    "powerup_slow": ("24u", "dc 3.3", "1k"),
-    "powerup_late": ("8u", "dc 3.3", "1k"),
+    "powerup_slow": Case("24u", "dc 3.3", "1k", ramp=20e-6),
+    "powerup_late": Case("8u", "dc 3.3", "1k", ramp=200e-9, clock_delay=5e-6),
     # the ADC's array switched, holding the previous sample: 0 V, then 3.47 V
-    "sar": ("4u", "pwl(0 0 1.75u 0 1.751u 3.47)", "1k"),
+    "sar": Case("4u", "pwl(0 0 1.75u 0 1.751u 3.47)", "1k", switched_array=True),
 }
 
-# Cases whose unit has the ADC's array switched
-SWITCHED_ARRAY = {"sar"}
 
-# Cases judged from the first instant. They start from the operating point with the supply at 0, so the
-# input has charged the deep n-wells and the input filter before the supply ramps. From all nodes at 0
-# instead, the input steps at t = 0 and its edge lifts the p-wells through the well capacitance.
-POWER_UP = {"powerup", "powerup_slow", "powerup_late"}
-RAMP = {"powerup_slow": 20e-6}
-CLOCK_DELAY = {"powerup_late": 5e-6}
-
-
-def write_deck(path, header, cells, root, supply, case, nets):
-    stop, source, resistance = STIMULUS[case]
-    ramp = RAMP.get(case, 200e-9)
-    delay = CLOCK_DELAY.get(case, 0.5e-6) if case in POWER_UP else 0
+def write_deck(path, header, cells, root, supply, name, nets):
+    case = CASES[name]
+    delay = case.clock_delay if case.power_up else 0
     lines = [
-        f"Stress run {case} at {supply} V",
+        f"Stress run {name} at {supply} V",
         ".option num_threads=1",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f"Vdd vdd 0 pwl(0 0 {ramp:g} {supply})" if case in POWER_UP else f"Vdd vdd 0 {supply}",
+        f"Vdd vdd 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vdd vdd 0 {supply}",
         f"Vclk clk_a 0 pulse(0 {supply} {delay:g} 1n 1n 499n 1u)",
         "Vref vref_a 0 1.65",
-        f"Vsel sel_a 0 pwl(0 0 {ramp:g} {supply})" if case in POWER_UP else f"Vsel sel_a 0 {supply}",
-        f"Vin vsrc_a 0 {source}",
-        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={resistance}"
-        + (" cload=1f" if case in SWITCHED_ARRAY else ""),
+        f"Vsel sel_a 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vsel sel_a 0 {supply}",
+        f"Vin vsrc_a 0 {case.source}",
+        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={case.resistance}"
+        + (" cload=1f" if case.switched_array else ""),
     ]
-    if case in SWITCHED_ARRAY:
+    if case.switched_array:
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
     lines += [
         ".control",
@@ -182,7 +191,7 @@ def write_deck(path, header, cells, root, supply, case, nets):
     saved = ["time"] + nets
     for start in range(0, len(saved), 20):
         lines.append("save " + " ".join(saved[start:start + 20]))
-    lines += [f"tran 1n {stop}", "write wave.raw", ".endc", ".end", ""]
+    lines += [f"tran 1n {case.stop}", "write wave.raw", ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
@@ -235,7 +244,7 @@ def run(case, supply, folder, header, netlist, root):
         raise StressError(f"ngspice failed on {deck} (exit {status.returncode}), see {log}")
     wave = read_raw(os.path.join(folder, "wave.raw"))
     os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
-    start = 0.0 if case in POWER_UP else JUDGE_FROM
+    start = 0.0 if CASES[case].power_up else JUDGE_FROM
     return judge(devices, wave, start), judge(devices, wave)[0], start
 
 
@@ -285,7 +294,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress")
     parser.add_argument("--step", action="store_true", help="judge the step*.raw files of a deck's run folder")
     parser.add_argument("--supply", help="volts, or 'corner' for SIGNOFF_VDD")
-    parser.add_argument("--case", action="append", choices=sorted(STIMULUS))
+    parser.add_argument("--case", action="append", choices=sorted(CASES))
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     options = parser.parse_args(argv)
     if options.step:
