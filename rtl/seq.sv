@@ -1,7 +1,7 @@
 // Test-mode sequencer of the track-and-hold. A rising edge on test, taken through a two-flop
 // synchroniser, makes the next three samples ground, the reference and the input, and valid marks the
-// hold of each of them. Every flop runs on the falling clk, the start of hold, so the selects change
-// only while cgen's latches are about to open and never while p1 is high.
+// hold of each of them, while test edges that come during a sequence are dropped. Every flop runs on the
+// falling clk, the start of hold, so the selects never change while p1 is high.
 module seq (
     input  logic clk,
     input  logic rst_n,
@@ -28,6 +28,8 @@ module seq (
     logic [1:0] test_sync;
     logic test_seen;
     logic start;
+    logic busy;
+    logic busy_before;
 
     // reset release
     // rst_n clears everything at once. Its release reaches the state at the second falling clk, so the
@@ -43,15 +45,21 @@ module seq (
     // test synchroniser and edge
     // The synchroniser comes out of reset as if test were high, so a test already high at the release
     // starts nothing and only a later rise counts.
+    // An edge needs two falling clks to pass the synchroniser. test_seen is held high while a sequence
+    // runs and for one period after, so an edge that came before valid fell is dropped even if it only
+    // leaves the synchroniser afterwards.
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             test_sync <= 2'b11;
             test_seen <= 1'b1;
+            busy_before <= 1'b0;
         end else begin
             test_sync <= {test_sync[0], test};
-            test_seen <= test_sync[1];
+            test_seen <= test_sync[1] || busy || busy_before;
+            busy_before <= busy;
         end
 
+    assign busy = state != NORMAL || valid;
     assign start = test_sync[1] && !test_seen;
 
     // sample sequence
