@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/sampler.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test layout signoff check pending crossings mismatch powerup
+.PHONY: all run test layout signoff check pending crossings mismatch powerup seq-bench
 
 all: check
 
@@ -10,6 +10,10 @@ all: check
 run: layout
 	signoff sim $(CONFIG) track --corner tt
 	@sed -n '/^held samples/,$$p' build/signoff/sampler.sim.track/spec/track/tt/post.log
+
+# sequencer cases around the real-number model and the reset test, in Icarus
+seq-bench:
+	$(PYTHON) -m measure.seq
 
 test: layout
 	$(PYTHON) -m pytest -q tests
