@@ -81,10 +81,14 @@ module seq_tb;
         endcase
     endfunction
 
+    real worst_error = 0.0;
+
     function automatic bit near_line(input real held, input real level);
-        real ideal;
-        ideal = vcm + (level - vref) / 3;
-        return held >= ideal - TOLERANCE && held <= ideal + TOLERANCE;
+        real error;
+        error = held - (vcm + (level - vref) / 3);
+        if (error > worst_error || -error > worst_error)
+            worst_error = error < 0.0 ? -error : error;
+        return error >= -TOLERANCE && error <= TOLERANCE;
     endfunction
 
     function automatic bit one_hot(input logic [2:0] selects);
@@ -127,6 +131,8 @@ module seq_tb;
             else if (signal == "end") begin
                 check(sequences == expected_sequences,
                       $sformatf("%0d complete sequences, %0d expected", sequences, expected_sequences));
+                $display("case %s: largest held error %0.3f mV against %0.1f mV", case_name, 1.0e3 * worst_error,
+                         1.0e3 * TOLERANCE);
                 $display("case %s: %0d checks, %0d failed, %0d sequences", case_name, checks, failures, sequences);
                 $finish;
             end else

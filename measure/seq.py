@@ -138,7 +138,7 @@ def main(argv=None):
                              f"+sequences={case.sequences}"], os.path.join(options.out, f"{case.name}.log"))
             checks, failed, sequences = read_case_log(text, case.name)
             for line in text.split("\n"):
-                if line.startswith(("FAIL", "note")):
+                if line.startswith(("FAIL", "note")) or "largest held error" in line:
                     print(f"  {line}")
             print(f"case {case.name}: {checks} checks, {failed} failed, {sequences} of {case.sequences} sequences")
             failures += failed
