@@ -77,9 +77,12 @@ figure at every corner is in the table of results of the README.
      - Selects that change while p1 is high make two enables overlap and tie vin to ground.
      - serious
      - Select latches in cgen transparent only while p2 is high.
-     - Own rows ``enable_overlap`` and the three phase gaps (benches/cgen.sp) at every corner. The sequencer
-       cases (test raised at several phases, rst_n in track and hold, a second test edge) wait for the
-       sequencer.
+     - Own rows ``enable_overlap`` and the three phase gaps (benches/cgen.sp) at every corner. Locked row
+       ``seq_bench`` runs the sequencer around the model in Icarus (tests/cases/seq.cases): test raised at
+       eight phases of clk and held, second test edges from the ground select to the period after the last
+       valid sample, and rst_n in track and in hold, idle and during the ground, reference and input
+       samples. Every change of a select must fall on a falling clk or on the assertion of rst_n, and the
+       selects must be one-hot after every change. Covered now in logic simulation.
    * - DR-10
      - A settling reference that stretches only the hold carries the same track residue, so a slow reset
        path reads 0.
@@ -140,8 +143,9 @@ figure at every corner is in the table of results of the README.
      - The ADC samples vout at the rising clk while valid is high. p2 ends at least 1 ns after that edge:
        the cgen bench read 0.65 ns at tt with p2 ended straight from the clock, so the end of hold now waits
        for a slow edge of its own (3.48 ns at tt).
-     - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). The valid output and its rule belong to
-       the sequencer, which is not built yet, and stand in the pending list.
+     - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). Locked row ``seq_bench`` holds valid
+       to every rising clk in logic simulation, and valid against the sampling instant at every corner
+       stands in the pending list.
    * - RV-1
      - Full-scale 1 ns input edges from 50 Ohm in track forward-biased eight junctions of the switch, worst
        1.05 V at tt: the gate, the tie gate and the lift node could only follow the boost node down through

@@ -21,6 +21,7 @@ TAIL_PERIODS = 10.0
 EVENT = re.compile(r"(test|rst_n)([+-])@(\d+(?:\.\d*)?)|(vin)=(\d+(?:\.\d*)?)@(\d+(?:\.\d*)?)|end@(\d+(?:\.\d*)?)")
 CASE_SUMMARY = re.compile(r"case (\S+): (\d+) checks, (\d+) failed, (\d+) sequences")
 RESET_SUMMARY = re.compile(r"reset: (\d+) checkpoints, (\d+) unknown outputs")
+HELD_ERROR = re.compile(r"case \S+: largest held error ([\d.]+) mV against ([\d.]+) mV")
 
 
 class SeqError(Exception):
@@ -130,6 +131,7 @@ def main(argv=None):
 
         # cases around the model
         failures = 0
+        worst = (0.0, "", 0.0)
         for case in cases:
             stim = os.path.join(options.out, f"{case.name}.stim")
             with open(stim, "w") as handle:
@@ -138,10 +140,14 @@ def main(argv=None):
                              f"+sequences={case.sequences}"], os.path.join(options.out, f"{case.name}.log"))
             checks, failed, sequences = read_case_log(text, case.name)
             for line in text.split("\n"):
-                if line.startswith(("FAIL", "note")) or "largest held error" in line:
+                if line.startswith(("FAIL", "note")):
                     print(f"  {line}")
+                if (match := HELD_ERROR.fullmatch(line)) and float(match[1]) >= worst[0]:
+                    worst = (float(match[1]), case.name, float(match[2]))
             print(f"case {case.name}: {checks} checks, {failed} failed, {sequences} of {case.sequences} sequences")
             failures += failed
+
+        print(f"largest held error {worst[0]:.3f} mV in case {worst[1]}, against {worst[2]:.1f} mV")
 
         # reset test
         text = simulate(["vvp", "-n", reset_bench], os.path.join(options.out, "reset.log"))

@@ -45,7 +45,7 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 | track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro with its input filter, and 20 fF estimated wiring on each net between blocks |
 
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
-test-mode sequencer and the real-number model are not built yet (see signoff/pending).
+selects come from the test-mode sequencer described below.
 
 ## Layout
 
@@ -78,8 +78,8 @@ on-resistance at 3.47 V on its own.
 - The ADC samples vout at the rising edge of clk, the end of hold. vout stays held for at least 1 ns after that
   edge at every corner (own row `hold_after_clk`), then returns to vcm for track.
 - vout is still slewing for a few hundred ns after hold starts, so no edge early in hold is a sampling
-  instant. The valid output of the test-mode sequencer, when built, qualifies the sample taken at the next
-  rising clk; it is not a strobe.
+  instant. The valid output of the test-mode sequencer qualifies the sample taken at the next rising clk; it
+  is not a strobe.
 - The ADC disconnects its 2 pF array in track while it converts, and may connect it again, holding the
   previous sample's charge, from 20 ns after the falling clk until the rising clk at which it samples. Connected
   before p1e falls, it would share its charge through S_az into the sampled node. The own row `settling_sar`
@@ -87,6 +87,65 @@ on-resistance at 3.47 V on its own.
   followed by 3.47 V.
 - After power-up the first enabled sample is the one after the first p2 and p1 of the running clock, so the
   ADC must discard the samples of the first two clock periods.
+
+## Test-mode sequencer
+
+rtl/seq.sv drives the three selects of cgen. In normal mode sel_in is high and every sample takes the input. A
+rising edge on test starts a sequence, in which the next three samples take ground, the reference and the
+input, and valid marks each of them for the ADC.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock, high in track |
+| rst_n | in | reset, active low |
+| test | in | a rising edge starts a sequence |
+| sel_in, sel_gnd, sel_ref | out | to cgen, exactly one high |
+| valid | out | high at the rising clk at which the ADC takes a sample of the sequence |
+
+Every flop is clocked on the falling clk, the start of hold, so the selects never change while p1 is high. A
+select set there passes cgen's latches while p2 is high and decides the sample of the next track, which is
+held in the hold after it. valid therefore follows the state one period late. With test rising a quarter
+into the track of period 4:
+
+| falling clk at period | selects set | sample held in that hold | valid at the rising clk that ends it |
+|---|---|---|---|
+| 6.5 | ground | input | low |
+| 7.5 | reference | ground | high |
+| 8.5 | input | reference | high |
+| 9.5 | input | input of the sequence | high |
+| 10.5 | input | input | low |
+
+test passes a two-flop synchroniser, so the ground select is set at the third falling clk after the rise,
+and test must stay high for at least one period to be seen. A test that stays high gives one sequence. An
+edge that comes while a sequence runs, or in the period after valid falls, is dropped, and so is a test that
+is already high when reset is released.
+
+rst_n clears every flop at once, with or without a clock, to normal mode with valid low. Its release passes
+a two-flop synchroniser and takes effect at the second falling clk after rst_n rises. Because the assertion
+is asynchronous it can move the selects in track, but cgen's latches are closed then and pass the
+normal-mode selects at the next p2.
+
+`make seq-bench`, the bench `seq` of signoff/sampler.toml, compiles the sequencer with the real-number
+model (model/track_hold.sv) in Icarus Verilog and runs each case of tests/cases/seq.cases, one a line, then
+the reset test. The case bench (benches/seq_tb.sv) checks:
+
+| check | when |
+|---|---|
+| selects one-hot and known | after every change and at every clk edge |
+| selects and valid change only at a falling clk or at the assertion of rst_n | every change |
+| held output on the line whose select was latched at the previous rising clk | every rising clk from the fourth |
+| valid high for the ground, reference and input samples of a sequence and low otherwise | every rising clk |
+| the valid samples held on the ground, reference and input lines in that order, three in a row | every sequence |
+| ground selected one to four periods after a test rise | every sequence |
+| complete sequences as many as the case expects | end of each case |
+| normal mode while rst_n is low | every rising clk |
+
+A held output must lie within 25 mV of vcm + (x - vref)/3, the offset, gain error and noise that the
+specification allows the model. With the model's defaults the largest error was 0.31 mV. The reset test
+(benches/seq_reset_tb.sv) counts x or z outputs 1 ns after rst_n falls with no clock edge yet, with clk
+unknown and test floating, and 1 ns after every clk edge through releases in track and in hold and a reset
+in mid-sequence. The planted fault tests/faults/valid_late.patch delays valid by one period and must fail
+the row seq_bench.
 
 ## Results
 
@@ -142,9 +201,9 @@ Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026
 
 ## Getting started
 
-The project needs ngspice (45), Magic, Python 3 with numpy and pytest, GNU make, the SKY130 PDK under
-`$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of this machine, which supplies the models and
-corners to every bench and judges every figure against the specification's locked limits. Only SIGNOFF PASS,
+The project needs ngspice (45), Magic, Icarus Verilog, Python 3 with numpy and pytest, GNU make, the SKY130
+PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of this machine, which supplies the models
+and corners to every bench and judges every figure against the specification's locked limits. Only SIGNOFF PASS,
 the last line of a `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
@@ -154,6 +213,7 @@ signoff/pending.
     make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
     make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
     make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
+    make seq-bench  # the sequencer cases around the real-number model and the reset test, in Icarus
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
 commit 2624243, in a fresh clone with an empty HOME, took 24 minutes on 8 cores and 156 CPU-minutes, over the
@@ -169,9 +229,11 @@ microsecond (the track bench at tt, 67 s for 8.01 us, run alone with ngspice on 
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the script that draws the switch core |
 | crossings/, mismatch/, powerup/ | configurations of the runs made outside CI, recorded in doc/crossings.rst |
-| benches/ | ngspice testbenches, one a row, and the fixture that wraps track_hold in its bench sources |
+| rtl/ | the test-mode sequencer in SystemVerilog |
+| model/ | the real-number model of track_hold |
+| benches/ | ngspice testbenches, one a row, the fixture that wraps track_hold in its bench sources, and the sequencer's Icarus benches |
 | measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
-| tests/ | unit tests of the measurements, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the measurements, the sequencer cases in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, the runs made outside CI, and the layout picture |
 | tools/ | the script that copies the table of results into this file, and the one that draws the layout picture |
