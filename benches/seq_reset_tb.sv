@@ -1,5 +1,4 @@
-// Sequencer outputs from the assertion of rst_n on: before any clock edge, with clk and test unknown,
-// and while running
+// Unknown sequencer outputs once rst_n is asserted
 `timescale 1ns / 1ps
 
 module seq_reset_tb;

@@ -131,8 +131,8 @@ module seq_tb;
             else if (signal == "end") begin
                 check(sequences == expected_sequences,
                       $sformatf("%0d complete sequences, %0d expected", sequences, expected_sequences));
-                $display("case %s: largest held error %0.3f mV against %0.1f mV", case_name, 1.0e3 * worst_error,
-                         1.0e3 * TOLERANCE);
+                $display("case %s: largest held error %0.3f mV against %0.1f mV", case_name,
+                         1.0e3 * worst_error, 1.0e3 * TOLERANCE);
                 $display("case %s: %0d checks, %0d failed, %0d sequences", case_name, checks, failures, sequences);
                 $finish;
             end else
@@ -175,7 +175,8 @@ module seq_tb;
     always @(sel_in or sel_gnd or sel_ref or clk)
         if (armed) begin
             #0.001;
-            check(one_hot({sel_ref, sel_gnd, sel_in}), $sformatf("selects not one-hot: in %b gnd %b ref %b", sel_in, sel_gnd, sel_ref));
+            check(one_hot({sel_ref, sel_gnd, sel_in}),
+                  $sformatf("selects not one-hot: in %b gnd %b ref %b", sel_in, sel_gnd, sel_ref));
         end
 
     // a sequence starts within four periods of a test rise

@@ -5,7 +5,8 @@ from measure.seq import SeqError
 
 
 def test_case_line_gives_its_events_and_a_default_end():
-    cases = seq.parse_cases("# comment\n\nsecond_edge 1  test+@4.25 test-@8 vin=0.4@0 rst_n-@9.75 rst_n+@11.3  # note\n")
+    text = "# comment\n\nsecond_edge 1  test+@4.25 test-@8 vin=0.4@0 rst_n-@9.75 rst_n+@11.3  # note\n"
+    cases = seq.parse_cases(text)
     assert len(cases) == 1
     case = cases[0]
     assert (case.name, case.sequences) == ("second_edge", 1)
@@ -43,7 +44,7 @@ def test_project_cases_parse():
 
 
 def test_case_log_gives_its_counts():
-    text = "FAIL x at 8.998 periods: valid 0\ncase x: largest held error 0.3 mV\ncase x: 111 checks, 5 failed, 0 sequences\n"
+    text = "FAIL x at 8.998 periods: valid 0\ncase x: 111 checks, 5 failed, 0 sequences\n"
     assert seq.read_case_log(text, "x") == (111, 5, 0)
 
 
