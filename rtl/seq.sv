@@ -32,8 +32,8 @@ module seq (
     logic busy_before;
 
     // reset release
-    // rst_n clears everything at once. Its release reaches the state at the second falling clk, so the
-    // state flops never see it near their own clock edge.
+    // rst_n clears every flop at once through reset_n. The release comes from the second falling clk after
+    // rst_n rises and is timed from it like any other flop output.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             reset_sync <= 2'b00;
