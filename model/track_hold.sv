@@ -1,0 +1,146 @@
+// Real-number model of the track-and-hold macro for the 10-bit monitor ADC.
+// In track (clk high) the top plate of Cs settles towards the selected source through the source, the input
+// filter and the switch on-resistance, which is interpolated from a table against its input. The falling clk
+// freezes the sample, and in hold vout settles through a slew limit and the closed-loop time constant to
+// vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor.
+`timescale 1ns / 1ps
+
+module track_hold #(
+    // switch on-resistance at 0, 0.55, 1.1, 1.65, 2.2, 2.75 and 3.3 V in (Ohm)
+    parameter real RON_0 = 420.0,
+    parameter real RON_1 = 440.0,
+    parameter real RON_2 = 465.0,
+    parameter real RON_3 = 495.0,
+    parameter real RON_4 = 530.0,
+    parameter real RON_5 = 575.0,
+    parameter real RON_6 = 630.0,
+    parameter real RON_STEP = 0.55,
+
+    // source and input filter
+    parameter real R_SOURCE = 1.0e3,
+    parameter real R_FILTER = 2.0e3,
+    parameter real C_FILTER = 1.8e-12,
+    parameter real R_GND = 300.0,
+
+    // capacitors
+    parameter real CS = 1.0e-12,
+    parameter real CF = 3.0e-12,
+    parameter real CP = 0.1e-12,
+    parameter real C_TOP = 0.1e-12,
+
+    // amplifier in the hold network
+    parameter real A0 = 5.0e3,
+    parameter real GBW = 10.0e6,
+    parameter real SLEW = 5.0e6,
+    parameter real OFFSET = 0.0,
+
+    // input-referred noise
+    parameter real NOISE_RMS = 300.0e-6,
+    parameter integer SEED = 1,
+
+    // time step (ns)
+    parameter real STEP = 1.0
+) (
+    input real vin,
+    input real vref,
+    input real vcm,
+    input logic clk,
+    input logic sel_in,
+    input logic sel_gnd,
+    input logic sel_ref,
+    output real vout
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real DT = STEP * 1.0e-9;
+  localparam real BETA = CF / (CF + CS + CP);
+  localparam real GAIN = (CS / CF) / (1.0 + 1.0 / (A0 * BETA));
+  localparam real TAU_HOLD = 1.0 / (2.0 * PI * GBW * BETA);
+  localparam real TAU_TRACK = 1.0 / (2.0 * PI * GBW);
+
+  real vfilt = 0.0;
+  real vtop = 0.0;
+  real vsample = 0.0;
+  real vtarget = 0.0;
+  real ron;
+  logic tracking = 1'b0;
+  integer seed = SEED;
+  logic latch_in = 1'b0;
+  logic latch_gnd = 1'b0;
+  logic latch_ref = 1'b0;
+
+  initial vout = 0.0;
+
+  // on-resistance, linear between the table levels and held beyond them
+  function automatic real ron_at(input real v);
+    real position;
+    integer index;
+    real table_ohm[0:6];
+    begin
+      table_ohm[0] = RON_0;
+      table_ohm[1] = RON_1;
+      table_ohm[2] = RON_2;
+      table_ohm[3] = RON_3;
+      table_ohm[4] = RON_4;
+      table_ohm[5] = RON_5;
+      table_ohm[6] = RON_6;
+      position = v / RON_STEP;
+      if (position <= 0.0) ron_at = table_ohm[0];
+      else if (position >= 6.0) ron_at = table_ohm[6];
+      else begin
+        index = $rtoi(position);
+        ron_at = table_ohm[index] + (position - index) * (table_ohm[index+1] - table_ohm[index]);
+      end
+    end
+  endfunction
+
+  function automatic real settle(input real from, input real to, input real tau);
+    settle = to + (from - to) * $exp(-DT / tau);
+  endfunction
+
+  function automatic real gaussian();
+    gaussian = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // select latches, open in hold
+  always @* if (!clk) begin
+    latch_in = sel_in;
+    latch_gnd = sel_gnd;
+    latch_ref = sel_ref;
+  end
+
+  always begin
+    #(STEP);
+
+    // sample at the end of track, before the reference reaches the top plate
+    if (tracking && !clk) begin
+      vsample = vtop + NOISE_RMS * gaussian();
+      vtarget = vcm + OFFSET + GAIN * (vsample - vref);
+    end
+    tracking = clk;
+
+    // input filter, from the source and, in track, the top plate
+    if (tracking && latch_in) begin
+      ron = ron_at(vfilt);
+      vfilt = settle(vfilt, (vin / (R_SOURCE + R_FILTER) + vtop / ron) / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron),
+                     C_FILTER / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron));
+      vtop = settle(vtop, vfilt, ron * (CS + C_TOP));
+    end else begin
+      vfilt = settle(vfilt, vin, (R_SOURCE + R_FILTER) * C_FILTER);
+      if (!tracking) vtop = settle(vtop, vref, ron_at(vref) * (CS + C_TOP));
+      else if (latch_gnd) vtop = settle(vtop, 0.0, R_GND * (CS + C_TOP));
+      else if (latch_ref) vtop = settle(vtop, vref, ron_at(vref) * (CS + C_TOP));
+    end
+
+    // output, autozeroed in track, slew-limited in hold
+    if (tracking) vout = settle(vout, vcm + OFFSET, TAU_TRACK);
+    else begin
+      real change;
+      change = settle(vout, vtarget, TAU_HOLD) - vout;
+      if (change > SLEW * DT) change = SLEW * DT;
+      if (change < -SLEW * DT) change = -SLEW * DT;
+      vout = vout + change;
+    end
+  end
+
+endmodule
