@@ -188,8 +188,10 @@ def bench(folder):
     print(f"S_az gives {1e6 * slow_saz:.4g} uV of the hold output below 1 kHz, where only the 1 TOhm of "
           f"the bench holds vx; it is left in")
     print(f"hold_saz_below_1k_uv = {1e6 * GAIN_HOLD * slow_saz:.4f}")
-    for name, value in input_referred(track_out, hold_out).items():
+    figures = input_referred(track_out, hold_out)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    return {**figures, "cs": cs, "cf": cf, "cpa": cpa, "ron": ron}
 
 
 def rc(folder):

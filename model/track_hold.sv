@@ -39,7 +39,7 @@ module track_hold #(
     parameter integer SEED = 1,
 
     // time step (ns)
-    parameter real STEP = 1.0
+    parameter real STEP = 2.0
 ) (
     input real vin,
     input real vref,
@@ -62,7 +62,6 @@ module track_hold #(
   real vtop = 0.0;
   real vsample = 0.0;
   real vtarget = 0.0;
-  real ron;
   logic tracking = 1'b0;
   integer seed = SEED;
   logic latch_in = 1'b0;
@@ -102,6 +101,35 @@ module track_hold #(
     gaussian = $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
+  // Source, filter capacitor, switch and top plate form a ladder of two poles. We step it exactly for an
+  // input held over the step, because splitting it into two single poles distorts once the step is longer
+  // than the switch time constant.
+  task automatic track_input(input real source, input real ron);
+    real filter_g, switch_g, a11, a12, a21, a22, trace, root, fast, slow, e_fast, e_slow, df, dt_;
+    begin
+      filter_g = 1.0 / (R_SOURCE + R_FILTER);
+      switch_g = 1.0 / ron;
+      a11 = -(filter_g + switch_g) / C_FILTER;
+      a12 = switch_g / C_FILTER;
+      a21 = switch_g / (CS + C_TOP);
+      a22 = -switch_g / (CS + C_TOP);
+      trace = a11 + a22;
+      root = $sqrt(trace * trace / 4.0 - (a11 * a22 - a12 * a21));
+      fast = trace / 2.0 - root;
+      slow = trace / 2.0 + root;
+      e_fast = $exp(fast * DT);
+      e_slow = $exp(slow * DT);
+
+      // exp(A DT) = (e_slow (A - fast I) - e_fast (A - slow I)) / (slow - fast), about the source
+      df = vfilt - source;
+      dt_ = vtop - source;
+      vfilt = source + ((e_slow * (a11 - fast) - e_fast * (a11 - slow)) * df
+                        + (e_slow - e_fast) * a12 * dt_) / (slow - fast);
+      vtop = source + ((e_slow - e_fast) * a21 * df
+                       + (e_slow * (a22 - fast) - e_fast * (a22 - slow)) * dt_) / (slow - fast);
+    end
+  endtask
+
   // select latches, open in hold
   always @* if (!clk) begin
     latch_in = sel_in;
@@ -119,12 +147,9 @@ module track_hold #(
     end
     tracking = clk;
 
-    // input filter, from the source and, in track, the top plate
+    // input filter and top plate
     if (tracking && latch_in) begin
-      ron = ron_at(vfilt);
-      vfilt = settle(vfilt, (vin / (R_SOURCE + R_FILTER) + vtop / ron) / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron),
-                     C_FILTER / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron));
-      vtop = settle(vtop, vfilt, ron * (CS + C_TOP));
+      track_input(vin, ron_at(vfilt));
     end else begin
       vfilt = settle(vfilt, vin, (R_SOURCE + R_FILTER) * C_FILTER);
       if (!tracking) vtop = settle(vtop, vref, ron_at(vref) * (CS + C_TOP));
