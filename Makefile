@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/sampler.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test layout signoff check pending crossings mismatch powerup
+.PHONY: all run test layout signoff check pending crossings mismatch powerup model-check
 
 all: check
 
@@ -46,3 +46,8 @@ mismatch: layout
 powerup: layout
 	signoff run powerup/powerup.toml -j 2
 	@cat build/signoff/powerup/spec/table.md
+
+# outside CI: the transistors and the model on the same 64-sample sine at tt
+model-check: layout
+	signoff sim model_check/model_check.toml model_check --corner tt --out build/signoff/model_check
+	@grep -E '^(transistors|model with)' build/signoff/model_check/spec/model_check/tt/command.log

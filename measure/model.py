@@ -22,6 +22,9 @@ VREF = 1.65
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1003
 SINE_AMPLITUDE = 1.5
+CHECK_SAMPLES = 64
+CHECK_CYCLES = 15
+CHECK_SKIP = 3
 HARMONICS = range(2, 11)
 MODEL_FILES = ("model/track_hold.sv",)
 
@@ -285,11 +288,13 @@ def block_parameters(folder, header, cells, root, vdd):
     ron_line = [f".param ron={ron_middle:.6g}"]
     text = run_deck(os.path.join(folder, "loop"), "loop",
                     compose("benches/model_loop.sp", header, cells, root, ron_line))
-    loop = figures(text, ("loop_t0_db", "loop_ugf_hz"))
-    a0 = 10 ** (loop["loop_t0_db"] / 20) / beta
+    loop = figures(text, ("amp_a0", "loop_ugf_hz"))
+    a0 = loop["amp_a0"]
+    if a0 <= 0 or loop["loop_ugf_hz"] <= 0:
+        raise ModelError(f"gain {a0:.4g} or loop crossing {loop['loop_ugf_hz']:.4g} Hz is not positive")
     gbw = loop["loop_ugf_hz"] / beta
-    print(f"hold loop gain {loop['loop_t0_db']:.2f} dB, crossing {loop['loop_ugf_hz'] / 1e6:.3f} MHz: "
-          f"A0 {a0:.0f}, GBW {gbw / 1e6:.3f} MHz")
+    print(f"amplifier gain over the swing {a0:.0f}, hold loop crossing {loop['loop_ugf_hz'] / 1e6:.3f} MHz: "
+          f"GBW {gbw / 1e6:.3f} MHz")
 
     offset_folder = os.path.join(folder, "offset")
     run_deck(offset_folder, "offset", compose("benches/model_offset.sp", header, cells, root, ron_line))
@@ -319,19 +324,49 @@ def model_levels(folder, root, parameters, vdd):
     return settled_levels([row[:2] for row in model_samples(output)])
 
 
-def model_sine(folder, root, parameters, vdd):
-    defines = [f"-Ptb_sine.VDD={vdd}", f"-Ptb_sine.SAMPLES={SINE_SAMPLES}", f"-Ptb_sine.CYCLES={SINE_CYCLES}",
-               f"-Ptb_sine.AMPLITUDE={SINE_AMPLITUDE}"]
+def model_sine(folder, root, parameters, vdd, samples=SINE_SAMPLES, cycles=SINE_CYCLES, settle=4):
+    defines = [f"-Ptb_sine.VDD={vdd}", f"-Ptb_sine.SAMPLES={samples}", f"-Ptb_sine.CYCLES={cycles}",
+               f"-Ptb_sine.AMPLITUDE={SINE_AMPLITUDE}", f"-Ptb_sine.SETTLE={settle}"]
     output = run_icarus(os.path.join(folder, "icarus"), "sine", "model/tb_sine.sv", root, parameters, defines)
     values = [row[0] for row in model_samples(output)]
-    if len(values) != SINE_SAMPLES:
-        raise ModelError(f"{len(values)} sine samples, {SINE_SAMPLES} expected")
-    return sndr(values, SINE_CYCLES)
+    if len(values) != samples:
+        raise ModelError(f"{len(values)} sine samples, {samples} expected")
+    return sndr(values, cycles)
+
+
+def transistor_sine(folder, header, cells, root):
+    run_deck(os.path.join(folder, "sine"), "sine", compose("benches/model_sine.sp", header, cells, root))
+    found = held.samples(read_raw(os.path.join(folder, "sine", "wave.raw")))[CHECK_SKIP:]
+    if len(found) != CHECK_SAMPLES:
+        raise ModelError(f"{len(found)} transistor samples, {CHECK_SAMPLES} expected")
+    held._require_sources(found)
+    return sndr([sample.vout for sample in found], CHECK_CYCLES)
+
+
+def _print_sndr(label, found):
+    print(f"{label}: SNDR {found['sndr_db']:.2f} dB, SNR {found['snr_db']:.2f} dB, THD {found['thd_db']:.2f} dB, "
+          f"noise {1e6 * found['noise_v']:.1f} uV, distortion {1e6 * found['distortion_v']:.1f} uV at the output")
+
+
+def check(folder, header, cells, root, vdd):
+    """SNDR of the transistors and of the model on the same 64-sample sine."""
+    parameters, _ = block_parameters(folder, header, cells, root, vdd)
+    quiet = dict(parameters, NOISE_RMS=0.0)
+    model_quiet = model_sine(folder, root, quiet, vdd, CHECK_SAMPLES, CHECK_CYCLES, CHECK_SKIP)
+    model_noisy = model_sine(folder, root, parameters, vdd, CHECK_SAMPLES, CHECK_CYCLES, CHECK_SKIP)
+    transistors = transistor_sine(folder, header, cells, root)
+    _print_sndr("transistors", transistors)
+    _print_sndr("model without noise", model_quiet)
+    _print_sndr("model with noise", model_noisy)
+    return {"check_transistors_sndr_db": transistors["sndr_db"], "check_model_sndr_db": model_quiet["sndr_db"],
+            "check_model_noise_sndr_db": model_noisy["sndr_db"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
-    parser.parse_args(argv)
+    parser.add_argument("--check", action="store_true",
+                        help="the transistors and the model on a 64-sample sine, in place of the bench")
+    options = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -346,6 +381,12 @@ def main(argv=None):
         cells = os.path.join(folder, "model_cells.spice")
         with open(cells, "w") as handle:
             handle.write("\n".join(leaf_cells(root, netlist)))
+
+        if options.check:
+            found = check(folder, header, cells, root, vdd)
+            for name, value in found.items():
+                print(f"{name} = {value:.6g}")
+            return 0
 
         parameters, found = block_parameters(folder, header, cells, root, vdd)
         with open(os.path.join(folder, "model_params.txt"), "w") as handle:

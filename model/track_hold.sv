@@ -2,40 +2,42 @@
 // In track (clk high) the top plate of Cs settles towards the selected source through the source, the input
 // filter and the switch on-resistance, which is interpolated from a table against its input. The falling clk
 // freezes the sample, and in hold vout settles through a slew limit and the closed-loop time constant to
-// vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor.
+// vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor. The selects
+// pass latches that are open in hold, so a select changed in one hold decides the sample of the next track.
 `timescale 1ns / 1ps
 
 module track_hold #(
     // switch on-resistance at 0, 0.55, 1.1, 1.65, 2.2, 2.75 and 3.3 V in (Ohm)
-    parameter real RON_0 = 420.0,
-    parameter real RON_1 = 440.0,
-    parameter real RON_2 = 465.0,
-    parameter real RON_3 = 495.0,
-    parameter real RON_4 = 530.0,
-    parameter real RON_5 = 575.0,
-    parameter real RON_6 = 630.0,
+    parameter real RON_0 = 351.0,
+    parameter real RON_1 = 363.0,
+    parameter real RON_2 = 377.0,
+    parameter real RON_3 = 392.0,
+    parameter real RON_4 = 409.0,
+    parameter real RON_5 = 428.0,
+    parameter real RON_6 = 447.0,
     parameter real RON_STEP = 0.55,
 
     // source and input filter
     parameter real R_SOURCE = 1.0e3,
     parameter real R_FILTER = 2.0e3,
     parameter real C_FILTER = 1.8e-12,
-    parameter real R_GND = 300.0,
+    parameter real R_GND = 500.0,
 
     // capacitors
     parameter real CS = 1.0e-12,
     parameter real CF = 3.0e-12,
-    parameter real CP = 0.1e-12,
+    parameter real CP = 56.0e-15,
+    // top plate to ground, an estimate for the switch junctions and the wire
     parameter real C_TOP = 0.1e-12,
 
     // amplifier in the hold network
-    parameter real A0 = 5.0e3,
-    parameter real GBW = 10.0e6,
-    parameter real SLEW = 5.0e6,
-    parameter real OFFSET = 0.0,
+    parameter real A0 = 4120.0,
+    parameter real GBW = 8.05e6,
+    parameter real SLEW = 6.08e6,
+    parameter real OFFSET = -1.15e-3,
 
     // input-referred noise
-    parameter real NOISE_RMS = 300.0e-6,
+    parameter real NOISE_RMS = 261.0e-6,
     parameter integer SEED = 1,
 
     // time step (ns)
@@ -58,17 +60,25 @@ module track_hold #(
   localparam real TAU_HOLD = 1.0 / (2.0 * PI * GBW * BETA);
   localparam real TAU_TRACK = 1.0 / (2.0 * PI * GBW);
 
-  real vfilt = 0.0;
-  real vtop = 0.0;
-  real vsample = 0.0;
-  real vtarget = 0.0;
-  logic tracking = 1'b0;
-  integer seed = SEED;
-  logic latch_in = 1'b0;
-  logic latch_gnd = 1'b0;
-  logic latch_ref = 1'b0;
+  real vfilt;
+  real vtop;
+  real vsample;
+  real vtarget;
+  logic tracking;
+  integer seed;
+  logic latch_in;
+  logic latch_gnd;
+  logic latch_ref;
 
-  initial vout = 0.0;
+  initial begin
+    vfilt = 0.0;
+    vtop = 0.0;
+    vsample = 0.0;
+    vtarget = 0.0;
+    vout = 0.0;
+    tracking = 1'b0;
+    seed = SEED;
+  end
 
   // on-resistance, linear between the table levels and held beyond them
   function automatic real ron_at(input real v);
@@ -131,7 +141,7 @@ module track_hold #(
   endtask
 
   // select latches, open in hold
-  always @* if (!clk) begin
+  always_latch if (!clk) begin
     latch_in = sel_in;
     latch_gnd = sel_gnd;
     latch_ref = sel_ref;

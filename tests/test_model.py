@@ -45,15 +45,15 @@ def test_ron_table_garbled_line_fails():
 # printed figures
 
 def test_figures_read():
-    assert model.figures("x\nloop_t0_db = 70.5\nloop_ugf_hz = 6e6\n", ("loop_t0_db", "loop_ugf_hz")) == {
-        "loop_t0_db": 70.5, "loop_ugf_hz": 6e6}
+    assert model.figures("x\namp_a0 = 4150\nloop_ugf_hz = 6e6\n", ("amp_a0", "loop_ugf_hz")) == {
+        "amp_a0": 4150, "loop_ugf_hz": 6e6}
 
 
-@pytest.mark.parametrize("text", ["loop_t0_db = 70.5\n", "loop_t0_db = 70.5\nloop_ugf_hz = oops\n",
-                                  "loop_t0_db = 70.5\nloop_ugf_hz = nan\n"])
+@pytest.mark.parametrize("text", ["amp_a0 = 4150\n", "amp_a0 = 4150\nloop_ugf_hz = oops\n",
+                                  "amp_a0 = 4150\nloop_ugf_hz = nan\n"])
 def test_figures_missing_or_garbled_fail(text):
     with pytest.raises(ModelError):
-        model.figures(text, ("loop_t0_db", "loop_ugf_hz"))
+        model.figures(text, ("amp_a0", "loop_ugf_hz"))
 
 
 # slew
@@ -169,7 +169,7 @@ def test_model_follows_its_line(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_gain_falls_with_a0(tmp_path):
-    parameters = {"A0": 100.0, "NOISE_RMS": 0.0, "OFFSET": 0.0}
+    parameters = {"A0": 100.0, "CP": 0.1e-12, "NOISE_RMS": 0.0, "OFFSET": 0.0}
     levels = model.model_levels(str(tmp_path), ROOT, parameters, 1.8)
     beta = 3.0 / (1.0 + 3.0 + 0.1)
     gain = (1 / 3) / (1 + 1 / (100.0 * beta))
