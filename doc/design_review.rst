@@ -55,8 +55,11 @@ figure at every corner is in the table of results of the README.
      - The gate drive falls with the input through the boost node's parasitics, so Ron grows at 3.3 V in.
      - serious
      - Boost capacitor sized from the drive formula, deep n-well off the boost node.
-     - Own row ``bsw_ron`` at 0, 1.65, 3.3 and 3.47 V at every corner. The model's SNDR at ss_cold waits for
-       the model.
+     - Own row ``bsw_ron`` at 0, 1.65, 3.3 and 3.47 V at every corner. The model bench reads the
+       on-resistance at seven levels from 0 to 3.3 V at every corner, and the locked row ``sndr`` judges the
+       distortion it gives. The planted fault boost_third (the boost capacitor at a third of its area) takes
+       the on-resistance at ss_cold from 546 Ohm at 0 V to 3.5 kOhm at 3.3 V and the SNDR to 59.5 dB. Covered
+       now.
    * - DR-7
      - A p-well tie that conducts before the switch forward-biases the top node's n+ junction by about 0.6 V
        (the emitter of the parasitic npn).

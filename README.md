@@ -45,7 +45,7 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 | track_hold | vin vref vcm ibias clk sel_in sel_gnd sel_ref vout vdd vss | the macro with its input filter, and 20 fF estimated wiring on each net between blocks |
 
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
-test-mode sequencer and the real-number model are not built yet (see signoff/pending).
+test-mode sequencer is not built yet (see signoff/pending).
 
 ## Layout
 
@@ -87,6 +87,60 @@ on-resistance at 3.47 V on its own.
   followed by 3.47 V.
 - After power-up the first enabled sample is the one after the first p2 and p1 of the running clock, so the
   ADC must discard the samples of the first two clock periods.
+
+## Real-number model
+
+model/track_hold.sv models the macro in SystemVerilog for logic benches and for the SNDR row. It has the
+macro's signal ports, with the supply, ground and bias left out:
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| vin, vref, vcm | input | real | input, reference and output common mode (V) |
+| clk | input | logic | high is track, low is hold |
+| sel_in, sel_gnd, sel_ref | input | logic | one-hot source of the next sample, latched while clk is low |
+| vout | output | real | held output (V) |
+
+In track the top plate follows the selected source. For the input we step the ladder of the source
+resistance, the input filter and the switch exactly for an input held over each step (2 ns), with the
+on-resistance interpolated from its table at the filter node. The falling clk freezes the top plate and adds
+one Gaussian sample of the input-referred noise, drawn with $dist_normal from the SEED parameter, so a run
+repeats exactly. In hold vout moves towards
+
+    vout = vcm + OFFSET + (vtop - vref) CS/CF / (1 + 1/(A0 beta)),   beta = CF/(CS + CF + CP)
+
+at no more than SLEW, otherwise with the time constant 1/(2 pi GBW beta). In track it returns to
+vcm + OFFSET with the unity-gain time constant. A ground sample settles the top plate to 0 V through R_GND,
+and a reference sample to vref through the switch. With no select high, the top plate keeps vref from the
+hold before, so the sample reads vcm + OFFSET.
+
+The defaults are the tt figures of the model bench. At every corner that bench takes the parameters from runs
+of the blocks alone, with the extracted switch core:
+
+| parameter | tt | unit | run |
+|---|---|---|---|
+| RON_0 to RON_6 | 351 to 447 | Ohm | benches/model_ron.sp: drop across the clocked switch with and without 20 uA, at 0 to 3.3 V in steps of 0.55 V |
+| CS, CF, CP | 999, 2997, 56 | fF | benches/noise.sp: copy of atten in hold at its operating point; CP adds the 20 fF vx wire |
+| NOISE_RMS | 261 | uV | benches/noise.sp through measure.noise, at the corner's own temperature |
+| A0 | 4155 | | benches/model_loop.sp: amplifier held by a servo at vdd/2 and 0.55 V either side, gain across that swing |
+| GBW | 8.05 | MHz | benches/model_loop.sp: crossing of the hold loop gain (Tian), divided by beta |
+| OFFSET, SLEW | -1.15, 6.08 | mV, V/us | benches/model_offset.sp: cgen, atten and amp clocked with vref on the top plate, then holds that move vout by 0.55 V up and down; the slower slope from 30 % to 70 % |
+| R_SOURCE, R_FILTER, C_FILTER | 1, 2, 1.8 | kOhm, kOhm, pF | the bench source and the filter of cells/track_hold.spice |
+| C_TOP, R_GND | 0.1, 500 | pF, Ohm | estimates |
+
+We take A0 from the servo because the held outputs sit 0.55 V either side of vcm, where the gain is lower
+than at the centre. The loop gain at 1 Hz of an AC run with vx held through 1 TOhm, as in benches/loop.sp,
+gave an A0 of about 21000 at ff_hot against 1000 from the servo, and the model then missed the transistors
+by 1.11 mV. In that operating point the leakage of vx puts vout about 0.5 V away from vx at 105 C.
+
+The `model` bench (measure/model.py) then runs the model in Icarus and the whole circuit (benches/track.sp) at
+0, 0.825, 1.65, 2.475 and 3.3 V and prints the largest difference of the held outputs as `agree_mv`. It runs
+the model on a 3.0 Vpp sine of 1003 cycles in 4096 samples and prints `sndr_db`, with `snr_db`, `thd_db`
+and the rms noise and distortion at the output from the FFT bins. The bench costs about 130 CPU-seconds a
+corner, most of it in the whole-circuit run and the noise bench.
+
+`make model-check` runs the whole circuit on a sine of 15 cycles in 64 samples at tt (about 10 minutes) and
+prints its SNDR beside the model's on the same input and sampling instants, with and without the model's
+noise. The transistor run has no noise, so it compares with the noiseless figure.
 
 ## Results
 
@@ -154,6 +208,7 @@ signoff/pending.
     make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
     make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
     make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
+    make model-check # outside CI: the transistors and the model on the same 64-sample sine at tt
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
 commit 2624243, in a fresh clone with an empty HOME, took 24 minutes on 8 cores and 156 CPU-minutes, over the
@@ -169,8 +224,10 @@ microsecond (the track bench at tt, 67 s for 8.01 us, run alone with ngspice on 
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the script that draws the switch core |
 | crossings/, mismatch/, powerup/ | configurations of the runs made outside CI, recorded in doc/crossings.rst |
+| model/ | the real-number model of the macro and its Icarus testbenches |
+| model_check/ | configuration of `make model-check` |
 | benches/ | ngspice testbenches, one a row, and the fixture that wraps track_hold in its bench sources |
-| measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress |
+| measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress, and the model's parameters and figures |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, the runs made outside CI, and the layout picture |
