@@ -18,7 +18,6 @@ from measure.stress import StressError, leaf_cells
 RON_LEVELS = (0.0, 0.55, 1.1, 1.65, 2.2, 2.75, 3.3)
 RON_CURRENT = 20e-6
 LEVELS = (0.0, 0.825, 1.65, 2.475, 3.3)
-VREF = 1.65
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1003
 SINE_AMPLITUDE = 1.5
@@ -113,10 +112,15 @@ def slew_rate(t, v, start, stop, low=0.3, high=0.7):
     return abs((high - low) * move / (times[1] - times[0]))
 
 
-def offset_and_slew(wave, vdd):
-    t = held._vector(wave, "time")
-    vout = held._vector(wave, "vout")
-    vcm = held._vector(wave, "vcm")
+def _vector(wave, name):
+    if name not in wave:
+        raise ModelError(f"the run saved no vector {name}")
+    return wave[name]
+
+
+def offset_and_slew(wave):
+    """Output offset at the end of a hold of vref, and the slew rate of the holds that move up and down."""
+    t, vout, vcm = (_vector(wave, name) for name in ("time", "vout", "vcm"))
     offset = held.value_at(t, vout, OFFSET_AT) - held.value_at(t, vcm, OFFSET_AT)
     rates = {label: slew_rate(t, vout, *window) for label, window in SLEW_HOLDS.items()}
     return offset, rates
@@ -265,7 +269,7 @@ def model_samples(output):
     return rows
 
 
-def block_parameters(folder, header, cells, root, vdd):
+def block_parameters(folder, header, cells, root):
     """Model parameters from the switch, loop, offset and noise runs."""
     text = run_deck(os.path.join(folder, "ron"), "ron", compose("benches/model_ron.sp", header, cells, root))
     ron = ron_table(text)
@@ -298,8 +302,8 @@ def block_parameters(folder, header, cells, root, vdd):
 
     offset_folder = os.path.join(folder, "offset")
     run_deck(offset_folder, "offset", compose("benches/model_offset.sp", header, cells, root, ron_line))
-    offset, rates = offset_and_slew(read_raw(os.path.join(offset_folder, "offset.raw")), vdd)
-    slew, direction = slowest(rates)
+    offset, rates = offset_and_slew(read_raw(os.path.join(offset_folder, "offset.raw")))
+    slew, _ = slowest(rates)
     print(f"output offset {1e3 * offset:.3f} mV, slew {rates['up'] / 1e6:.2f} V/us up, "
           f"{rates['down'] / 1e6:.2f} V/us down")
 
@@ -350,7 +354,7 @@ def _print_sndr(label, found):
 
 def check(folder, header, cells, root, vdd):
     """SNDR of the transistors and of the model on the same 64-sample sine."""
-    parameters, _ = block_parameters(folder, header, cells, root, vdd)
+    parameters, _ = block_parameters(folder, header, cells, root)
     quiet = dict(parameters, NOISE_RMS=0.0)
     model_quiet = model_sine(folder, root, quiet, vdd, CHECK_SAMPLES, CHECK_CYCLES, CHECK_SKIP)
     model_noisy = model_sine(folder, root, parameters, vdd, CHECK_SAMPLES, CHECK_CYCLES, CHECK_SKIP)
@@ -388,7 +392,7 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
             return 0
 
-        parameters, found = block_parameters(folder, header, cells, root, vdd)
+        parameters, found = block_parameters(folder, header, cells, root)
         with open(os.path.join(folder, "model_params.txt"), "w") as handle:
             handle.writelines(f"{key} = {value!r}\n" for key, value in parameters.items())
 
