@@ -31,7 +31,7 @@ module track_hold #(
     parameter real C_TOP = 0.1e-12,
 
     // amplifier in the hold network
-    parameter real A0 = 4120.0,
+    parameter real A0 = 4155.0,
     parameter real GBW = 8.05e6,
     parameter real SLEW = 6.08e6,
     parameter real OFFSET = -1.15e-3,
