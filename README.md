@@ -140,9 +140,9 @@ corner, most of it in the whole-circuit run and the noise bench.
 
 `make model-check` runs the whole circuit on a sine of 15 cycles in 64 samples at tt (about 7 minutes) and
 prints its SNDR beside the model's on the same input and sampling instants, with and without the model's
-noise. The transistor run has no noise, so it compares with the noiseless figure. On the tree of the model's
-last commit it read 88.4 dB for the transistors and 89.2 dB for the model without noise, with 13.4 and
-12.2 uV rms of distortion at the output. With its noise the model read 72.3 dB.
+noise. The transistor run has no noise, so it compares with the noiseless figure. On the tree of commit
+45740ea it read 88.4 dB for the transistors and 89.2 dB for the model without noise, with 13.4 and 12.2 uV
+rms of distortion at the output. With its noise the model read 72.3 dB.
 
 ## Results
 
