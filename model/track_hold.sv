@@ -2,44 +2,46 @@
 // In track (clk high) the top plate of Cs settles towards the selected source through the source, the input
 // filter and the switch on-resistance, which is interpolated from a table against its input. The falling clk
 // freezes the sample, and in hold vout settles through a slew limit and the closed-loop time constant to
-// vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor.
+// vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor. The selects
+// pass latches that are open in hold, so a select changed in one hold decides the sample of the next track.
 `timescale 1ns / 1ps
 
 module track_hold #(
     // switch on-resistance at 0, 0.55, 1.1, 1.65, 2.2, 2.75 and 3.3 V in (Ohm)
-    parameter real RON_0 = 420.0,
-    parameter real RON_1 = 440.0,
-    parameter real RON_2 = 465.0,
-    parameter real RON_3 = 495.0,
-    parameter real RON_4 = 530.0,
-    parameter real RON_5 = 575.0,
-    parameter real RON_6 = 630.0,
+    parameter real RON_0 = 351.0,
+    parameter real RON_1 = 363.0,
+    parameter real RON_2 = 377.0,
+    parameter real RON_3 = 392.0,
+    parameter real RON_4 = 409.0,
+    parameter real RON_5 = 428.0,
+    parameter real RON_6 = 447.0,
     parameter real RON_STEP = 0.55,
 
     // source and input filter
     parameter real R_SOURCE = 1.0e3,
     parameter real R_FILTER = 2.0e3,
     parameter real C_FILTER = 1.8e-12,
-    parameter real R_GND = 300.0,
+    parameter real R_GND = 500.0,
 
     // capacitors
     parameter real CS = 1.0e-12,
     parameter real CF = 3.0e-12,
-    parameter real CP = 0.1e-12,
+    parameter real CP = 56.0e-15,
+    // top plate to ground, an estimate for the switch junctions and the wire
     parameter real C_TOP = 0.1e-12,
 
     // amplifier in the hold network
-    parameter real A0 = 5.0e3,
-    parameter real GBW = 10.0e6,
-    parameter real SLEW = 5.0e6,
-    parameter real OFFSET = 0.0,
+    parameter real A0 = 4155.0,
+    parameter real GBW = 8.05e6,
+    parameter real SLEW = 6.08e6,
+    parameter real OFFSET = -1.15e-3,
 
     // input-referred noise
-    parameter real NOISE_RMS = 300.0e-6,
+    parameter real NOISE_RMS = 261.0e-6,
     parameter integer SEED = 1,
 
     // time step (ns)
-    parameter real STEP = 1.0
+    parameter real STEP = 2.0
 ) (
     input real vin,
     input real vref,
@@ -58,18 +60,25 @@ module track_hold #(
   localparam real TAU_HOLD = 1.0 / (2.0 * PI * GBW * BETA);
   localparam real TAU_TRACK = 1.0 / (2.0 * PI * GBW);
 
-  real vfilt = 0.0;
-  real vtop = 0.0;
-  real vsample = 0.0;
-  real vtarget = 0.0;
-  real ron;
-  logic tracking = 1'b0;
-  integer seed = SEED;
-  logic latch_in = 1'b0;
-  logic latch_gnd = 1'b0;
-  logic latch_ref = 1'b0;
+  real vfilt;
+  real vtop;
+  real vsample;
+  real vtarget;
+  logic tracking;
+  integer seed;
+  logic latch_in;
+  logic latch_gnd;
+  logic latch_ref;
 
-  initial vout = 0.0;
+  initial begin
+    vfilt = 0.0;
+    vtop = 0.0;
+    vsample = 0.0;
+    vtarget = 0.0;
+    vout = 0.0;
+    tracking = 1'b0;
+    seed = SEED;
+  end
 
   // on-resistance, linear between the table levels and held beyond them
   function automatic real ron_at(input real v);
@@ -102,8 +111,37 @@ module track_hold #(
     gaussian = $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
+  // Source, filter capacitor, switch and top plate form a ladder of two poles. We step it exactly for an
+  // input held over the step, because splitting it into two single poles distorts once the step is longer
+  // than the switch time constant.
+  task automatic track_input(input real source, input real ron);
+    real filter_g, switch_g, a11, a12, a21, a22, trace, root, fast, slow, e_fast, e_slow, df, dt_;
+    begin
+      filter_g = 1.0 / (R_SOURCE + R_FILTER);
+      switch_g = 1.0 / ron;
+      a11 = -(filter_g + switch_g) / C_FILTER;
+      a12 = switch_g / C_FILTER;
+      a21 = switch_g / (CS + C_TOP);
+      a22 = -switch_g / (CS + C_TOP);
+      trace = a11 + a22;
+      root = $sqrt(trace * trace / 4.0 - (a11 * a22 - a12 * a21));
+      fast = trace / 2.0 - root;
+      slow = trace / 2.0 + root;
+      e_fast = $exp(fast * DT);
+      e_slow = $exp(slow * DT);
+
+      // exp(A DT) = (e_slow (A - fast I) - e_fast (A - slow I)) / (slow - fast), about the source
+      df = vfilt - source;
+      dt_ = vtop - source;
+      vfilt = source + ((e_slow * (a11 - fast) - e_fast * (a11 - slow)) * df
+                        + (e_slow - e_fast) * a12 * dt_) / (slow - fast);
+      vtop = source + ((e_slow - e_fast) * a21 * df
+                       + (e_slow * (a22 - fast) - e_fast * (a22 - slow)) * dt_) / (slow - fast);
+    end
+  endtask
+
   // select latches, open in hold
-  always @* if (!clk) begin
+  always_latch if (!clk) begin
     latch_in = sel_in;
     latch_gnd = sel_gnd;
     latch_ref = sel_ref;
@@ -119,12 +157,9 @@ module track_hold #(
     end
     tracking = clk;
 
-    // input filter, from the source and, in track, the top plate
+    // input filter and top plate
     if (tracking && latch_in) begin
-      ron = ron_at(vfilt);
-      vfilt = settle(vfilt, (vin / (R_SOURCE + R_FILTER) + vtop / ron) / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron),
-                     C_FILTER / (1.0 / (R_SOURCE + R_FILTER) + 1.0 / ron));
-      vtop = settle(vtop, vfilt, ron * (CS + C_TOP));
+      track_input(vin, ron_at(vfilt));
     end else begin
       vfilt = settle(vfilt, vin, (R_SOURCE + R_FILTER) * C_FILTER);
       if (!tracking) vtop = settle(vtop, vref, ron_at(vref) * (CS + C_TOP));
