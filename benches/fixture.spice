@@ -29,3 +29,20 @@ XNsar_inv sar_off sar_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0
 XPsar_inv sar_off sar_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Carray array vss 2p
 .ends
+
+
+* The sampler with the bench's source impedances and load. rst_n and test come from the chip's logic, and
+* valid drives one gate of the ADC's logic.
+.subckt sampler_bench vsrc vrefsrc clksrc rstsrc testsrc vout valid vdd vss rsrc=1k cload=2p
+Rin vsrc vin {rsrc}
+Rref vrefsrc vref 100
+Rclk clksrc clk 50
+Rrst rstsrc rst_n 1k
+Rtest testsrc test 1k
+Ecm cmsrc vss vdd vss 0.5
+Rcm cmsrc vcm 1k
+Ibias vdd ibias 10u
+Cload vout vss {cload}
+Cvalid valid vss 5f
+Xsampler vin vref vcm ibias clk rst_n test vout valid vdd vss sampler
+.ends

@@ -1,7 +1,11 @@
-Track-and-hold at five input levels, then a ground and a reference sample
+Track-and-hold at five input levels, then a test sequence of ground, reference and input samples
 .option num_threads=1
+* KLU, because the kit cells of the sequencer more than double the matrix. It gives the held samples of Sparse.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
+.include cells/seq.spice
+.include cells/sampler.spice
 .include benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -12,16 +16,16 @@ Vref vref_a 0 1.65
 Vin vsrc_a 0 pwl(0 0 1.75u 0 1.751u 0.825 2.75u 0.825 2.751u 1.65 3.75u 1.65 3.751u 2.475
 + 4.75u 2.475 4.751u 3.3 5.75u 3.3 5.751u 1.0)
 
-* ground sample in period 6, reference sample in period 7
-Vsel_in sel_in_a 0 pwl(0 {vdd} 5.75u {vdd} 5.751u 0 7.75u 0 7.751u {vdd})
-Vsel_gnd sel_gnd_a 0 pwl(0 0 5.75u 0 5.751u {vdd} 6.75u {vdd} 6.751u 0)
-Vsel_ref sel_ref_a 0 pwl(0 0 6.75u 0 6.751u {vdd} 7.75u {vdd} 7.751u 0)
+* reset released in the first track; test raised so that the sequence takes periods 6 to 8
+Vrst rst_a 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Vtest test_a 0 pwl(0 0 3.2u 0 3.201u {vdd})
 
-Xa vsrc_a vref_a clk_a sel_in_a sel_gnd_a sel_ref_a vout_a vdd 0 th_bench
+Xa vsrc_a vref_a clk_a rst_a test_a vout_a valid_a vdd 0 sampler_bench
 
 .control
-save time vdd clk_a vsrc_a vref_a vout_a xa.xth.en_in xa.xth.en_gnd xa.xth.en_ref
-tran 5n 8.01u
+save time vdd clk_a vsrc_a vref_a vout_a test_a valid_a
++ xa.xsampler.xth.en_in xa.xsampler.xth.en_gnd xa.xsampler.xth.en_ref
+tran 5n 10.01u
 write wave.raw
 .endc
 .end

@@ -17,6 +17,7 @@ BEFORE_EDGE = 2e-9
 # benches/settle_one.sp stretches track and hold from here on
 SINGLE_UNIT_SPLIT = 13.9e-6
 ENABLE_LOOKBACK = 5e-9
+EDGE_MATCH = 1e-12
 FULL_SCALE_STEP = 1.0
 
 
@@ -72,6 +73,15 @@ def _vector(wave, name):
     return wave[name]
 
 
+def _enables(wave, unit):
+    """The enables of track_hold, alone in the unit or inside the sampler."""
+    for path in (f"x{unit}.xth", f"x{unit}.xsampler.xth"):
+        names = {name: f"{path}.en_{name}" for name in ("in", "gnd", "ref")}
+        if all(vector in wave for vector in names.values()):
+            return {name: wave[vector] for name, vector in names.items()}
+    raise MeasureError(f"the run saved no enables of unit {unit}")
+
+
 def samples(wave, unit="a"):
     """Held samples of the bench unit x<unit> (benches/fixture.spice), from its source nets
     clk_<unit>, vsrc_<unit> and vref_<unit>, its output vout_<unit> and its enables."""
@@ -81,7 +91,7 @@ def samples(wave, unit="a"):
     vout = _vector(wave, f"vout_{unit}")
     vsrc = _vector(wave, f"vsrc_{unit}")
     vref = _vector(wave, f"vref_{unit}")
-    enables = {name: _vector(wave, f"x{unit}.xth.en_{name}") for name in ("in", "gnd", "ref")}
+    enables = _enables(wave, unit)
 
     threshold = float(np.max(vdd)) / 2
     falls = crossings(t, clk, threshold, rising=False)
@@ -227,6 +237,45 @@ def startup_cycles(found, periods=12, settle=1e-3, line=25e-3):
     return first
 
 
+def test_sequences(found):
+    """Indices of the samples of each test sequence: ground, reference and input, in a row."""
+    sequences = []
+    for index in range(len(found) - 2):
+        if [sample.source for sample in found[index:index + 3]] == ["gnd", "ref", "in"]:
+            sequences.append([index, index + 1, index + 2])
+    return sequences
+
+
+def valid_at_rises(wave, found, unit="a"):
+    """valid at every rising clk against its rule: high where the edge ends the hold of a test sample,
+    low at every other. Each rising test edge must have started exactly one sequence."""
+    t = _vector(wave, "time")
+    clk = _vector(wave, f"clk_{unit}")
+    vdd = _vector(wave, "vdd")
+    test = _vector(wave, f"test_{unit}")
+    valid = _vector(wave, f"valid_{unit}")
+
+    threshold = float(np.max(vdd)) / 2
+    sequences = test_sequences(found)
+    starts = len(crossings(t, test, threshold, rising=True))
+    if len(sequences) != starts:
+        raise MeasureError(f"{starts} rising test edges and {len(sequences)} test sequences")
+    ends = [found[index].t_end + BEFORE_EDGE for sequence in sequences for index in sequence]
+
+    checks = []
+    for rise in crossings(t, clk, threshold, rising=True):
+        expected = any(abs(rise - end) < EDGE_MATCH for end in ends)
+        high = value_at(t, valid, rise) > value_at(t, vdd, rise) / 2
+        checks.append((float(rise), expected, high))
+    if not checks:
+        raise MeasureError("no rising clk in the run")
+    return checks
+
+
+def valid_errors(checks):
+    return sum(1 for _, expected, high in checks if expected != high)
+
+
 def mean_power_mw(wave, start, stop, supplies=("i(vdd)",)):
     """Mean power drawn from vdd between start and stop, with the named source currents."""
     t = _vector(wave, "time")
@@ -253,6 +302,14 @@ def _print_settling(normal, stretched):
     print(f"err_mv = {worst:.4f}")
 
 
+def _print_valid(wave, found):
+    checks = valid_at_rises(wave, found)
+    print("valid at rising clk: t_us expected got")
+    for rise, expected, high in checks:
+        print(f"  {rise * 1e6:8.3f} {int(expected):>8} {int(high):>3}")
+    print(f"valid_errors = {valid_errors(checks)}")
+
+
 def main(argv):
     if len(argv) < 2:
         print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power [DIR]", file=sys.stderr)
@@ -265,6 +322,7 @@ def main(argv):
             found = samples(wave)
             _print_samples(found)
             print(f"err_mv = {track_error_mv(found):.4f}")
+            _print_valid(wave, found)
         elif bench == "settle":
             # The first period may fall in the power-up hold-off, which leaves every enable low.
             normal, stretched = samples(wave, "a")[1:], samples(wave, "b")[1:]
@@ -291,6 +349,7 @@ def main(argv):
             found = samples(wave)
             _print_samples(found)
             print(f"cycles = {startup_cycles(found)}")
+            _print_valid(wave, found)
         elif bench == "power":
             t = wave["time"]
             print(f"p_mw = {mean_power_mw(wave, t[-1] - 5e-6, t[-1]):.5f}")

@@ -203,3 +203,67 @@ def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
     assert held.main(["held", "track", str(tmp_path)]) == 1
     (tmp_path / "wave.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
     assert held.main(["held", "track", str(tmp_path)]) == 1
+
+
+SEQUENCE_SOURCES = ["in", "in", "in", "gnd", "ref", "in", "in", "in"]
+SEQUENCE_LEVELS = [0.0, 0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]
+
+
+def sequence_wave(valid, test_at=1.2e-6, sources=SEQUENCE_SOURCES):
+    outputs = [ideal({"in": v, "gnd": 0.0, "ref": 1.65}[s]) for v, s in zip(SEQUENCE_LEVELS, sources)]
+    return track_hold_wave(SEQUENCE_LEVELS, outputs, sources, valid=valid, test_at=test_at)
+
+
+def test_valid_is_judged_at_every_rising_clk():
+    wave = sequence_wave([0, 0, 0, 1, 1, 1, 0, 0])
+    checks = held.valid_at_rises(wave, held.samples(wave))
+    assert [rise for rise, _, _ in checks] == pytest.approx([k * 1e-6 for k in range(1, 9)], abs=1e-9)
+    assert [expected for _, expected, _ in checks] == [False, False, False, True, True, True, False, False]
+    assert held.valid_errors(checks) == 0
+
+
+@pytest.mark.parametrize("valid", [[0, 0, 1, 1, 1, 1, 0, 0], [0, 0, 0, 1, 1, 1, 1, 0],
+                                   [0, 0, 0, 1, 0, 1, 0, 0], [0, 0, 0, 0, 1, 1, 0, 0]])
+def test_valid_counts_one_error_early_late_or_missing(valid):
+    wave = sequence_wave(valid)
+    assert held.valid_errors(held.valid_at_rises(wave, held.samples(wave))) == 1
+
+
+def test_valid_stuck_high_counts_every_other_edge():
+    wave = sequence_wave([1] * 8)
+    assert held.valid_errors(held.valid_at_rises(wave, held.samples(wave))) == 5
+
+
+def test_sequence_needs_ground_reference_input_in_a_row():
+    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["gnd", "ref", "in"]]) == [[0, 1, 2]]
+    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["ref", "gnd", "in"]]) == []
+    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["gnd", "ref", "?"]]) == []
+
+
+def test_valid_fails_without_a_sequence_for_each_test_edge():
+    wave = sequence_wave([0] * 8, sources=["in"] * 8)
+    with pytest.raises(MeasureError):
+        held.valid_at_rises(wave, held.samples(wave))
+    wave = sequence_wave([0, 0, 0, 1, 1, 1, 0, 0], test_at=None)
+    with pytest.raises(MeasureError):
+        held.valid_at_rises(wave, held.samples(wave))
+
+
+def test_valid_fails_on_a_missing_vector():
+    wave = sequence_wave([0, 0, 0, 1, 1, 1, 0, 0])
+    del wave["valid_a"]
+    with pytest.raises(MeasureError):
+        held.valid_at_rises(wave, held.samples(wave))
+
+
+def test_main_prints_valid_errors(tmp_path, capsys):
+    write_raw(tmp_path / "wave.raw", sequence_wave([0, 0, 0, 1, 1, 0, 0, 0]))
+    assert held.main(["held", "track", str(tmp_path)]) == 0
+    assert "valid_errors = 1" in capsys.readouterr().out
+
+
+def test_samples_read_the_enables_inside_the_sampler():
+    wave = sequence_wave([0, 0, 0, 1, 1, 1, 0, 0])
+    for name in ("in", "gnd", "ref"):
+        wave[f"xa.xsampler.xth.en_{name}"] = wave.pop(f"xa.xth.en_{name}")
+    assert [s.source for s in held.samples(wave)] == SEQUENCE_SOURCES

@@ -18,9 +18,11 @@ def write_raw(path, vectors, points=None, declared=None):
         handle.write(data.astype("<f8").tobytes())
 
 
-def track_hold_wave(levels, outputs, sources=None, vdd=1.8, period=1e-6, unit="a", step=1e-9):
+def track_hold_wave(levels, outputs, sources=None, vdd=1.8, period=1e-6, unit="a", step=1e-9,
+                    valid=None, test_at=None):
     """A clock starting high, the input level of each period, and an output that sits at vdd/2 in
-    track and at outputs[k] through the hold of period k."""
+    track and at outputs[k] through the hold of period k. valid[k] holds from the start of hold k to
+    the start of the next, and test rises at test_at."""
     count = len(levels)
     t = np.arange(0, count * period + 0.5 * step, step)
     phase = (t % period) / period
@@ -31,6 +33,10 @@ def track_hold_wave(levels, outputs, sources=None, vdd=1.8, period=1e-6, unit="a
     sources = sources or ["in"] * count
     wave = {"time": t, "vdd": np.full_like(t, vdd), f"clk_{unit}": clk, f"vout_{unit}": vout,
             f"vsrc_{unit}": vsrc, f"vref_{unit}": np.full_like(t, 1.65)}
+    hold_index = np.clip(((t - period / 2) // period).astype(int), -1, count - 1)
+    flags = np.asarray(list(valid or [0] * count) + [0], dtype=float)
+    wave[f"valid_{unit}"] = vdd * flags[hold_index]
+    wave[f"test_{unit}"] = np.where(t >= test_at, vdd, 0.0) if test_at is not None else np.zeros_like(t)
     for name in ("in", "gnd", "ref"):
         wave[f"x{unit}.xth.en_{name}"] = np.array(
             [vdd if sources[index] == name else 0.0 for index in period_index])

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Sequencer through the stock ORFS flow for sky130hd, then its figures from the flow's own reports
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+rm -rf "$work"
+mkdir -p "$work"
+
+# One thread: the block is small, and the machine is shared with the benches.
+flow() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        SEQ_ROOT="$root" NUM_CORES=1 "$@" >> "$work/flow.log" 2>&1
+}
+if ! flow finish || ! flow drc; then
+    tail -30 "$work/flow.log" >&2
+    echo "flow failed, log in $work/flow.log" >&2
+    exit 1
+fi
+
+python3 "$root/flow/figures.py" "$work"
