@@ -46,3 +46,13 @@ mismatch: layout
 powerup: layout
 	signoff run powerup/powerup.toml -j 2
 	@cat build/signoff/powerup/spec/table.md
+
+.PHONY: flow seq-netlist
+
+# sequencer through the stock sky130hd flow, in build/flow
+flow:
+	flow/run.sh
+
+# the flow's synthesised sequencer, typed out again as kit cells for the benches
+seq-netlist:
+	flow/run.sh --write-netlist

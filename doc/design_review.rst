@@ -110,7 +110,10 @@ figure at every corner is in the table of results of the README.
      - The sequencer appears only in the function and start-up decks. The cost of a simulated microsecond is
        recorded.
      - Recorded in the README with the CI run that made it. The stalled junction run is gone (RV-2). The
-       sequencer waits.
+       sampler, with the sequencer's 422 transistors in kit cells, runs only in benches/track.sp and
+       benches/startup.sp, and both use the KLU solver, whose held samples agree with Sparse's to the
+       printed 10 uV. Run side by side at tt, the track bench took 106 s of CPU for 10.01 us against 41 s
+       for the 8.01 us of track_hold alone, and the start-up bench 113 s against 55 s.
    * - DR-15
      - The hold kick takes vx near 0.05 V at 1.62 V with 3.47 V in, so a larger parasitic forward-biases
        S_az's junctions.

@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEQ_ROOT)/flow/seq.sdc
 export SEQ_SDC = $(SEQ_ROOT)/flow/seq.sdc
 
-# slow and fast corners of the macro's range (1.62 to 1.98 V, -40 to 105 C)
+# The kit has no Liberty at 1.62 V and 105 C or at 1.98 V, so these are the nearest to the macro's range.
 export KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

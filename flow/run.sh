@@ -18,4 +18,14 @@ if ! flow finish || ! flow drc; then
     exit 1
 fi
 
+# The benches simulate cells/seq.spice, so it must still be this synthesis typed out.
+python3 "$root/cells/seq_spice.py" "$work/results/sky130hd/seq/base/1_2_yosys.v" > "$work/seq.spice"
+if [[ ${1:-} == --write-netlist ]]; then
+    cp "$work/seq.spice" "$root/cells/seq.spice"
+fi
+if ! cmp -s "$work/seq.spice" "$root/cells/seq.spice"; then
+    echo "cells/seq.spice is not the flow's synthesis of rtl/seq.sv: run make seq-netlist" >&2
+    exit 1
+fi
+
 python3 "$root/flow/figures.py" "$work"
