@@ -55,3 +55,13 @@ powerup: layout
 model-check: layout
 	signoff sim model_check/model_check.toml model_check --corner tt --out build/signoff/model_check
 	@grep -E '^(transistors|model with)' build/signoff/model_check/spec/model_check/tt/command.log
+
+.PHONY: flow seq-netlist
+
+# sequencer through the stock sky130hd flow, in build/flow
+flow:
+	flow/run.sh
+
+# the flow's synthesised sequencer, typed out again as kit cells for the benches
+seq-netlist:
+	flow/run.sh --write-netlist
