@@ -317,7 +317,7 @@ def block_parameters(folder, header, cells, root):
 
 
 def transistor_levels(folder, header, cells, root):
-    run_deck(os.path.join(folder, "track"), "track", compose("benches/track.sp", header, cells, root))
+    run_deck(os.path.join(folder, "track"), "track", compose("benches/model_levels.sp", header, cells, root))
     wave = read_raw(os.path.join(folder, "track", "wave.raw"))
     return settled_levels(transistor_pairs(wave))
 

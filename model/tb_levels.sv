@@ -1,4 +1,4 @@
-// Model at the five input levels of benches/track.sp
+// Model at the five input levels of benches/model_levels.sp
 `timescale 1ns / 1ps
 
 module tb_levels;
