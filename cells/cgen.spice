@@ -170,12 +170,16 @@ XPp2r_b p2r_b ready_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.5
 * Through the supply ramp p2 is high and held low, and held_in_down had floated 0.09 V below ground until the
 * first p2 fell (2.07 V across XNfck_in at ff_hot). The bridges have no clocked gate, so they never open a path
 * from held_b to a rail.
-* sel_in_up still floats while the latch is closed with sel_in high. The first fall of p2 kicks it about 0.18 V
-* past the rail, and its leak through XPck_in holds held_in_b 0.06 mV past the rail for over 1 ns at ff_hot.
+* The input stage has a bridge of its own from sel_up to held_b, gated by held. It ties sel_up to held_b
+* while held_b is high, which is the only state in which sel_up can float at the rail (sel high, ready_ok low,
+* so the whole hold-off with sel_in high). Without it the first fall of p2 kicked sel_in_up 0.18 V past the
+* rail, and its leak through XPck_in held held_in_b past the rail for 31 ns at ff_hot. With held_b low the
+* node floats a threshold above ground, where a kick does no harm.
 
 * input select
 XPd_in sel_in_up sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_in held_in_b p2_b sel_in_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPbridge_sel_in sel_in_up held_in held_in_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNck_in held_in_b p2 sel_in_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_in sel_in_down sel_in sel_in_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_in sel_in_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -191,6 +195,7 @@ XNbridge_in held_in_up held_in held_in_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 * ground select
 XPd_gnd sel_gnd_up sel_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_gnd held_gnd_b p2_b sel_gnd_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPbridge_sel_gnd sel_gnd_up held_gnd held_gnd_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNck_gnd held_gnd_b p2 sel_gnd_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_gnd sel_gnd_down sel_gnd sel_gnd_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_gnd sel_gnd_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -206,6 +211,7 @@ XNbridge_gnd held_gnd_up held_gnd held_gnd_b vss sky130_fd_pr__nfet_01v8 w=0.42 
 * reference select
 XPd_ref sel_ref_up sel_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XPck_ref held_ref_b p2_b sel_ref_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XPbridge_sel_ref sel_ref_up held_ref held_ref_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNck_ref held_ref_b p2 sel_ref_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNd_ref sel_ref_down sel_ref sel_ref_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNr_ref sel_ref_low ready_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -231,20 +237,27 @@ XNpick_ref pick_ref_b held_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.2
 XPpick_ref pick_ref_b held_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * enables, sized for 40 fF each
+* Each stack node has a bridge to its enable, gated by the pick input, so it sits on the enable whenever the
+* pick input alone sets that enable. Through the hold-off en_in_stack and en_gnd_stack had floated near vdd.
+* The first fall of p1_b then drained them through the p1_b devices with a slow tail that held p1_b 0.06 mV
+* below ground for 17 ns at ff_hot.
 XNen_ina en_in p1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNen_inb en_in pick_in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPen_ina en_in p1_b en_in_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XPen_inb en_in_stack pick_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNbridge_en_in en_in_stack pick_in_b en_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * Thick, because en_gnd drives the 5 V gate of S_gnd, whose drain on top drags it below ground for over 1 ns
 * while top moves. Widths scaled for the thick devices.
 XNen_gnda en_gnd p1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XNen_gndb en_gnd pick_gnd_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XPen_gnda en_gnd p1_b en_gnd_stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XPen_gndb en_gnd_stack pick_gnd_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNbridge_en_gnd en_gnd_stack pick_gnd_b en_gnd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * held_ref can change only while p2 is high, so p2 or held_ref equals p2 or (p1 and held_ref)
 * outside the gaps and keeps en_ref high across them in a reference sample.
 XNen_refa en_ref p2r_b en_ref_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XNen_refb en_ref_stack pick_ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPbridge_en_ref en_ref_stack pick_ref_b en_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPen_refa en_ref p2r_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPen_refb en_ref pick_ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 

@@ -327,9 +327,46 @@ over 1 ns.
 With the bridges the power-up bench reads 1.9737 V at tt, 1.8191 V at ss_cold and 1.7750 V at ss_hot, all in the
 switch logic. The stress bench reads 1.9800 V at tt, ss_cold, ss_hot and ff_hot with the junctions at most
 0.2838 V, the cgen bench meets its rows at the four corners, the track bench reads 1.29 mV at tt and 3.17 mV at
-ss_cold, and the start-up bench reads 3 cycles at ss_cold, as it did without them. The row stays in the pending
-list. Both attempts end at sel_in_up, the one node of the latch that still floats beside the rail. The next step
-would give it a bridge of its own, for example a transmission gate to held_b that conducts while sel_in is high.
+ss_cold, and the start-up bench reads 3 cycles at ss_cold, as it did without them. The row stayed in the
+pending list, and both attempts had ended at sel_in_up, the one node of the latch that still floated beside the
+rail. Two more attempts followed, each run with the power-up bench at ff_hot.
+
+4. The input stage of each select latch got a bridge of its own, a minimum PMOS from sel_up to held_b gated by
+   held (XPbridge_sel_in, XPbridge_sel_gnd, XPbridge_sel_ref). It conducts while held_b is high, and that is the
+   only state in which sel_up can sit at the rail undriven: sel high and ready_ok low, which is the whole
+   hold-off when sel_in is high. With held_b low the node floats a threshold above ground, where the kick of
+   p2_b does no harm. The first fall of p2 (503.6 ns) now lifts sel_in_up to 2.04 V instead of 2.16 V and shares
+   the charge with held_in_b, which XPr_in brings back within 1 ns. Before, held_in_b had stayed past the rail
+   for 31 ns. The bench still read 1.9801 V, now at XPtrack_slow, because p1_b was held 0.056 mV below ground
+   for 17 ns in the first track phase. The run without the bridge shows the same (0.053 mV), hidden under the
+   latch figure. The enable gates cause it. Their stack nodes en_in_stack and en_gnd_stack float near vdd
+   through the hold-off (1.77 V and 1.74 V), since pick_in_b and pick_gnd_b hold the rail devices off. The
+   first fall of p1_b at 508 ns turns on XPen_ina and XPen_gnda, and the nodes drain into the low enables with
+   a slow tail as they near the threshold (en_in_stack from 0.53 V to 0.43 V and en_gnd_stack from 0.98 V to
+   0.82 V over the next 7 ns). That current flows through the gate capacitance of the p1_b devices and holds
+   p1_b below ground.
+5. Each enable gate then got a bridge of the same kind from its stack node to its enable, gated by the pick
+   input, so it conducts while the rail device of the stack is off. It is a minimum NMOS for en_in, a thick
+   0.42/0.5 um NMOS for en_gnd, whose devices are thick because en_gnd goes below ground, and a minimum PMOS
+   for en_ref, whose stack is on the NMOS side. The stack nodes now sit on the low enables through the
+   hold-off, and the bench read 1.9800 V at ff_hot (held_in_b 0.016 mV past the rail at the first rise of
+   ready_ok). Each fall of p1_b now kicks en_gnd_stack to about -0.17 V for a moment, which forward-biases
+   the drain of its bridge by as much. That is under the 0.3 V junction limit, and the stress bench's worst
+   junction is elsewhere.
+
+The bridges of attempt 5 are in the design. The figures below were read afterwards, each from ``signoff sim``
+on signoff/sampler.toml. The cgen bench meets its rows at tt, ss_cold, ss_hot and ff_hot, the track bench
+reads 1.29 mV at tt and 3.17 mV at ss_cold, and the start-up bench reads 3 cycles at ss_cold. The power-up
+junction figure is the known miss at the reference switch and did not change.
+
+=======  ===================  ================  ====================  ===================  =====================
+corner   powerup 1.8 V (V)    powerup 5 V (V)   powerup junction (V)  stress 1.8 V (V)     stress junction (V)
+=======  ===================  ================  ====================  ===================  =====================
+tt       1.9736               4.8082            0.7696                1.9800               0.2661
+ss_cold  1.8200               4.4601            0.9211                1.9800               0.2833
+ss_hot   1.7759               4.5738            0.6795                1.9800               0.2554
+ff_hot   1.9800               4.9207            0.6788                1.9800               0.2636
+=======  ===================  ================  ====================  ===================  =====================
 
 Slow turn-on at the cold corner
 -------------------------------
