@@ -221,8 +221,9 @@ than at the centre. The loop gain at 1 Hz of an AC run with vx held through 1 TO
 gave an A0 of about 21000 at ff_hot against 1000 from the servo, and the model then missed the transistors
 by 1.11 mV. In that operating point the leakage of vx puts vout about 0.5 V away from vx at 105 C.
 
-The `model` bench (measure/model.py) then runs the model in Icarus and the whole circuit (benches/model_levels.sp, track_hold alone without the sequencer) at
-0, 0.825, 1.65, 2.475 and 3.3 V and prints the largest difference of the held outputs as `agree_mv`. It runs
+The `model` bench (measure/model.py) then runs the model in Icarus and the whole circuit without the sequencer
+(benches/model_levels.sp) at 0, 0.825, 1.65, 2.475 and 3.3 V and prints the largest difference of the held
+outputs as `agree_mv`. It runs
 the model on a 3.0 Vpp sine of 1003 cycles in 4096 samples and prints `sndr_db`, with `snr_db`, `thd_db`
 and the rms noise and distortion at the output from the FFT bins. The bench costs about 130 CPU-seconds a
 corner, most of it in the whole-circuit run and the noise bench.
