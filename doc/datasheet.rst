@@ -153,13 +153,56 @@ Main curves
 
 .. image:: held_error.png
 
-Held-output error against the ideal line over a 33-level input staircase at each corner.
+Held-output error against the ideal line over a 33-level input staircase at each corner (transistors,
+extracted switch core). The error at the reference (1.65 V) is the output offset, and the slope is the gain
+error.
 
 .. image:: settling.png
 
-vout settling in the hold after a full-scale input step at each corner.
+vout in the hold after a full-scale input step from 0 to 3.3 V at each corner, against its value at the end
+of that hold. The dashed line is the 0.54 mV limit of the settling row.
+
+.. image:: on_resistance.png
+
+On-resistance of the input switch in track against the input, from the model bench's run of the extracted
+switch core at each corner. It rises by about a quarter from 0 to 3.3 V because the boost capacitor shares
+its charge with the gate.
+
+.. image:: spectrum.png
+
+Spectrum of the model's held output for a 3.0 Vpp sine of 1003 cycles in 4096 samples at 1 MS/s (tt). The
+floor is the model's input-referred noise, and the largest spur is the second harmonic near 490 kHz.
 
 The plots are drawn by tools/datasheet_plots.py from the run folders of the sign-off run named on each.
+
+Model against transistors
+-------------------------
+
+The real-number model (model/track_hold.sv) takes its on-resistance, capacitances, amplifier gain, bandwidth,
+slew, offset and noise from block simulations at each corner, with the extracted switch core. The `model`
+bench compares it with the transistors at five input levels (the model_agreement row) and gives the SNDR row
+from a 4096-sample sine. `make model-check` runs the transistors themselves on a 64-sample coherent sine at
+tt (15 cycles) and the model on the same input and sampling instants. On the tree of commit 45740ea it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR
+     - Distortion at the output
+   * - Transistors (no device noise in transient)
+     - 88.41 dB
+     - 13.4 uV rms
+   * - Model without its noise
+     - 89.23 dB
+     - 12.2 uV rms
+   * - Model with its noise
+     - 72.29 dB
+     -
+
+.. image:: bsw_core_layout.png
+
+The drawn core of the bootstrapped switch (make layout, picture by tools/layout_png.py).
 
 Area
 ----
@@ -175,8 +218,8 @@ Caveats
   the figure adds the frozen kT/C charge on the sampling node to .noise runs of the track and hold networks.
   The hold term keeps the band below 1 kHz, where the off autozero PMOS holds vx through about 1 TOhm, which
   makes the figure conservative.
-- The power-up rows of the project stand open in signoff/pending: while the supply itself ramps, junctions of
-  the reference switch see up to 0.87 V of forward bias for a few ns, and one 1.8 V device is held 0.06 mV past
-  1.98 V for over 1 ns.
+- The power-up junction row of the project stands open in signoff/pending: while the supply itself ramps,
+  before any precharge device conducts, the gate driver of the reference switch's top-plate PMOS is lifted
+  above its uncharged boost node and its junction is forward-biased by up to 0.92 V for a few ns (ss, -40 C).
 - The p-well diodes of the switch and the autozero switch use the kit's pw2dn card with its series resistance
   set to zero, because ngspice cannot run the card as the kit gives it.

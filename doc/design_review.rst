@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 specification and the plan. Each finding below is a case they worked through by hand. A second reading of the
 plan added three cases (R-1 to R-3). The first whole circuit was then read as netlists and waveforms
 (RV-1 to RV-8), and the plan as changed by it went to a fresh reviewer (RV-9 to RV-14). The last column says
-which test or run covers the finding now, and which finding waits for a later part. Where a row is named, its
-figure at every corner is in the table of results of the README.
+which test or run covers the finding now. Where a row is named, its figure at every corner is in the table of
+results of the README.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,9 @@ figure at every corner is in the table of results of the README.
        the cgen bench read 0.65 ns at tt with p2 ended straight from the clock, so the end of hold now waits
        for a slow edge of its own (3.48 ns at tt).
      - Own row ``hold_after_clk`` at every corner (benches/cgen.sp). Locked row ``seq_bench`` holds valid
-       to every rising clk in logic simulation, and valid against the sampling instant at every corner
-       stands in the pending list.
+       to every rising clk in logic simulation, and the own rows ``valid_sampling_instant`` and
+       ``valid_sampling_instant_startup`` hold valid against the sampling instant at every corner in the
+       function and start-up decks, with the sequencer as kit cells.
    * - RV-1
      - Full-scale 1 ns input edges from 50 Ohm in track forward-biased eight junctions of the switch, worst
        1.05 V at tt: the gate, the tie gate and the lift node could only follow the boost node down through

@@ -394,7 +394,7 @@ def main(argv=None):
 
         parameters, found = block_parameters(folder, header, cells, root)
         with open(os.path.join(folder, "model_params.txt"), "w") as handle:
-            handle.writelines(f"{key} = {value!r}\n" for key, value in parameters.items())
+            handle.writelines(f"{key} = {float(value)!r}\n" for key, value in parameters.items())
 
         model = model_levels(folder, root, parameters, vdd)
         transistors = transistor_levels(folder, header, cells, root)

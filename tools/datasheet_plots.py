@@ -73,6 +73,56 @@ def settling(root, stamp):
     plt.close(figure)
 
 
+def on_resistance_table(folder):
+    table = {}
+    for line in (folder / "model_params.txt").read_text().splitlines():
+        name, value = (part.strip() for part in line.split("="))
+        if name.startswith("RON_"):
+            table[name] = float(value)
+    if len(table) != 7:
+        raise SystemExit(f"{folder}: {len(table)} on-resistance levels, 7 expected")
+    return table
+
+
+def on_resistance(root, stamp):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        parameters = on_resistance_table(run_folder(root, "model", corner))
+        levels = [0.55 * index for index in range(7)]
+        axes.plot(levels, [parameters[f"RON_{index}"] for index in range(7)], marker="o", label=corner)
+    axes.set_xlabel("input (V)")
+    axes.set_ylabel("on-resistance (Ohm)")
+    axes.set_title("Input switch on-resistance in track (model bench, extracted core)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "on_resistance.png", dpi=100)
+    plt.close(figure)
+
+
+def spectrum(root, stamp, corner="tt"):
+    log = run_folder(root, "model", corner) / "icarus" / "sine.log"
+    values = np.array([float(line.split()[1]) for line in log.read_text().splitlines()
+                       if line.startswith("sample ")])
+    if len(values) != 4096:
+        raise SystemExit(f"{log}: {len(values)} samples, 4096 expected")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    power /= power.max()
+    frequency = np.arange(len(power)) * 1e6 / len(values)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(frequency / 1e3, 10 * np.log10(np.maximum(power, 1e-20)), linewidth=0.6)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("power against the signal (dB)")
+    axes.set_title(f"Model output, 3.0 Vpp at 244.87 kHz, 4096 samples at 1 MS/s ({corner})")
+    axes.set_ylim(-140, 5)
+    axes.grid(True, alpha=0.3)
+    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "spectrum.png", dpi=100)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: python3 tools/datasheet_plots.py ROOT COMMIT", file=sys.stderr)
@@ -81,6 +131,8 @@ def main(argv):
     stamp = f"signoff run of commit {argv[2]}"
     held_error(root, stamp)
     settling(root, stamp)
+    on_resistance(root, stamp)
+    spectrum(root, stamp)
     return 0
 
 
