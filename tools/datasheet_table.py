@@ -10,6 +10,9 @@ import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from markers import replace_between  # noqa: E402
+
 START = ".. characteristics:start"
 END = ".. characteristics:end"
 
@@ -104,13 +107,8 @@ def main(argv):
     block = "\n".join([START, "", note, "", body, "", END])
 
     datasheet = pathlib.Path(__file__).resolve().parent.parent / "doc" / "datasheet.rst"
-    text = datasheet.read_text()
-    if START not in text or END not in text:
-        print("doc/datasheet.rst has no characteristics markers", file=sys.stderr)
+    if not replace_between(datasheet, START, END, block):
         return 1
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    datasheet.write_text(head + block + tail)
     return 0
 
 

@@ -6,6 +6,9 @@ import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from markers import replace_between  # noqa: E402
+
 START = "<!-- results:start -->"
 END = "<!-- results:end -->"
 
@@ -32,13 +35,8 @@ def main(argv):
         END,
     ])
     readme = root / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        print("README.md has no results markers", file=sys.stderr)
+    if not replace_between(readme, START, END, block):
         return 1
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + block + tail)
     return 0
 
 
