@@ -144,7 +144,151 @@ Electrical characteristics
 
 .. characteristics:start
 
-Not written yet: tools/datasheet_table.py writes this table from a full sign-off run.
+Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit ff85c51.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - From
+   * - Settling error at the end of hold
+     - full-scale step, 1 MS/s
+     - 0.0373
+     - 0.0373
+     - 0.1074
+     - mV
+     - transistors, extracted switch core
+   * - Settling error, ADC array switched
+     - 0 V then 3.47 V
+     - 0.0367
+     - 0.0367
+     - 0.2359
+     - mV
+     - transistors, extracted switch core
+   * - INL, input-referred
+     - 33 levels, 0 to 3.3 V
+     - 0.0408
+     - 0.0408
+     - 0.2052
+     - mV
+     - transistors, extracted switch core
+   * - Noise, input-referred rms
+     - 105 C, kT/C and .noise estimate
+     - 288.7
+     - 315.1
+     - 348.7
+     - uV
+     - transistors, extracted switch core
+   * - SNDR
+     - 3.0 Vpp, 244.87 kHz, 1 MS/s
+     - 69.73
+     - 72.18
+     - 73.46
+     - dB
+     - model, parameters from block runs
+   * - Model against transistors
+     - settled output, five levels
+     - 0.1258
+     - 0.1878
+     - 0.4022
+     - mV
+     - model and transistors
+   * - Offset, output-referred
+     - 
+     - -12.87
+     - -3.411
+     - 9.111
+     - mV
+     - transistors, extracted switch core
+   * - Gain error
+     - 
+     - -0.1487
+     - -0.02708
+     - -0.02708
+     - %
+     - transistors, extracted switch core
+   * - Offset over mismatch
+     - 30 samples at tt
+     - -9.961
+     - 
+     - 4.894
+     - mV
+     - transistors, extracted switch core
+   * - Gain error over mismatch
+     - 30 samples at tt
+     - -0.06441
+     - 
+     - 0.03027
+     - %
+     - transistors, extracted switch core
+   * - Held output against the ideal line
+     - five levels and the test samples
+     - 0.4611
+     - 1.288
+     - 5.064
+     - mV
+     - transistors, extracted switch core
+   * - Supply power
+     - 1 MS/s
+     - 0.3546
+     - 0.3546
+     - 0.3546
+     - mW
+     - transistors, extracted switch core
+   * - Start-up
+     - supply ramp, 3.3 V at the input
+     - 2
+     - 2
+     - 3
+     - cycles
+     - transistors, extracted switch core
+   * - vout held after the sampling clk edge
+     - 
+     - 3.14
+     - 4.885
+     - 9.317
+     - ns
+     - transistors, clock generator
+   * - Input switch on-resistance
+     - 0 to 3.47 V
+     - 424.7
+     - 452.9
+     - 782.9
+     - Ohm
+     - transistors, extracted switch core
+   * - Phase margin in hold
+     - 
+     - 72.86
+     - 79.46
+     - 88.78
+     - deg
+     - transistors, amplifier and attenuator
+   * - Phase margin in track
+     - 
+     - 64.99
+     - 73.44
+     - 85.99
+     - deg
+     - transistors, amplifier and attenuator
+   * - Largest 5 V device pair voltage
+     - 1.98 V supply, 3.47 V in
+     - 5.085
+     - 5.152
+     - 5.226
+     - V
+     - transistors, extracted switch core
+   * - Largest 1.8 V device pair voltage, held 1 ns
+     - 1.98 V supply, 3.47 V in
+     - 1.98
+     - 1.98
+     - 1.98
+     - V
+     - transistors, extracted switch core
 
 .. characteristics:end
 
@@ -207,8 +351,8 @@ The drawn core of the bootstrapped switch (make layout, picture by tools/layout_
 Area
 ----
 
-Only the core of the bootstrapped switch is drawn: 12,780 um^2 for each of the two instances (input and
-reference switch), from the layout check of signoff/bsw.toml. The other blocks are schematics, so the macro's
+Only the core of the bootstrapped switch is drawn: 13,101 um^2 for each of the two instances (input and
+reference switch), from the layout check of signoff/bsw.toml in the sign-off run of commit ff85c51. The other blocks are schematics, so the macro's
 area is not known yet.
 
 Caveats

@@ -28,8 +28,11 @@ def main(argv):
         START,
         f"Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of "
         f"{stamp:%Y-%m-%d %H:%M} UTC on the tree of commit {commit}, verdict {verdict}. "
-        "Every figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted "
-        "with capacitance only, every other block schematic with estimated wire loads.",
+        "The SNDR rows come from the real-number model with its parameters from block runs, the model's "
+        "agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows "
+        "from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core "
+        "(bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated "
+        "wire loads, and the sequencer as kit cells in the function and start-up decks.",
         "",
         table,
         END,
