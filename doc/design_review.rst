@@ -202,10 +202,10 @@ results of the README.
      - serious
      - The clock generator holds the enables low until a p2 and the next p1 have passed, and the precharge
        of each switch is clocked from its own phase meanwhile (RV-13).
-     - Own rows powerup_junction, powerup_pairs_1v8 and powerup_pairs_5v over the whole start-up run. Not
-       met: the junction row reads 0.67 to 0.87 V over the corners while the supply ramps, and stands in the
-       pending list.
-       The 20 us ramp and the late clock are run by make powerup and recorded in doc/crossings.rst.
+     - Own rows powerup_junction, powerup_pairs_1v8 and powerup_pairs_5v over the whole start-up run. The
+       pair rows are met at every corner. The junction row is not met: it reads 0.68 to 0.92 V over the
+       corners while the supply ramps, and stands in the pending list after three recorded attempts. The
+       20 us ramp and the late clock are run by make powerup and recorded in doc/crossings.rst.
    * - RV-6
      - The switch-step junction row read a hand-picked node list, and the steady junction at 1.98 V was
        judged by no row.
