@@ -23,7 +23,8 @@ Vtopt srct 0 {vin}
 XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
 XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Rtopt filtt topt {1k+ron}
-Xattt topt vxt voutt vdd 0 0 vdd 0 atten
+Xattt topt vxt voutt vdd 0 0 pwt vdd 0 atten
+Xattt_well pwt vdd atten_well
 Xampt vcmt vxt aot vbnt vdd 0 amp
 Vit voutt aot dc 0 ac 1
 Iit 0 voutt dc 0 ac 0
@@ -35,7 +36,8 @@ Vcmh cmh 0 {vdd/2}
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
 Rtoph srch toph {100+ron}
-Xatth toph vxh vouth 0 vdd 0 vdd 0 atten
+Xatth toph vxh vouth 0 vdd 0 pwh vdd 0 atten
+Xatth_well pwh vdd atten_well
 Xamph vcmh vxh aoh vbnh vdd 0 amp
 Vih vouth aoh dc 0 ac 1
 Iih 0 vouth dc 0 ac 0

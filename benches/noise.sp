@@ -42,7 +42,8 @@ Vtopt srct 0 {vin}
 XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
 XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Rtopt filtt topt {1k+ron}
-Xattt topt vxt voutt vdd 0 0 vdd 0 atten
+Xattt topt vxt voutt vdd 0 0 pwt vdd 0 atten
+Xattt_well pwt vdd atten_well
 Vsmt vxt vxmt 0
 Xampt vcmt vxmt voutt vbnt vdd 0 amp
 Cwtt topt 0 20f
@@ -62,7 +63,8 @@ Vcmh cmh 0 dc {vdd/2} ac 1
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
 Rtoph srch toph {100+ron}
-Xatth toph vxh vouth 0 vdd 0 vdd 0 atten
+Xatth toph vxh vouth 0 vdd 0 pwh vdd 0 atten
+Xatth_well pwh vdd atten_well
 Xamph vcmh vxh vouth vbnh vdd 0 amp
 Cwth toph 0 20f
 Cwxh vxh 0 20f
@@ -74,7 +76,8 @@ Gdch vxh 0 vxh vouth 1e-12
 Vtc topc 0 dc {vref} ac 0
 Vxc vxc 0 dc {vdd/2} ac 0
 Voc voutc 0 dc {vdd/2} ac 0
-Xattc topc vxc voutc 0 vdd 0 vdd 0 atten
+Xattc topc vxc voutc 0 vdd 0 pwc vdd 0 atten
+Xattc_well pwc vdd atten_well
 
 * input switch at 1.65 V behind the input filter, clocked as in the macro, 20 uA drawn from out late in
 * the sixth track. Only its ports are used, because its inner nodes change with the cell.

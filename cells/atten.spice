@@ -1,5 +1,5 @@
 * Switched-capacitor attenuator: sampling and feedback capacitors, autozero and ground switches
-.subckt atten top vx vout p1e p1e_b en_gnd vdd vss
+.subckt atten top vx vout p1e p1e_b en_gnd pw_az vdd vss
 
 * sampling capacitor, top plate on vx
 XCs vx top sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -38,8 +38,8 @@ XPnw_vdd nw_az p1e vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9
 
 * well junctions, estimated areas in um^2 and um
 * The p-well of the NMOS half sits on its own deep n-well at vdd. The models carry no card for a plain n-well on
-* the substrate, so the ps2dn card stands in for the n-well of the PMOS half.
-XDpw_az pw_az vdd atten_pw2dn area=150 perim=60
+* the substrate, so the ps2dn card stands in for the n-well of the PMOS half. The p-well junction to
+* its deep n-well is placed by the level above on pw_az (atten_well in devices/pw2dn.spice).
 XDdnw_az vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=380 perim=84
 XDnw_az vss nw_az sky130_fd_pr__model__parasitic__diode_ps2dn area=220 perim=96
 
@@ -49,54 +49,4 @@ XNgnd top en_gnd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 p
 * wire estimates
 Cw_pw_az pw_az vss 5f
 Cw_nw_az nw_az vss 5f
-.ends
-
-* Well junction card
-* The kit's pw2dn card with rs left out and every other parameter as the kit gives it. The kit's rs of 900e-12
-* becomes picoohms at the drawn area, and with the p-well moving against a deep n-well on the supply ngspice
-* stopped with a time step too small, in the whole circuit and with the diode alone on a ramp.
-.subckt atten_pw2dn a c
-+ area=1 perim=1
-Datten_pw2dn a c atten_pw2dn_junction area = {area} pj = {perim}
-.model atten_pw2dn_junction d
-+ level = 3
-+ tlevc = 1
-+ area = 1e12
-+ cj = {sw_pw_dnw_cj*1e-12}
-+ mj = 0.33982
-+ pb = 0.58758
-+ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
-+ mjsw = 0.23357
-+ php = 0.5348
-+ cta = 0.0016157
-+ ctp = 0.0008
-+ tpb = 0.0025003
-+ tphp = 0.001675
-+ js = 1.4693e-017
-+ jsw = 7.41e-018
-+ n = 1.0791
-+ ik = {2.08e-009/1e-12}
-+ ikr = {0/1e-12}
-+ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
-+ ibv = 0.00106
-+ trs = 0
-+ eg = 1.17
-+ xti = 3.0
-+ tref = 30
-+ tcv = 0
-+ gap1 = 0.000473
-+ gap2 = 1110
-+ ttt1 = 0
-+ ttt2 = 0
-+ tm1 = 0
-+ tm2 = 0
-+ lm = 0
-+ lp = 0
-+ wm = 0
-+ wp = 0
-+ xm = 0
-+ xoi = 10000
-+ xom = 10000
-+ xp = 0
-+ xw = 0
 .ends

@@ -365,5 +365,5 @@ Caveats
 - The power-up junction row of the project stands open in signoff/pending: while the supply itself ramps,
   before any precharge device conducts, the gate driver of the reference switch's top-plate PMOS is lifted
   above its uncharged boost node and its junction is forward-biased by up to 0.92 V for a few ns (ss, -40 C).
-- The p-well diodes of the switch and the autozero switch use the kit's pw2dn card with its series resistance
-  set to zero, because ngspice cannot run the card as the kit gives it.
+- The p-well diodes of the switch and the autozero switch use the kit's pw2dn_noresistor card, because ngspice
+  cannot run the pw2dn card with its series resistance of a few picoohms.

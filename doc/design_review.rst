@@ -225,13 +225,13 @@ results of the README.
    * - RV-8
      - Edited copies of the kit's well diode cards sat in the switch cell.
      - minor
-     - The deep n-well diode is the kit's card. The kit's p-well card stalls ngspice at zero bias through
-       its rs (bsw_ron at tt, with the first cut too), so the p-well diode is the kit's card with rs = 0, as
-       the kit's own pw2dn_noresistor variant is. Magic extracts no well diode, so both sit in the upper
-       level at the drawn areas.
+     - The deep n-well diode is the kit's ps2dn card. The kit's pw2dn card stops ngspice through its rs of a
+       few picoohms (bsw_ron at tt, and the card alone on a ramp), so the p-well diodes are the kit's
+       pw2dn_noresistor card as the kit ships it, with its corner multipliers set in devices/pw2dn.spice.
+       Magic extracts no well diode, so the switch's diodes sit in the upper level at the drawn areas, and
+       atten's p-well diode is placed by each instance of atten on its port pw_az.
      - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas to the GDS, and
-       tests/test_well_cards.py every parameter of both local p-well cards but rs to the kit's card. The
-       kit's card as it is stays open in signoff/pending (kit_well_cards).
+       tests/test_well_cards.py the noresistor card and its multipliers to the kit's pw2dn card.
    * - RV-9
      - Cross ties gated straight by in and out conduct while the p-well is grounded and pull a terminal to
        ground.

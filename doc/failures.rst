@@ -11,16 +11,20 @@ microns becomes picoohms. With the p-well at zero bias against the deep n-well, 
 ngspice cut its time step to femtoseconds and never finished the run. The first cut carried local copies of
 both junction cards without it. The kit's own cards were tried again with the split switch: bsw_ron at tt
 stalled 11 ns after enable, when the p-well ties reached zero bias, and the first cut's switch with the kit's
-cards stalled at the same point. The p-well diode is therefore the kit's card with rs = 0, as in the kit's own
-pw2dn_noresistor variant (``bsw_pw2dn`` in cells/bsw.spice), and the deep n-well diode is the kit's ps2dn card
-as it is.
+cards stalled at the same point.
 
 The kit's card was run once more, alone, from the header that the sign-off writes at tt: a 0 to 1.9 V ramp in
-100 ns through 5 kOhm against 1.98 V stopped with a time step too small at 0.91 V, 1.07 V reverse-biased, and
-the same card with rs = 0 ran to the end. Gear integration, a larger gmin, trtol = 1, chgtol, abstol, reltol,
-rshunt, vntol and xmu each stopped it within a few ns of the same point. With the kit's card in both cells,
-bsw_ron at tt stopped 10 ns after enable. Both cells therefore keep the card with rs = 0, and
-tests/test_well_cards.py holds every other parameter of both copies to the kit's card.
+100 ns through 5 kOhm against 1.98 V stopped with a time step too small at 0.91 V, 1.07 V reverse-biased.
+Gear integration, a larger gmin, trtol = 1, chgtol, abstol, reltol, rshunt, vntol, xmu and KLU each stopped it
+within a few ns of the same point, and so did the kit's ps2dn card, which carries the same rs, once its anode
+was lifted off ground. At the drawn area the rs is a few picoohms, and the current through it is lost in the
+rounding of the node voltages. The kit also ships the same junction without rs, the pw2dn_noresistor card of
+its ngspice models, which ran the ramp to the end and gave the same waveform as the pw2dn card with rs left out
+(2e-15 V apart). Both p-well junctions now use that card as the kit ships it. Its capacitance takes two corner
+multipliers that only the kit's per-corner ngspice files define, and devices/pw2dn.spice sets them from the
+corner parameters of the combined models, which tests/test_well_cards.py checks against the pw2dn card. The
+sign-off writes every kit device of a listed cell as a subcircuit instance, which the bare diode is not, so
+atten has a port pw_az, and each instance of it places the diode there (atten_well in devices/pw2dn.spice).
 
 Floating stack nodes in the clock generator
 -------------------------------------------
@@ -169,7 +173,7 @@ The kit's pw2dn card on the new p-well stopped the first stress run at ss_cold 8
 small, although the junction was 0.64 V reverse-biased. The card alone, on a ramp from 0 to 1.9 V through
 5 kOhm against 1.98 V, stopped near 1.1 V at -40, 27 and 105 C, and it ran with rs left out. The kit's rs of
 900e-12 becomes picoohms at the drawn area. The ps2dn card, whose anode is on ground, ran on the same ramps.
-atten therefore carries a copy of the pw2dn card with rs left out and every other parameter as the kit gives it.
+atten's p-well junction is now the kit's pw2dn_noresistor card (see the first entry).
 This stall is not the one at the forward sidewall knee, which leaving out rs does not cure.
 With the kit's card the operating point of the az_ron bench at ss_cold also put the p-well at 2.08 V, above the
 supply, and read 174 Ohm.

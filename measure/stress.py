@@ -220,9 +220,15 @@ def leaf_cells(root, netlist):
     return texts
 
 
+def device_texts(root):
+    """The project's wrappers of kit devices (devices/), which the sign-off's header includes."""
+    folder = os.path.join(root, "devices")
+    return [_read(os.path.join(folder, name)) for name in sorted(os.listdir(folder)) if name.endswith(".spice")]
+
+
 def fixture_devices(root, cells_text):
-    texts = cells_text + [_read(os.path.join(root, "cells", "track_hold.spice")),
-                          _read(os.path.join(root, "benches", "fixture.spice"))]
+    texts = cells_text + device_texts(root) + [_read(os.path.join(root, "cells", "track_hold.spice")),
+                                               _read(os.path.join(root, "benches", "fixture.spice"))]
     subcircuits = read_subcircuits(texts)
     ports = ["vsrc_a", "vref_a", "clk_a", "sel_a", "0", "0", "vout_a", "vdd", "0"]
     return flatten(subcircuits, "th_bench", ports, "xa")
@@ -274,7 +280,7 @@ def deck_devices(texts):
 def step_post(folder):
     """Junction figure of a deck that wrote one raw file per case, judged over every device of the deck."""
     texts = [_read(os.path.join(folder, name)) for name in ("cells.spice", "run.sp")]
-    devices = deck_devices(texts)
+    devices = deck_devices(texts[:1] + device_texts(os.getcwd()) + texts[1:])
     raws = sorted(name for name in os.listdir(folder) if name.startswith("step") and name.endswith(".raw"))
     if not raws:
         raise StressError(f"no step*.raw in {folder}")

@@ -28,7 +28,7 @@ def diode(name):
         for line in handle:
             if line.split() and line.split()[0] == name:
                 area = float(re.search(r"area=([0-9.]+)", line).group(1))
-                perimeter = float(re.search(r"perim=([0-9.]+)", line).group(1))
+                perimeter = float(re.search(r"(?:perim|pj)=([0-9.]+)", line).group(1))
                 return area, perimeter
     raise AssertionError(f"{name} is not in cells/bsw.spice")
 
@@ -39,7 +39,7 @@ def test_well_diodes_have_the_drawn_sizes(layout):
     pwell = deep - region(layout, 64, 20)
     assert deep.count() == 1 and pwell.count() == 1
     assert diode("XDDN") == pytest.approx((deep.area() * scale**2, deep.perimeter() * scale), abs=0.01)
-    assert diode("XDPW") == pytest.approx((pwell.area() * scale**2, pwell.perimeter() * scale), abs=0.01)
+    assert diode("DPW") == pytest.approx((pwell.area() * scale**2, pwell.perimeter() * scale), abs=0.01)
 
 
 def test_probed_nodes_are_labelled_in_the_top_cell(layout):

@@ -1,26 +1,23 @@
+import glob
 import os
 import re
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CARD = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-LOCAL_CARDS = [
-    ("cells/bsw.spice", "bsw_pw2dn"),
-    ("cells/atten.spice", "atten_pw2dn"),
-]
+COMBINED = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
+NORESISTOR = "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
+# what the noresistor card writes otherwise: rs, and cj, cjsw and bv through its own corner multipliers
+DIFFERENT = {"rs", "cj", "cjsw", "bv"}
 
 
-def model_parameters(text, subckt):
-    """Parameters of the diode model inside one subcircuit, as written (lower case, no spaces)"""
-    body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if body is None:
-        raise ValueError(f"no subcircuit {subckt}")
-    lines = body.group(0).splitlines()
+def model_parameters(text, name):
+    """Parameters of the diode model `name`, as written (lower case, no spaces or quotes)"""
+    lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
-                  if re.match(r"\.model\s+\S+\s+d\s*$", line.strip(), re.I)), None)
+                  if re.match(rf"\.model\s+{name}\s+d\s*$", line.strip(), re.I)), None)
     if start is None:
-        raise ValueError(f"no diode model in {subckt}")
+        raise ValueError(f"no diode model {name}")
     parameters = {}
     for line in lines[start + 1:]:
         line = line.split(";")[0].strip()
@@ -30,49 +27,86 @@ def model_parameters(text, subckt):
             break
         match = re.fullmatch(r"\+\s*(\w+)\s*=\s*(.+?)\s*", line)
         if match is None:
-            raise ValueError(f"unparsed line in {subckt}: {line}")
+            raise ValueError(f"unparsed line in {name}: {line}")
         parameters[match.group(1).lower()] = match.group(2).replace(" ", "").replace("'", "")
     if not parameters:
-        raise ValueError(f"empty diode model in {subckt}")
+        raise ValueError(f"empty diode model {name}")
     return parameters
 
 
-def kit_text():
-    path = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
-                        "sky130A/libs.tech/combined/continuous/models_diodes.spice")
-    if not os.path.exists(path):
-        pytest.fail(f"the kit's diode models are missing: {path}")
-    with open(path) as handle:
+def number(text):
+    """A card value as a number: a literal, or plain arithmetic on literals, with or without braces"""
+    bare = text.strip("{}")
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", bare):
+        raise ValueError(f"not plain arithmetic: {text}")
+    return float(eval(bare, {"__builtins__": {}}))
+
+
+def subcircuit_text(text, name):
+    body = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise ValueError(f"no subcircuit {name}")
+    return body.group(0)
+
+
+def kit_file(path):
+    full = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), path)
+    if not os.path.exists(full):
+        pytest.fail(f"the kit file is missing: {full}")
+    with open(full) as handle:
         return handle.read()
 
 
-@pytest.mark.parametrize("path,subckt", LOCAL_CARDS)
-def test_local_card_is_the_kit_card_without_rs(path, subckt):
-    kit = model_parameters(kit_text(), KIT_CARD)
-    with open(os.path.join(ROOT, path)) as handle:
-        local = model_parameters(handle.read(), subckt)
-    assert kit["rs"] not in ("0", "{0}")
-    assert float(local.pop("rs", "0")) == 0
-    kit.pop("rs")
-    assert local == kit
+def test_noresistor_card_is_the_pw2dn_card_without_rs():
+    combined = model_parameters(subcircuit_text(kit_file(COMBINED), "sky130_fd_pr__model__parasitic__diode_pw2dn"),
+                                "diodeint")
+    noresistor = model_parameters(kit_file(NORESISTOR), "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor")
+    assert float(noresistor["rs"]) == 0
+    assert combined["rs"] not in ("0", "{0}")
+    for name in DIFFERENT:
+        combined.pop(name)
+        noresistor.pop(name)
+    assert set(noresistor) == set(combined)
+    for name in noresistor:
+        assert number(noresistor[name]) == pytest.approx(number(combined[name]), rel=1e-9), name
+
+
+def test_corner_multipliers_follow_the_combined_card():
+    with open(os.path.join(ROOT, "devices/pw2dn.spice")) as handle:
+        text = handle.read().replace(" ", "")
+    # noresistor cj = 0.00038945e-12 * mult, combined cj = sw_pw_dnw_cj * 1e-12; the sidewall is alike
+    assert "diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}" in text
+    assert "diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}" in text
+
+
+def test_cells_carry_no_model_cards():
+    cards = [path for path in glob.glob(os.path.join(ROOT, "cells", "*.spice"))
+             if re.search(r"^\s*\.model\s", open(path).read(), re.M | re.I)]
+    assert cards == []
 
 
 def test_parser_reads_a_known_card():
-    text = ".subckt card a c\nD1 a c m\n.model m d\n+ level = 3\n+ rs = 0 ; ohm\n+ cj = {x*1e-12}\n.ends card\n"
-    assert model_parameters(text, "card") == {"level": "3", "rs": "0", "cj": "{x*1e-12}"}
+    text = ".model m d\n+ level = 3\n+ rs = 0 ; ohm\n+ cj = '1e-12*x'\n"
+    assert model_parameters(text, "m") == {"level": "3", "rs": "0", "cj": "1e-12*x"}
+
+
+def test_number_reads_arithmetic_and_refuses_names():
+    assert number("{2.08e-009/1e-12}") == pytest.approx(2080)
+    assert number("0.33982") == pytest.approx(0.33982)
+    with pytest.raises(ValueError):
+        number("{sw_pw_dnw_cj*1e-12}")
 
 
 def test_parser_sees_a_changed_value():
-    text = ".subckt card a c\n.model m d\n+ mj = 0.34\n.ends\n"
-    assert model_parameters(text, "card") != {"mj": "0.33982"}
+    assert model_parameters(".model m d\n+ mj = 0.34\n", "m") != {"mj": "0.33982"}
 
 
 @pytest.mark.parametrize("text", [
     "",
-    ".subckt card a c\nD1 a c m\n.ends\n",
-    ".subckt card a c\n.model m d\n+ level 3\n.ends\n",
-    ".subckt other a c\n.model m d\n+ level = 3\n.ends\n",
+    ".model m d\n",
+    ".model m d\n+ level 3\n",
+    ".model other d\n+ level = 3\n",
 ])
 def test_parser_refuses_missing_or_garbled_cards(text):
     with pytest.raises(ValueError):
-        model_parameters(text, "card")
+        model_parameters(text, "m")

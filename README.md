@@ -38,7 +38,7 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 | bsw | in out en ck vdd vss | upper level: bsw_ctl, bsw_core and the kit's well diodes at the drawn areas; ck is the phase that clocks its precharge |
 | bsw_core | in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss | every device above vdd, drawn: 5 V switch, boost MIM, clock doubler and precharge, level shifter with turn-on kick, cross-coupled p-well ties with lifted gates, p-well, gate and bottom-plate holds |
 | bsw_ctl | en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss | 1.8 V timing logic and slow delay that order the phases of the core |
-| atten | top vx vout p1e p1e_b en_gnd vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS) |
+| atten | top vx vout p1e p1e_b en_gnd pw_az vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS); each instance places the p-well diode of S_az on pw_az (atten_well in devices/pw2dn.spice) |
 | amp | inp inn out vbn vdd vss | NMOS lvt input pair, PMOS mirror, PMOS second stage, 10 pF Miller MIM with a high-poly nulling resistor |
 | bias | ibias vbn vdd vss | diode-connected NMOS for the 10 uA bench current, filtered |
 | cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1 p2 vdd vss | nonoverlap generator, select latches open only in p2, power-up hold-off, thick-oxide delay stages and p1e, p1e_b and en_gnd drivers |
@@ -63,8 +63,8 @@ v(xsw.xcore.bt).
 
 The picture is redrawn by `$PYTHON_EXE tools/layout_png.py` after `make layout`.
 
-Magic does not extract well diodes, so bsw keeps the kit's pw2dn and ps2dn diodes outside the drawn cell at
-the drawn sizes:
+Magic does not extract well diodes, so bsw keeps the kit's pw2dn_noresistor and ps2dn diodes outside the
+drawn cell at the drawn sizes:
 
 | junction | area | perimeter |
 |---|---|---|
@@ -328,8 +328,9 @@ it); the sequencer's kit cells double that in the function and start-up decks.
 | model_check/ | configuration of `make model-check` |
 | benches/ | ngspice testbenches, one a row, the fixture that wraps track_hold in its bench sources, and the sequencer's Icarus benches |
 | measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress, the sequencer bench, and the model's parameters and figures |
+| devices/ | the kit's p-well junction card with its corner multipliers, and the p-well diode of atten |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, the sequencer cases in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, the runs made outside CI, and the layout picture |
-| tools/ | the script that copies the table of results into this file, and the one that draws the layout picture |
+| tools/ | the scripts that copy the table of results into this file and the characteristics into the datasheet, and draw the datasheet's curves and the layout picture |
 | flow/ | the sequencer's configuration of the stock flow, its SDC, and the script that runs it and reads its figures |
