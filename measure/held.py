@@ -237,7 +237,7 @@ def startup_cycles(found, periods=12, settle=1e-3, line=25e-3):
     return first
 
 
-def test_sequences(found):
+def sequence_indices(found):
     """Indices of the samples of each test sequence: ground, reference and input, in a row."""
     sequences = []
     for index in range(len(found) - 2):
@@ -256,7 +256,7 @@ def valid_at_rises(wave, found, unit="a"):
     valid = _vector(wave, f"valid_{unit}")
 
     threshold = float(np.max(vdd)) / 2
-    sequences = test_sequences(found)
+    sequences = sequence_indices(found)
     starts = len(crossings(t, test, threshold, rising=True))
     if len(sequences) != starts:
         raise MeasureError(f"{starts} rising test edges and {len(sequences)} test sequences")

@@ -235,9 +235,9 @@ def test_valid_stuck_high_counts_every_other_edge():
 
 
 def test_sequence_needs_ground_reference_input_in_a_row():
-    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["gnd", "ref", "in"]]) == [[0, 1, 2]]
-    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["ref", "gnd", "in"]]) == []
-    assert held.test_sequences([sample(0, 0.35, source=s) for s in ["gnd", "ref", "?"]]) == []
+    assert held.sequence_indices([sample(0, 0.35, source=s) for s in ["gnd", "ref", "in"]]) == [[0, 1, 2]]
+    assert held.sequence_indices([sample(0, 0.35, source=s) for s in ["ref", "gnd", "in"]]) == []
+    assert held.sequence_indices([sample(0, 0.35, source=s) for s in ["gnd", "ref", "?"]]) == []
 
 
 def test_valid_fails_without_a_sequence_for_each_test_edge():

@@ -23,6 +23,17 @@ DOC = pathlib.Path(__file__).resolve().parent.parent / "doc"
 SIZE = (6.4, 3.6)
 
 
+def finish(figure, axes, stamp, name, legend=True):
+    """Grid, legend and the run's stamp, then the PNG into doc/."""
+    axes.grid(True, which="both", alpha=0.3)
+    if legend:
+        axes.legend()
+    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+
+
 def run_folder(root, bench, corner):
     folder = root / "build" / "signoff" / "sampler" / "spec" / bench / corner
     if not folder.is_dir():
@@ -41,12 +52,7 @@ def held_error(root, stamp):
     axes.set_xlabel("input (V)")
     axes.set_ylabel("held output - ideal line (mV)")
     axes.set_title("Held-output error, 33-level staircase (inl bench)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(DOC / "held_error.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, stamp, "held_error.png")
 
 
 def settling(root, stamp):
@@ -65,12 +71,7 @@ def settling(root, stamp):
     axes.set_xlabel("time into hold (ns)")
     axes.set_ylabel("|vout - end-of-hold value| (mV)")
     axes.set_title("vout settling after a full-scale step, 0 to 3.3 V (settle bench)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(DOC / "settling.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, stamp, "settling.png")
 
 
 def on_resistance_table(folder):
@@ -93,12 +94,7 @@ def on_resistance(root, stamp):
     axes.set_xlabel("input (V)")
     axes.set_ylabel("on-resistance (Ohm)")
     axes.set_title("Input switch on-resistance in track (model bench, extracted core)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(DOC / "on_resistance.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, stamp, "on_resistance.png")
 
 
 def spectrum(root, stamp, corner="tt"):
@@ -116,11 +112,7 @@ def spectrum(root, stamp, corner="tt"):
     axes.set_ylabel("power against the signal (dB)")
     axes.set_title(f"Model output, 3.0 Vpp at 244.87 kHz, 4096 samples at 1 MS/s ({corner})")
     axes.set_ylim(-140, 5)
-    axes.grid(True, alpha=0.3)
-    axes.annotate(stamp, (0.01, 0.01), xycoords="figure fraction", fontsize=6)
-    figure.tight_layout()
-    figure.savefig(DOC / "spectrum.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, stamp, "spectrum.png", legend=False)
 
 
 def main(argv):
