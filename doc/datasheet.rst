@@ -144,7 +144,7 @@ Electrical characteristics
 
 .. characteristics:start
 
-Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit ff85c51.
+Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 4b37f85.
 
 .. list-table::
    :header-rows: 1
@@ -158,23 +158,23 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - From
    * - Settling error at the end of hold
      - full-scale step, 1 MS/s
-     - 0.0373
-     - 0.0373
-     - 0.1074
+     - 0.0324
+     - 0.0324
+     - 0.1077
      - mV
      - transistors, extracted switch core
    * - Settling error, ADC array switched
      - 0 V then 3.47 V
-     - 0.0367
-     - 0.0367
+     - 0.0375
+     - 0.0375
      - 0.2359
      - mV
      - transistors, extracted switch core
    * - INL, input-referred
      - 33 levels, 0 to 3.3 V
-     - 0.0408
-     - 0.0408
-     - 0.2052
+     - 0.0393
+     - 0.0393
+     - 0.2053
      - mV
      - transistors, extracted switch core
    * - Noise, input-referred rms
@@ -193,9 +193,9 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - model, parameters from block runs
    * - Model against transistors
      - settled output, five levels
-     - 0.1258
+     - 0.125
      - 0.1878
-     - 0.4022
+     - 0.4035
      - mV
      - model and transistors
    * - Offset, output-referred
@@ -214,22 +214,22 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - transistors, extracted switch core
    * - Offset over mismatch
      - 30 samples at tt
-     - -9.961
+     - -8.594
      - 
-     - 4.894
+     - 3.015
      - mV
      - transistors, extracted switch core
    * - Gain error over mismatch
      - 30 samples at tt
-     - -0.06441
+     - -0.08184
      - 
-     - 0.03027
+     - 0.04722
      - %
      - transistors, extracted switch core
    * - Held output against the ideal line
      - five levels and the test samples
      - 0.4611
-     - 1.288
+     - 1.292
      - 5.064
      - mV
      - transistors, extracted switch core
@@ -277,7 +277,7 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - transistors, amplifier and attenuator
    * - Largest 5 V device pair voltage
      - 1.98 V supply, 3.47 V in
-     - 5.085
+     - 5.089
      - 5.152
      - 5.226
      - V
@@ -352,7 +352,7 @@ Area
 ----
 
 Only the core of the bootstrapped switch is drawn: 13,101 um^2 for each of the two instances (input and
-reference switch), from the layout check of signoff/bsw.toml in the sign-off run of commit ff85c51. The other blocks are schematics, so the macro's
+reference switch), from the layout check of signoff/bsw.toml in the sign-off run of commit 4b37f85. The other blocks are schematics, so the macro's
 area is not known yet.
 
 Caveats

@@ -237,42 +237,42 @@ rms of distortion at the output. With its noise the model read 72.3 dB.
 ## Results
 
 <!-- results:start -->
-Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 14:46 UTC on the tree of commit ff85c51, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function and start-up decks.
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 15:47 UTC on the tree of commit 4b37f85, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function and start-up decks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1074 | mV | ss_hot | 0.0373 | 0.1074 | met on the schematic |
-| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2052 | mV | ss_hot | 0.0408 | 0.2052 | met on the schematic |
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1077 | mV | ss_hot | 0.0324 | 0.1077 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic |
 | input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 348.73 | uV | ff_hot temp=105 | 288.74 | 348.73 | met on the schematic |
-| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -9.9608 | mV | tt sample 11 | -9.9608 | 4.8943 | met on the schematic |
-| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.06441 | % | tt sample 15 | -0.06441 | 0.03027 | met on the schematic |
-| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.869 | mV | ff_hot | -12.869 | 9.1107 | met on the schematic |
-| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14868 | % | ff_hot | -0.14868 | -0.02708 | met on the schematic |
-| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2259 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.0852 | 5.2259 | met |
+| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -8.5941 | mV | tt sample 29 | -8.5941 | 3.0151 | met on the schematic |
+| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.08184 | % | tt sample 26 | -0.08184 | 0.04722 | met on the schematic |
+| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.871 | mV | ff_hot | -12.871 | 9.1107 | met on the schematic |
+| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14867 | % | ff_hot | -0.14867 | -0.02708 | met on the schematic |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2259 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.0887 | 5.2259 | met |
 | largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.98 | V | tt vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
 | SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met |
 | supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35464 | mW | tt | 0.35464 | 0.35464 | met on the schematic |
-| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2052 | mV | ss_hot | 0.0408 | 0.2052 | met on the schematic (stretch) |
+| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic (stretch) |
 | SNDR, stretch goal (model) | at least 64 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met (stretch) |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.2879 | mV | tt | 1.2879 | 1.2879 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.2915 | mV | tt | 1.2915 | 1.2915 | met on the schematic |
 | largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.0643 | mV | ff_hot | 0.4611 | 5.0643 | met on the schematic |
 | amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.856 | deg | ff_hot | 72.856 | 88.783 | met on the schematic |
 | amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.994 | deg | ff_hot | 64.994 | 85.991 | met on the schematic |
 | clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 3 | cycles | ss_cold | 2 | 3 | met on the schematic |
-| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.40215 | mV | ff_hot | 0.12576 | 0.40215 | met |
+| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.40352 | mV | ff_hot | 0.12504 | 0.40352 | met |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 397 | ns | tt | 397 | 397 | met |
 | worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met |
-| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2793 | V | ss_cold | 0.2374 | 0.2793 | met |
-| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2359 | mV | ss_hot | 0.0367 | 0.2359 | met on the schematic |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2786 | V | ss_cold | 0.2374 | 0.2786 | met |
+| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2359 | mV | ss_hot | 0.0375 | 0.2359 | met on the schematic |
 | largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.7765 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1631 | V | ff_hot | 4.9349 | 5.1631 | met |
-| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2833 | V | ss_cold vdd=1.98 vin_max=3.47 | 0.2554 | 0.2833 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1625 | V | ff_hot | 4.9349 | 5.1625 | met |
+| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2829 | V | ss_cold vdd=1.98 vin_max=3.47 | 0.2554 | 0.2829 | met |
 | largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.9211 | V | ss_cold | 0.6788 | 0.9211 | missed |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7759 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9207 | V | ff_hot | 4.4601 | 4.9207 | met |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7756 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9318 | V | ff_hot | 4.4601 | 4.9318 | met |
 | bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 782.92 | Ohm | ss_hot | 424.69 | 782.92 | met on the schematic |
 | gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.7349 | % | ss_hot | 0.45344 | 0.7349 | met on the schematic |
 | largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2796 | V | ss_cold | 0.2371 | 0.2796 | met on the schematic |
@@ -306,9 +306,9 @@ signoff/pending.
     make model-check # outside CI: the transistors and the model on the same 64-sample sine at tt
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
-commit ff85c51, in a fresh clone with an empty HOME, took 20 min 37 s on 8 cores and 126 CPU-minutes, within
+commit 4b37f85, in a fresh clone with an empty HOME, took 20 min 33 s on 8 cores and 130 CPU-minutes, within
 the specification's aim of 30 minutes: 144 unit tests, the sampler's benches at four corners and 30
-mismatch samples (841 s), its four planted faults (381 s), and the drawn switch core. The whole-circuit
+mismatch samples (827 s), its four planted faults (391 s), and the drawn switch core. The whole-circuit
 benches step at most 5 ns and the switch-step bench 1 ns. Against 1 ns steps at tt, the settling, function,
 offset and gain figures moved by under 3 uV, the switch-step figures by under 0.5 mV, and the INL at ss_hot
 by 13 uV. The whole circuit with the extracted switch core costs 8.4 CPU-seconds a simulated microsecond
