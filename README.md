@@ -307,7 +307,7 @@ signoff/pending.
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
 commit 4b37f85, in a fresh clone with an empty HOME, took 20 min 33 s on 8 cores and 130 CPU-minutes, within
-the specification's aim of 30 minutes: 144 unit tests, the sampler's benches at four corners and 30
+the specification's aim of 30 minutes: 146 unit tests, the sampler's benches at four corners and 30
 mismatch samples (827 s), its four planted faults (391 s), and the drawn switch core. The whole-circuit
 benches step at most 5 ns and the switch-step bench 1 ns. Against 1 ns steps at tt, the settling, function,
 offset and gain figures moved by under 3 uV, the switch-step figures by under 0.5 mV, and the INL at ss_hot
