@@ -25,10 +25,11 @@ layout:
 	$(MAGIC) layout/bsw_core.tcl < /dev/null > build/bsw_core_layout.log 2>&1 || (tail -20 build/bsw_core_layout.log; exit 1)
 	test -s build/layout/bsw_core.gds
 
-# both configurations, each to its verdict, before make fails
+# every configuration, each to its verdict, before make fails
 signoff: layout
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/crossings.toml || status=1; \
 	signoff run signoff/bsw.toml || status=1; \
 	exit $$status
 
@@ -38,11 +39,12 @@ pending:
 
 check: test signoff pending
 
-# runs outside CI, recorded in doc/crossings.rst
+# the crossings configuration alone, as CI runs it
 crossings: layout
-	signoff run crossings/crossings.toml -j 4
+	signoff run signoff/crossings.toml
 	@cat build/signoff/crossings/spec/table.md
 
+# runs outside CI, recorded in doc/crossings.rst
 mismatch: layout
 	signoff run mismatch/mismatch.toml -j 4
 	@cat build/signoff/mismatch/spec/table.md
