@@ -13,7 +13,7 @@ Cout out 0 1p
 Itest out 0 PWL(0 0 500n 0 510n 20u)
 Xsw in out en en vdd 0 bsw
 
-.ic v(xsw.xcore.bt)={vdd} v(xsw.xcore.pg)={vdd} v(xsw.xcore.dbl)={2*vdd} v(xsw.xcore.dblx)={vdd}
+.ic v(xsw.bt)={vdd} v(xsw.xcore.pg)={vdd} v(xsw.xcore.dbl)={2*vdd} v(xsw.xcore.dblx)={vdd}
 
 .control
 save in out xsw.xcore.g

@@ -20,8 +20,8 @@ Xin in top en en vdd 0 bsw
 Xref ref top en_ref en_ref vdd 0 bsw
 
 * both switches start precharged in hold
-.ic v(xin.xcore.bt)={vdd} v(xin.xcore.pg)={vdd} v(xin.xcore.dbl)={2*vdd} v(xin.xcore.dblx)={vdd}
-.ic v(xref.xcore.bt)={vdd} v(xref.xcore.pg)={vdd} v(xref.xcore.dbl)={2*vdd} v(xref.xcore.dblx)={vdd}
+.ic v(xin.bt)={vdd} v(xin.xcore.pg)={vdd} v(xin.xcore.dbl)={2*vdd} v(xin.xcore.dblx)={vdd}
+.ic v(xref.bt)={vdd} v(xref.xcore.pg)={vdd} v(xref.xcore.dbl)={2*vdd} v(xref.xcore.dblx)={vdd}
 
 .control
 set drive_err = 0

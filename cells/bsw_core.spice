@@ -1,5 +1,5 @@
 * Core of the beyond-supply bootstrapped switch, after Aksin, Al-Shyoukh and Maloberti, Section III
-.subckt bsw_core in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss
+.subckt bsw_core in out pw bt pre pre_b hold_b hold_g hold_w kick_b vdd vss
 
 * clock doubler, dbl at 2 vdd in hold
 * The diode-connected pair sets both nodes near vdd before the first clock edge.
@@ -36,8 +36,10 @@ XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd
 * Long and weak: the pull-up stack holds pg at bt in hold, and this device only keeps it there. At l = 1 it
 * lifted pg back from the kick before the gate had risen, and the switch stayed off at ss_cold, 1.62 V.
 XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* Wide, because pg must follow a 3 V/ns input edge while it also moves the kick capacitor.
-XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Wide, because pg must follow the filter's fastest edge (0.74 V/ns with res and cap low) while it also moves
+* the kick capacitor. At 2 um pg lagged the input by 0.6 V there, and the tie gate and the gate, which follow
+* the boost node down only through devices that pg gates, rose 0.51 V and 0.31 V above it.
+XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * pg pull-up at hold entry
 * The boost node drops by the input when the bottom plate is grounded, and pg must follow it closely to keep its
@@ -88,6 +90,14 @@ XTI tin go pw pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 
 XSI in gtie tin pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XTO tout gi pw pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSO out gtie tout pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* weak ties
+* Once in and out agree neither cross tie conducts, since the lifts sit under the ties' threshold at the cold
+* corner, so these hold tin and tout on the p-well and give it a DC path to in and out in track. They are weak,
+* so they cannot hold the p-well midway while out lags an edge, and their gate is on the boost node, so tin
+* and tout stay on the p-well when gtie falls at hold entry.
+XWI tin bt pw pw sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XWO tout bt pw pw sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * tie gate, pulled up from the boost node
 XTP gtie pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -18,15 +18,17 @@ set devices {
     XTG   nfet 4    0.5 gtie  hold_g vss   vss
     XNWH  nfet 6    0.5 pw    hold_w vss   vss
     XNG   nfet 6    0.5 g     hold_g vss   vss
+    XWI   nfet 0.42 4   tin   bt     pw    pw
     XTI   nfet 4    0.5 tin   go     pw    pw
     XSI   nfet 4    0.5 in    gtie   tin   pw
     XNBF  nfet 16   0.5 bb    g      in    pw
     XMS   nfet 12   0.5 out   g      in    pw
-    XNPG  nfet 2    0.5 pg    g      in    pw
+    XNPG  nfet 6    0.5 pg    g      in    pw
     XNL   nfet 0.42 0.5 lift  g      pg    pw
     XNBFO nfet 4    0.5 gob   g      out   pw
     XSO   nfet 4    0.5 out   gtie   tout  pw
     XTO   nfet 4    0.5 tout  gi     pw    pw
+    XWO   nfet 0.42 4   tout  bt     pw    pw
     XMP   pfet 10   0.5 g     pg     bt    bt
     XMLS  pfet 0.42 4   pg    g      bt    bt
     XLH1  pfet 4    0.5 lift  g      bt    bt
@@ -47,8 +49,8 @@ set capacitors {
     XCGO  8  go   gob   XMP
 }
 
-set ports {in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss}
-set inner {bt bb g pg gtie lift kick dbl dblx gi go gob tin tout}
+set ports {in out pw bt pre pre_b hold_b hold_g hold_w kick_b vdd vss}
+set inner {bb g pg gtie lift kick dbl dblx gi go gob tin tout}
 
 # track order from the devices up
 # pg lies next to kick, because every other neighbour loads the turn-on kick.

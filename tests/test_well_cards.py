@@ -7,6 +7,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMBINED = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
 NORESISTOR = "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
+PS2NW = "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+PS2NW_NORESISTOR = "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor.model.spice"
+CORNER_FILES = "sky130A/libs.tech/ngspice/corners/{}/nonfet.spice"
+COMBINED_CORNERS = "sky130A/libs.tech/combined/continuous/parameters_fet_{}.spice"
 # what the noresistor card writes otherwise: rs, and cj, cjsw and bv through its own corner multipliers
 DIFFERENT = {"rs", "cj", "cjsw", "bv"}
 
@@ -71,12 +75,47 @@ def test_noresistor_card_is_the_pw2dn_card_without_rs():
         assert number(noresistor[name]) == pytest.approx(number(combined[name]), rel=1e-9), name
 
 
+def test_ps2nw_noresistor_card_is_the_ps2nw_card_without_rs():
+    card = model_parameters(kit_file(PS2NW), "sky130_fd_pr__model__parasitic__diode_ps2nw")
+    noresistor = model_parameters(kit_file(PS2NW_NORESISTOR), "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor")
+    assert float(noresistor["rs"]) == 0 and float(card["rs"]) > 0
+    card.pop("rs")
+    noresistor.pop("rs")
+    # the card with rs also writes xw = 0, the default
+    assert float(card.pop("xw")) == 0
+    assert noresistor == card
+
+
+def wells_text():
+    with open(os.path.join(ROOT, "devices/wells.spice")) as handle:
+        return handle.read().replace(" ", "")
+
+
 def test_corner_multipliers_follow_the_combined_card():
-    with open(os.path.join(ROOT, "devices/pw2dn.spice")) as handle:
-        text = handle.read().replace(" ", "")
+    text = wells_text()
     # noresistor cj = 0.00038945e-12 * mult, combined cj = sw_pw_dnw_cj * 1e-12; the sidewall is alike
     assert "diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}" in text
     assert "diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}" in text
+    # ps2nw: nominal cj 9.155e-5 F/m^2 against the combined n-well to p-well parameter
+    assert "diode_ps2nw__ajunction_mult={sw_nw_pw_cj/9.155e-5}" in text
+    assert "diode_ps2nw__pjunction_mult={sw_func_nw_pw_cj}" in text
+
+
+def corner_parameter(text, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*{{([^}}]+)}}", text, re.M)
+    if match is None:
+        raise ValueError(f"no parameter {name}")
+    return match.group(1)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_ps2nw_area_multiplier_matches_the_kit_corner_files(corner):
+    # the combined parameter at corner_factor = 1 against the multiplier of the kit's ngspice corner file
+    expression = corner_parameter(kit_file(COMBINED_CORNERS.format(corner)), "sw_nw_pw_cj")
+    combined = number(expression.replace("corner_factor", "1"))
+    listed = re.search(r"diode_ps2nw__ajunction_mult\s*=\s*([0-9.eE+-]+)", kit_file(CORNER_FILES.format(corner)))
+    assert listed is not None
+    assert combined / 9.155e-5 == pytest.approx(float(listed.group(1)), rel=0.01)
 
 
 def test_cells_carry_no_model_cards():
