@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/sampler.toml
+# project root of the sign-off run that make datasheet reads
+RUN ?= .
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test layout signoff check pending crossings mismatch powerup seq-bench model-check
+.PHONY: all run test layout signoff check pending crossings mismatch powerup absmax seq-bench model-check datasheet
 
 all: check
 
@@ -52,6 +54,18 @@ mismatch: layout
 powerup: layout
 	signoff run powerup/powerup.toml -j 2
 	@cat build/signoff/powerup/spec/table.md
+
+# The levels past the rating may stop ngspice, so the table of every run is printed whatever the verdict.
+absmax: layout
+	status=0; signoff run absmax/absmax.toml -j 2 || status=1; \
+	$(PYTHON) tools/absmax_table.py || status=1; \
+	exit $$status
+
+# README table, datasheet tables and curves from the sign-off run in RUN
+datasheet:
+	$(PYTHON) tools/readme_table.py $(RUN)
+	$(PYTHON) tools/datasheet_table.py $(RUN)
+	$(PYTHON) tools/datasheet_plots.py $(RUN)
 
 # outside CI: the transistors and the model on the same 64-sample sine at tt
 model-check: layout

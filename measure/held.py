@@ -19,6 +19,10 @@ SINGLE_UNIT_SPLIT = 13.9e-6
 ENABLE_LOOKBACK = 5e-9
 EDGE_MATCH = 1e-12
 FULL_SCALE_STEP = 1.0
+INPUT_LEVELS = (0.0, 1.65, 3.3, 3.47)
+LEVEL_MATCH = 1e-3
+SOURCE_EDGE = 5e-9
+HOLD_TAIL = 200e-9
 
 
 class MeasureError(Exception):
@@ -288,6 +292,96 @@ def mean_power_mw(wave, start, stop, supplies=("i(vdd)",)):
     return 1e3 * float(np.trapezoid(power, grid) / (stop - start))
 
 
+@dataclass
+class InputCurrent:
+    level: float
+    start: float
+    average: float
+    hold: float
+
+
+def mean_over(t, y, start, stop):
+    """Mean of y between start and stop, integrated through every time point of the run."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def level_span(t, v, level):
+    """First and last time of the last stretch in which v stays at level."""
+    at = np.abs(v - level) <= LEVEL_MATCH
+    if not at.any():
+        raise MeasureError(f"the input never reaches {level:g} V")
+    last = int(np.nonzero(at)[0][-1])
+    before = np.nonzero(~at[:last])[0]
+    first = int(before[-1]) + 1 if len(before) else 0
+    return float(t[first]), float(t[last])
+
+
+def input_currents(wave, levels=INPUT_LEVELS, unit="a", current="i(vsense)"):
+    """Input current at each level: the mean over the last whole period in which the level is applied,
+    which must have been applied through the period before as well, and the mean over the last HOLD_TAIL
+    of the hold inside that period. Positive current flows into the macro."""
+    t = _vector(wave, "time")
+    clk = _vector(wave, f"clk_{unit}")
+    vdd = _vector(wave, "vdd")
+    vsrc = _vector(wave, f"vsrc_{unit}")
+    flow = _vector(wave, current)
+    enable = _enables(wave, unit)["in"]
+
+    threshold = float(np.max(vdd)) / 2
+    rises = crossings(t, clk, threshold, rising=True)
+    falls = crossings(t, clk, threshold, rising=False)
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising clk edges in the run")
+    period = float(np.median(np.diff(rises)))
+
+    result = []
+    for level in levels:
+        first, last = level_span(t, vsrc, level)
+        start, stop = last - period, last
+        if first > start - period + SOURCE_EDGE:
+            raise MeasureError(f"{level:g} V is not applied through two whole periods")
+        edges = rises[(rises > start) & (rises < stop)]
+        if len(edges) != 1:
+            raise MeasureError(f"{len(edges)} rising clk edges in the period measured at {level:g} V")
+        edge = float(edges[0])
+        ends = falls[(falls > edge) & (falls < stop)]
+        if len(ends) != 1:
+            raise MeasureError(f"no whole track in the period measured at {level:g} V")
+        hold_stop = edge - BEFORE_EDGE
+        hold_start = hold_stop - HOLD_TAIL
+        if hold_start < start or not np.any((falls < hold_start) & (falls > edge - period)):
+            raise MeasureError(f"the hold before {edge:.4g} s is shorter than the window")
+        supply = value_at(t, vdd, edge)
+        if value_at(t, enable, (edge + float(ends[0])) / 2) < supply / 2:
+            raise MeasureError(f"the input switch was not enabled in the track at {level:g} V")
+        if value_at(t, enable, (hold_start + hold_stop) / 2) > supply / 2:
+            raise MeasureError(f"the input switch was on in the hold at {level:g} V")
+        result.append(InputCurrent(level, start, mean_over(t, flow, start, stop),
+                                   mean_over(t, flow, hold_start, hold_stop)))
+    return result
+
+
+def worst_input_current(found):
+    """Largest magnitude of the average and of the hold current over the levels (A)."""
+    if not found:
+        raise MeasureError("no input level measured")
+    return max(abs(item.average) for item in found), max(abs(item.hold) for item in found)
+
+
+def _print_input(found):
+    print("input current: level_v from_us average_ua hold_na")
+    for item in found:
+        print(f"  {item.level:6.3f} {item.start * 1e6:8.3f} {item.average * 1e6:10.5f} {item.hold * 1e9:10.4f}")
+    average, hold = worst_input_current(found)
+    print(f"iin_avg_ua = {average * 1e6:.5f}")
+    print(f"iin_hold_na = {hold * 1e9:.4f}")
+
+
 def _print_samples(found):
     print("held samples: t_end_us source vin_v vout_v ideal_v error_mv")
     for sample in found:
@@ -312,7 +406,7 @@ def _print_valid(wave, found):
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power [DIR]", file=sys.stderr)
+        print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power|input [DIR]", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
@@ -350,6 +444,8 @@ def main(argv):
             _print_samples(found)
             print(f"cycles = {startup_cycles(found)}")
             _print_valid(wave, found)
+        elif bench == "input":
+            _print_input(input_currents(wave))
         elif bench == "power":
             t = wave["time"]
             print(f"p_mw = {mean_power_mw(wave, t[-1] - 5e-6, t[-1]):.5f}")

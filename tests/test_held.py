@@ -267,3 +267,95 @@ def test_samples_read_the_enables_inside_the_sampler():
     for name in ("in", "gnd", "ref"):
         wave[f"xa.xsampler.xth.en_{name}"] = wave.pop(f"xa.xth.en_{name}")
     assert [s.source for s in held.samples(wave)] == SEQUENCE_SOURCES
+
+
+PERIOD = 1e-6
+PULSE = 10e-9
+
+
+def input_current_wave(changes, charges, leaks, stop, step=1e-9, vdd=1.8):
+    """The input levels of `changes` (time, level), each applied until the next. Every track starts with a
+    10 ns pulse that carries charges[level] into the input, every hold with one that returns half of it,
+    and leaks[level] flows throughout. A level change draws a 1 mA, 10 ns spike, as the filter charges."""
+    t = np.arange(0, stop + step / 2, step)
+    phase = (t % PERIOD) / PERIOD
+    vsrc = np.zeros_like(t)
+    for time, level in changes:
+        vsrc[t >= time - step / 2] = level
+    charge = np.array([charges[level] for level in vsrc])
+    flow = np.array([leaks[level] for level in vsrc])
+    flow += np.where(phase < PULSE / PERIOD - 1e-9, charge / PULSE, 0.0)
+    flow -= np.where((phase >= 0.5) & (phase < 0.5 + PULSE / PERIOD - 1e-9), charge / 2 / PULSE, 0.0)
+    for time, _ in changes[1:]:
+        flow += np.where((t >= time - step / 2) & (t < time + PULSE - step / 2), 1e-3, 0.0)
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    return {"time": t, "vdd": np.full_like(t, vdd), "clk_a": clk, "vsrc_a": vsrc,
+            "vref_a": np.full_like(t, 1.65), "i(vsense)": flow, "xa.xth.en_in": clk.copy(),
+            "xa.xth.en_gnd": np.zeros_like(t), "xa.xth.en_ref": vdd - clk}
+
+
+BENCH_CHANGES = [(0.0, 0.0), (3.75e-6, 1.65), (5.75e-6, 3.3), (7.75e-6, 3.47)]
+
+
+def bench_wave(charges, leaks, changes=BENCH_CHANGES, stop=9.75e-6):
+    return input_current_wave(changes, charges, leaks, stop)
+
+
+def test_input_current_averages_whole_periods_and_the_end_of_hold():
+    # 1 pF from 1.65 V plus 1.5 pF from ground, half of it returned at hold entry
+    charges = {level: 1e-12 * (level - 1.65) + 1.5e-12 * level for level in (0.0, 1.65, 3.3, 3.47)}
+    leaks = {0.0: -1e-9, 1.65: 0.5e-9, 3.3: 2e-9, 3.47: 3e-9}
+    found = held.input_currents(bench_wave(charges, leaks))
+    assert [item.level for item in found] == [0.0, 1.65, 3.3, 3.47]
+    for item in found:
+        assert item.average == pytest.approx(charges[item.level] / 2 / PERIOD + leaks[item.level], abs=1e-11)
+        assert item.hold == pytest.approx(leaks[item.level], abs=1e-13)
+    assert found[1].start == pytest.approx(4.75e-6, abs=2e-9)
+    average, hold = held.worst_input_current(found)
+    assert average == pytest.approx(charges[3.47] / 2 / PERIOD + 3e-9, abs=1e-11)
+    assert hold == pytest.approx(3e-9, abs=1e-13)
+
+
+def test_input_current_takes_the_largest_magnitude_in_either_order():
+    first = [held.InputCurrent(0.0, 0, -5e-6, 2e-9), held.InputCurrent(3.3, 0, 3e-6, -4e-9)]
+    assert held.worst_input_current(first) == pytest.approx((5e-6, 4e-9))
+    assert held.worst_input_current(first[::-1]) == pytest.approx((5e-6, 4e-9))
+    second = [held.InputCurrent(0.0, 0, -2e-6, -7e-9), held.InputCurrent(3.3, 0, 6e-6, 1e-9)]
+    assert held.worst_input_current(second) == pytest.approx((6e-6, 7e-9))
+    assert held.worst_input_current(second[::-1]) == pytest.approx((6e-6, 7e-9))
+
+
+def test_input_current_needs_the_level_through_the_period_before():
+    charges = {level: 1e-12 for level in (0.0, 1.65, 3.3, 3.47)}
+    leaks = {level: 0.0 for level in charges}
+    short = [(0.0, 0.0), (3.75e-6, 1.65), (4.75e-6, 3.3), (7.75e-6, 3.47)]
+    with pytest.raises(MeasureError):
+        held.input_currents(bench_wave(charges, leaks, short))
+
+
+def test_input_current_fails_on_a_missing_vector_level_or_enable():
+    charges = {level: 1e-12 for level in (0.0, 1.65, 3.3, 3.47)}
+    leaks = {level: 0.0 for level in charges}
+    wave = bench_wave(charges, leaks)
+    del wave["i(vsense)"]
+    with pytest.raises(MeasureError):
+        held.input_currents(wave)
+    with pytest.raises(MeasureError):
+        held.input_currents(bench_wave(charges, leaks), levels=(0.0, 2.0))
+    wave = bench_wave(charges, leaks)
+    wave["xa.xth.en_in"][:] = 0.0
+    with pytest.raises(MeasureError):
+        held.input_currents(wave)
+    with pytest.raises(MeasureError):
+        held.worst_input_current([])
+
+
+def test_main_prints_the_input_current(tmp_path, capsys):
+    charges = {0.0: -2e-12, 1.65: 1e-12, 3.3: 4e-12, 3.47: 6e-12}
+    leaks = {0.0: -2e-9, 1.65: 0.0, 3.3: 1e-9, 3.47: 1.5e-9}
+    write_raw(tmp_path / "wave.raw", bench_wave(charges, leaks))
+    assert held.main(["held", "input", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "iin_avg_ua = 3.00150" in out
+    assert "iin_hold_na = 2.0000" in out
+    assert held.main(["held", "input", str(tmp_path / "none")]) == 1

@@ -1,11 +1,11 @@
 """Plots of the datasheet, made from the run folders of a full sign-off run.
 
-Usage: python3 tools/datasheet_plots.py ROOT, where ROOT is the project root of the run (a clone that ran
-make check). Writes the PNGs into doc/ of this tree.
+Usage: python3 tools/datasheet_plots.py [ROOT], where ROOT is the project root of the run (a clone that ran
+make check, default this tree). Writes the PNGs into doc/ of this tree.
 """
 
-import os
 import pathlib
+import subprocess
 import sys
 
 import matplotlib
@@ -116,11 +116,13 @@ def spectrum(root, stamp, corner="tt"):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 tools/datasheet_plots.py ROOT COMMIT", file=sys.stderr)
+    if len(argv) > 2:
+        print("usage: python3 tools/datasheet_plots.py [ROOT]", file=sys.stderr)
         return 2
-    root = pathlib.Path(argv[1]).resolve()
-    stamp = f"signoff run of commit {argv[2]}"
+    root = pathlib.Path(argv[1]).resolve() if len(argv) > 1 else DOC.parent
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    stamp = f"signoff run of commit {commit}"
     held_error(root, stamp)
     settling(root, stamp)
     on_resistance(root, stamp)

@@ -38,7 +38,13 @@ ROWS = [
     ("pm_track", "Phase margin in track", "", "transistors, amplifier and attenuator"),
     ("stress_5v", "Largest 5 V device pair voltage", "1.98 V supply, 3.47 V in", WHOLE),
     ("stress_1v8", "Largest 1.8 V device pair voltage, held 1 ns", "1.98 V supply, 3.47 V in", WHOLE),
+    ("input_current_average", "Input current, average", "largest of 0 to 3.47 V", WHOLE),
+    ("input_current_hold", "Input current in hold", "largest of 0 to 3.47 V", WHOLE),
 ]
+
+INPUT_START = ".. input-current:start"
+INPUT_END = ".. input-current:end"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
 def read_values(path):
@@ -90,6 +96,48 @@ def table(values):
     return "\n".join(lines), missing
 
 
+def read_input_current(text):
+    """Level, average (uA) and hold current (nA) of each line of the input_current bench's log."""
+    lines = text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.startswith("input current:"))
+    except StopIteration:
+        raise SystemExit("the input_current log has no table") from None
+    found = []
+    for line in lines[first + 1:]:
+        words = line.split()
+        if not line.startswith("  ") or len(words) != 4:
+            break
+        level, _, average, hold = (float(word) for word in words)
+        found.append((level, average, hold))
+    if not found:
+        raise SystemExit("the input_current log has an empty table")
+    return found
+
+
+def input_tables(root):
+    data = {}
+    for corner in CORNERS:
+        log = root / "build" / "signoff" / "sampler" / "spec" / "input_current" / corner / "post.log"
+        if not log.is_file():
+            raise SystemExit(f"no input_current log {log}")
+        data[corner] = read_input_current(log.read_text())
+    levels = [level for level, _, _ in data["tt"]]
+    for corner, found in data.items():
+        if [level for level, _, _ in found] != levels:
+            raise SystemExit(f"input_current at {corner} has other levels than at tt")
+
+    blocks = []
+    for title, column, unit in (("Average over a period", 1, "uA"), ("Last 200 ns of hold", 2, "nA")):
+        lines = [".. list-table:: " + title + " (" + unit + ")", "   :header-rows: 1", "", "   * - Input (V)"]
+        lines += [f"     - {corner}" for corner in CORNERS]
+        for index, level in enumerate(levels):
+            lines.append(f"   * - {level:g}")
+            lines += [f"     - {number(data[corner][index][column])}" for corner in CORNERS]
+        blocks.append("\n".join(lines))
+    return blocks
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 tools/datasheet_table.py ROOT", file=sys.stderr)
@@ -108,6 +156,12 @@ def main(argv):
 
     datasheet = pathlib.Path(__file__).resolve().parent.parent / "doc" / "datasheet.rst"
     if not replace_between(datasheet, START, END, block):
+        return 1
+
+    note = (f"Written by tools/datasheet_table.py from the input_current bench of `signoff run "
+            f"signoff/sampler.toml` on the tree of commit {commit}.")
+    block = "\n\n".join([INPUT_START, note] + input_tables(source) + [INPUT_END])
+    if not replace_between(datasheet, INPUT_START, INPUT_END, block):
         return 1
     return 0
 
