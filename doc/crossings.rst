@@ -252,3 +252,159 @@ run. The run was made on the tree of commit 9e2a22a.
 Both miss the junction limit at the reference switch's level shifter (its pg above the boost node) while the
 supply ramps and before any precharge device conducts, as the powerup row of CI does with its 200 ns ramp.
 The attempts are in the design failures, and the rows stand in the pending list.
+
+Absolute maximum input
+----------------------
+
+``make absmax`` holds the input at one level from 1 kOhm for four periods, with the supply at 1.98 V, at
+tt, ss_cold and ff_hot. Each run is judged from the end of its second period by the rules of the stress
+rows (junctions within 0.3 V of forward bias, 5 V device pairs within 5.5 V, 1.8 V device pairs within
+1.98 V for 1 ns or longer) and by the held output against the ideal line (within 25 mV). The rated levels,
+-0.05 and 3.7 V, are binding rows of absmax/absmax.toml, and the levels past them are printed rows that
+gate nothing. The run was made on the tree of commit a898048, and its verdict was SIGNOFF PASS.
+tools/absmax_table.py wrote the table below from its logs. The devices are named as in the extracted
+switch core: x0 is the pg pull-down on the bottom plate (XNPB) and x36 the gate pull-down (XNG).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (V)
+     - Corner
+     - Junction forward (V)
+     - 5 V pair (V)
+     - 1.8 V pair, 1 ns (V)
+     - Held error (mV)
+     - Result
+   * - -0.3
+     - tt
+     - 
+     - 
+     - 
+     - 
+     - stops at 12.071 ns, timestep too small at vclk#branch
+   * - -0.3
+     - ss_cold
+     - 
+     - 
+     - 
+     - 
+     - stops at 1507.04 ns, timestep too small at xa.xth.xrin.rb
+   * - -0.3
+     - ff_hot
+     - 0.4824
+     - 3.4567
+     - 1.98
+     - 1.3115
+     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
+   * - -0.2
+     - tt
+     - 0.383
+     - 3.5273
+     - 1.98
+     - 2.0549
+     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
+   * - -0.2
+     - ss_cold
+     - 0.3535
+     - 3.5987
+     - 1.98
+     - 1.6622
+     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
+   * - -0.2
+     - ff_hot
+     - 0.4086
+     - 3.4564
+     - 1.98
+     - 2.8506
+     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
+   * - -0.1
+     - tt
+     - 0.293
+     - 3.5269
+     - 1.98
+     - 2.0676
+     - within every rule
+   * - -0.1
+     - ss_cold
+     - 0.2834
+     - 3.5988
+     - 1.98
+     - 1.6542
+     - within every rule
+   * - -0.1
+     - ff_hot
+     - 0.3247
+     - 3.456
+     - 1.98
+     - 3.3302
+     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
+   * - -0.05
+     - tt
+     - 0.2645
+     - 3.5269
+     - 1.98
+     - 2.0696
+     - within every rule
+   * - -0.05
+     - ss_cold
+     - 0.2836
+     - 3.5987
+     - 1.98
+     - 1.6532
+     - within every rule
+   * - -0.05
+     - ff_hot
+     - 0.2825
+     - 3.4557
+     - 1.98
+     - 3.3932
+     - within every rule
+   * - 3.7
+     - tt
+     - 0.2635
+     - 5.3651
+     - 1.98
+     - 2.4069
+     - within every rule
+   * - 3.7
+     - ss_cold
+     - 0.2829
+     - 5.4413
+     - 1.98
+     - 1.3566
+     - within every rule
+   * - 3.7
+     - ff_hot
+     - 0.2609
+     - 5.3068
+     - 1.98
+     - 5.757
+     - within every rule
+   * - 3.8
+     - tt
+     - 0.2643
+     - 5.4599
+     - 1.98
+     - 2.4251
+     - within every rule
+   * - 3.8
+     - ss_cold
+     - 0.2836
+     - 5.5369
+     - 1.98
+     - 1.3468
+     - 5 V pair over 5.5 (xa.xth.xin.xcore.x36 dg)
+   * - 3.8
+     - ff_hot
+     - 0.261
+     - 5.3935
+     - 1.98
+     - 6.5191
+     - within every rule
+
+The rated range is therefore -0.05 to 3.7 V. Above it the gate pull-down of the input switch holds the
+boosted gate and reaches 5.54 V at 3.8 V at ss_cold. Below it the bottom plate, which follows the input in
+track, dips about 0.22 V further at each hold entry, so -0.1 V forward-biases the pg pull-down's source by
+0.32 V at ff_hot. At -0.3 V the runs at tt and ss_cold stop with a time step too small, with the deep
+n-well to substrate junction of the input switch at 0.31 and 0.32 V, at the sidewall knee of the kit's
+well diodes. The held output stays on the ideal line at every level that runs to the end.

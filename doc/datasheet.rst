@@ -292,6 +292,86 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
 
 .. characteristics:end
 
+Input current
+-------------
+
+The input is a switched-capacitor load. Each track connects Cs, which the hold before left at vref, and the
+input switch's own p-well, boost bottom plate and gate drive, which the hold left at ground, so every period
+draws a charge from the source. The average current over a period therefore grows with the input, almost as
+if a capacitor of 2.2 to 2.7 pF (over the corners) were charged from 0.52 to 0.60 V to the input once a
+period. In hold the switch is off and only junction and switch leakage flow, a few nA at most at 105 C.
+
+The input_current bench (benches/input_current.sp) drives the input from 1 kOhm and reads the current with a
+0 V source in series with the bench's source, so that nA are resolved. It holds each input level for two
+periods, and both figures are taken in the second, because the step into a level charges the filter
+capacitor in the first. The average is the mean over that whole period, and the hold current the mean over
+the last 200 ns of the hold in it. Current into vin is positive. The largest magnitude of each is judged by
+the own rows input_current_average and input_current_hold at every corner.
+
+.. input-current:start
+
+From `signoff sim signoff/sampler.toml input_current --corner tt,ss_cold,ss_hot,ff_hot` on the tree of commit a898048. `make datasheet` writes this part again from the input_current bench of a sign-off run.
+
+.. list-table:: Average over a period (uA)
+   :header-rows: 1
+
+   * - Input (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0
+     - -1.358
+     - -1.625
+     - -1.534
+     - -1.136
+   * - 1.65
+     - 2.684
+     - 2.811
+     - 3.013
+     - 2.482
+   * - 3.3
+     - 6.679
+     - 7.246
+     - 7.471
+     - 6.049
+   * - 3.47
+     - 7.091
+     - 7.726
+     - 7.93
+     - 6.416
+
+.. list-table:: Last 200 ns of hold (nA)
+   :header-rows: 1
+
+   * - Input (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0
+     - -0.0505
+     - -0.2572
+     - -0.4166
+     - -1.249
+   * - 1.65
+     - -0.022
+     - -0.0887
+     - 1.299
+     - 2.621
+   * - 3.3
+     - 0.0054
+     - 0.0443
+     - 1.695
+     - 3.834
+   * - 3.47
+     - 0.0104
+     - 0.0542
+     - 1.782
+     - 3.97
+
+.. input-current:end
+
 Main curves
 -----------
 
@@ -354,6 +434,49 @@ Area
 Only the core of the bootstrapped switch is drawn: 13,101 um^2 for each of the two instances (input and
 reference switch), from the layout check of signoff/bsw.toml in the sign-off run of commit 4b37f85. The other blocks are schematics, so the macro's
 area is not known yet.
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Input vin, steady, with vdd up to 1.98 V
+     - -0.05
+     - 3.7
+     - V
+   * - Supply vdd
+     -
+     - 1.98
+     - V
+
+The input ratings come from runs of the whole macro with the supply at 1.98 V and the input held at one
+level from 1 kOhm, sampled for four periods at tt, ss_cold and ff_hot (`make absmax`, recorded with the runs
+outside CI). A level is rated when every run at it keeps every junction within 0.3 V of forward bias, every
+5 V device pair within 5.5 V and every 1.8 V device pair within 1.98 V for 1 ns or longer, from the end of
+the second period on, and holds the output within 25 mV of the ideal line. These are the rules of the stress
+rows. The supply is rated at the 1.98 V that the 1.8 V devices allow, and no run went beyond it.
+
+Above the range the boosted gate of the input switch sits about one supply above the input. At 3.8 V it
+puts 5.54 V across the drain and gate of the gate pull-down at ss_cold, while tt and ff_hot stay below 5.5 V.
+
+Below the range the deep n-well and the boost bottom plate of the input switch follow the input below
+ground, and at each hold entry the bottom plate dips about 0.22 V further for a few ns. At -0.1 V that
+forward-biases the source junction of the pg pull-down on the bottom plate by 0.32 V at ff_hot, and at
+-0.2 V by 0.35 to 0.41 V at every corner. At -0.3 V ngspice stops with a time step too small at tt (12 ns
+into the run, at the first turn-on) and at ss_cold (1.507 us, at the hold entry of the second period). The
+deep n-well to substrate junction of the input switch is then forward-biased by 0.31 and 0.32 V, at the
+sidewall knee of the kit's well diodes (about 0.27 V at 27 C and 0.33 V at -40 C), where ngspice 45
+computes the sidewall charge wrongly. What the macro does there is therefore not known from simulation. At
+ff_hot the same level runs to the end with 0.48 V of forward bias on the pg pull-down.
+
+The held output stays within 6.6 mV of the ideal line at every level that runs to the end, -0.3 V and
+3.8 V included, so the ratings are set by the devices and junctions, not by clipping. The ratings are for a
+steady input. Input edges past the range, the supply below 1.98 V and ss_hot were not run.
 
 Caveats
 -------

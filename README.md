@@ -49,6 +49,64 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 The clock, the 10 uA bias current, the 1.65 V reference and vcm = vdd/2 come from outside the macro. The
 selects come from the test-mode sequencer described below.
 
+## Results
+
+`make datasheet` writes the table below, the characteristics and input current of the datasheet
+(doc/datasheet.rst) and its curves from the sign-off run of a tree that ran `make check`. The runs made
+outside CI, among them the absolute maximum ratings, are recorded in doc/crossings.rst.
+
+<!-- results:start -->
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 15:47 UTC on the tree of commit 4b37f85, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function and start-up decks.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1077 | mV | ss_hot | 0.0324 | 0.1077 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic |
+| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 348.73 | uV | ff_hot temp=105 | 288.74 | 348.73 | met on the schematic |
+| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -8.5941 | mV | tt sample 29 | -8.5941 | 3.0151 | met on the schematic |
+| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.08184 | % | tt sample 26 | -0.08184 | 0.04722 | met on the schematic |
+| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.871 | mV | ff_hot | -12.871 | 9.1107 | met on the schematic |
+| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14867 | % | ff_hot | -0.14867 | -0.02708 | met on the schematic |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2259 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.0887 | 5.2259 | met |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.98 | V | tt vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
+| SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met |
+| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35464 | mW | tt | 0.35464 | 0.35464 | met on the schematic |
+| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic (stretch) |
+| SNDR, stretch goal (model) | at least 64 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met (stretch) |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.2915 | mV | tt | 1.2915 | 1.2915 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.0643 | mV | ff_hot | 0.4611 | 5.0643 | met on the schematic |
+| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.856 | deg | ff_hot | 72.856 | 88.783 | met on the schematic |
+| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.994 | deg | ff_hot | 64.994 | 85.991 | met on the schematic |
+| clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 3 | cycles | ss_cold | 2 | 3 | met on the schematic |
+| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.40352 | mV | ff_hot | 0.12504 | 0.40352 | met |
+| failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 397 | ns | tt | 397 | 397 | met |
+| worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2786 | V | ss_cold | 0.2374 | 0.2786 | met |
+| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2359 | mV | ss_hot | 0.0375 | 0.2359 | met on the schematic |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.7765 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1625 | V | ff_hot | 4.9349 | 5.1625 | met |
+| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2829 | V | ss_cold vdd=1.98 vin_max=3.47 | 0.2554 | 0.2829 | met |
+| largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.9211 | V | ss_cold | 0.6788 | 0.9211 | missed |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7756 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9318 | V | ff_hot | 4.4601 | 4.9318 | met |
+| bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 782.92 | Ohm | ss_hot | 424.69 | 782.92 | met on the schematic |
+| gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.7349 | % | ss_hot | 0.45344 | 0.7349 | met on the schematic |
+| largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2796 | V | ss_cold | 0.2371 | 0.2796 | met on the schematic |
+| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 209.02 | Ohm | ss_cold | 105.03 | 209.02 | met on the schematic |
+| longest time two enables are high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| p1e falls before p1 | at least 1 | 2.678 | ns | ff_hot | 2.678 | 8.981 | met on the schematic |
+| p2 rises after p1 falls | at least 2 | 4.315 | ns | ff_hot | 4.315 | 10.652 | met on the schematic |
+| p2 falls before p1 rises | at least 2 | 4.9999 | ns | ff_hot | 4.9999 | 11.904 | met on the schematic |
+| vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 3.1399 | ns | ff_hot | 3.1399 | 9.317 | met on the schematic |
+| rising clk edges of the function run at which valid breaks its rule: high at the edge that ends the hold of each sample of a test sequence, low at every other | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| rising clk edges of the start-up run at which valid is high; no test sequence is started there | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.0614 | % | tt temp=105 | 0.0614 | 0.0614 | met |
+| frozen vx charge as the noise bench forms it, against kT times the vx capacitance on a passive network | at most 2 | 0.0431 | % | tt temp=105 | 0.0431 | 0.0431 | met |
+<!-- results:end -->
+
 ## Layout
 
 Only the core of the bootstrapped switch (bsw_core) is drawn. layout/bsw_core.tcl places the kit's own Magic
@@ -234,74 +292,22 @@ noise. The transistor run has no noise, so it compares with the noiseless figure
 45740ea it read 88.4 dB for the transistors and 89.2 dB for the model without noise, with 13.4 and 12.2 uV
 rms of distortion at the output. With its noise the model read 72.3 dB.
 
-## Results
-
-<!-- results:start -->
-Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 15:47 UTC on the tree of commit 4b37f85, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function and start-up decks.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1077 | mV | ss_hot | 0.0324 | 0.1077 | met on the schematic |
-| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic |
-| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 348.73 | uV | ff_hot temp=105 | 288.74 | 348.73 | met on the schematic |
-| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -8.5941 | mV | tt sample 29 | -8.5941 | 3.0151 | met on the schematic |
-| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.08184 | % | tt sample 26 | -0.08184 | 0.04722 | met on the schematic |
-| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.871 | mV | ff_hot | -12.871 | 9.1107 | met on the schematic |
-| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14867 | % | ff_hot | -0.14867 | -0.02708 | met on the schematic |
-| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2259 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.0887 | 5.2259 | met |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.98 | V | tt vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
-| SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met |
-| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35464 | mW | tt | 0.35464 | 0.35464 | met on the schematic |
-| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2053 | mV | ss_hot | 0.0393 | 0.2053 | met on the schematic (stretch) |
-| SNDR, stretch goal (model) | at least 64 | 69.729 | dB | ff_hot | 69.729 | 73.459 | met (stretch) |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.2915 | mV | tt | 1.2915 | 1.2915 | met on the schematic |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.0643 | mV | ff_hot | 0.4611 | 5.0643 | met on the schematic |
-| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.856 | deg | ff_hot | 72.856 | 88.783 | met on the schematic |
-| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.994 | deg | ff_hot | 64.994 | 85.991 | met on the schematic |
-| clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 3 | cycles | ss_cold | 2 | 3 | met on the schematic |
-| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.40352 | mV | ff_hot | 0.12504 | 0.40352 | met |
-| failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 397 | ns | tt | 397 | 397 | met |
-| worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met |
-| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2786 | V | ss_cold | 0.2374 | 0.2786 | met |
-| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2359 | mV | ss_hot | 0.0375 | 0.2359 | met on the schematic |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.7765 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1625 | V | ff_hot | 4.9349 | 5.1625 | met |
-| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2829 | V | ss_cold vdd=1.98 vin_max=3.47 | 0.2554 | 0.2829 | met |
-| largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.9211 | V | ss_cold | 0.6788 | 0.9211 | missed |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7756 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9318 | V | ff_hot | 4.4601 | 4.9318 | met |
-| bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 782.92 | Ohm | ss_hot | 424.69 | 782.92 | met on the schematic |
-| gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 0.7349 | % | ss_hot | 0.45344 | 0.7349 | met on the schematic |
-| largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2796 | V | ss_cold | 0.2371 | 0.2796 | met on the schematic |
-| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 209.02 | Ohm | ss_cold | 105.03 | 209.02 | met on the schematic |
-| longest time two enables are high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| p1e falls before p1 | at least 1 | 2.678 | ns | ff_hot | 2.678 | 8.981 | met on the schematic |
-| p2 rises after p1 falls | at least 2 | 4.315 | ns | ff_hot | 4.315 | 10.652 | met on the schematic |
-| p2 falls before p1 rises | at least 2 | 4.9999 | ns | ff_hot | 4.9999 | 11.904 | met on the schematic |
-| vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 3.1399 | ns | ff_hot | 3.1399 | 9.317 | met on the schematic |
-| rising clk edges of the function run at which valid breaks its rule: high at the edge that ends the hold of each sample of a test sequence, low at every other | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| rising clk edges of the start-up run at which valid is high; no test sequence is started there | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.0614 | % | tt temp=105 | 0.0614 | 0.0614 | met |
-| frozen vx charge as the noise bench forms it, against kT times the vx capacitance on a passive network | at most 2 | 0.0431 | % | tt temp=105 | 0.0431 | 0.0431 | met |
-<!-- results:end -->
-
 ## Getting started
 
-The project needs ngspice (45), Magic, Icarus Verilog, Python 3 with numpy and pytest, GNU make, the SKY130
-PDK under `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command of this machine, which supplies the models
-and corners to every bench and judges every figure against the specification's locked limits. Only SIGNOFF PASS,
-the last line of a `signoff run`, is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+The project needs ngspice (45), Magic, Icarus Verilog, Python 3 with the packages of requirements.txt (numpy,
+pytest, klayout and matplotlib), GNU make, the SKY130 PDK under `$PDK_ROOT/sky130A`, and `signoff`, the
+sign-off command of this machine, which supplies the models and corners to every bench and judges every
+figure against the specification's locked limits. Only SIGNOFF PASS, the last line of a `signoff run`, is
+signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make run        # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
     make layout     # the drawn switch core into build/layout
     make check      # unit tests, the layout, signoff run on signoff/sampler.toml and signoff/bsw.toml, open items
-    make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
+    make crossings  # each block's shortest bench and the junction and stress runs at the crossings of the ranges, as CI runs them
+    make datasheet  # README table, datasheet tables and curves from the sign-off run in RUN (default this tree)
     make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
     make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
+    make absmax     # outside CI: steady inputs at and past the ends of the input range at 1.98 V supply
     make seq-bench  # the sequencer cases around the real-number model and the reset test, in Icarus
     make model-check # outside CI: the transistors and the model on the same 64-sample sine at tt
 
@@ -322,15 +328,15 @@ it); the sequencer's kit cells double that in the function and start-up decks.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the script that draws the switch core |
-| crossings/, mismatch/, powerup/ | configurations of the runs made outside CI, recorded in doc/crossings.rst |
+| absmax/, mismatch/, powerup/ | configurations of the runs made outside CI, recorded in doc/crossings.rst |
 | rtl/ | the test-mode sequencer in SystemVerilog |
 | model/ | the real-number model of the macro and its Icarus testbenches |
 | model_check/ | configuration of `make model-check` |
 | benches/ | ngspice testbenches, one a row, the fixture that wraps track_hold in its bench sources, and the sequencer's Icarus benches |
-| measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, noise, device stress, the sequencer bench, and the model's parameters and figures |
+| measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, input current, noise, device stress, the absolute-maximum runs, the sequencer bench, and the model's parameters and figures |
 | devices/ | the kit's p-well junction card with its corner multipliers, and the p-well diode of atten |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, the sequencer cases in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, the runs made outside CI, and the layout picture |
-| tools/ | the scripts that copy the table of results into this file and the characteristics into the datasheet, and draw the datasheet's curves and the layout picture |
+| tools/ | the scripts that copy the table of results into this file and the characteristics and input current into the datasheet, draw the datasheet's curves and the layout picture, and tabulate the absolute-maximum runs |
 | flow/ | the sequencer's configuration of the stock flow, its SDC, and the script that runs it and reads its figures |
