@@ -16,7 +16,6 @@ from measure.raw import RawError, read_raw
 from measure.stress import StressError, leaf_cells
 
 RON_LEVELS = (0.0, 0.55, 1.1, 1.65, 2.2, 2.75, 3.3)
-RON_CURRENT = 20e-6
 LEVELS = (0.0, 0.825, 1.65, 2.475, 3.3)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1003
@@ -61,30 +60,19 @@ def figures(text, names):
 
 # Switch on-resistance
 
-def ron_from_drops(idle, load, current=RON_CURRENT):
-    """On-resistance from the drop across the switch without and with the test current."""
-    ron = (load - idle) / current
-    if not math.isfinite(ron) or ron <= 0:
-        raise ModelError(f"no positive on-resistance from drops {idle:.4g} V and {load:.4g} V")
-    return ron
+def ron_label(level):
+    """Figure name of the on-resistance at a level, as the switch bench prints it (ron_1p65 at 1.65 V)."""
+    return "ron_" + f"{level:g}".replace(".", "p")
 
 
 def ron_table(text, levels=RON_LEVELS):
-    """On-resistance at each level from the `drop at LEVEL V: IDLE LOAD` lines of the run."""
-    table = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"drop at (\S+) V: (\S+) (\S+)", line.strip())
-        if not match:
-            continue
-        try:
-            level, idle, load = (float(word) for word in match.groups())
-        except ValueError as error:
-            raise ModelError(f"garbled drop line {line!r}") from error
-        table[round(level, 4)] = ron_from_drops(idle, load)
-    missing = [level for level in levels if round(level, 4) not in table]
-    if missing:
-        raise ModelError(f"no on-resistance at {', '.join(f'{level:g} V' for level in missing)}")
-    return [table[round(level, 4)] for level in levels]
+    """On-resistance at each level from the figures of the switch bench, in level order."""
+    names = [ron_label(level) for level in levels]
+    found = figures(text, names)
+    for level, name in zip(levels, names):
+        if found[name] <= 0:
+            raise ModelError(f"no positive on-resistance at {level:g} V: {found[name]:.4g} Ohm")
+    return [found[name] for name in names]
 
 
 # Offset and slew
@@ -271,7 +259,7 @@ def model_samples(output):
 
 def block_parameters(folder, header, cells, root):
     """Model parameters from the switch, loop, offset and noise runs."""
-    text = run_deck(os.path.join(folder, "ron"), "ron", compose("benches/model_ron.sp", header, cells, root))
+    text = run_deck(os.path.join(folder, "ron"), "ron", compose("benches/bsw_ron.sp", header, cells, root))
     ron = ron_table(text)
     ron_middle = ron[RON_LEVELS.index(1.65)]
     print("switch on-resistance: " + ", ".join(f"{value:.1f} Ohm at {level:g} V"

@@ -13,32 +13,38 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # on-resistance
 
-def test_ron_from_known_drop():
-    assert model.ron_from_drops(0.001, 0.009, 20e-6) == pytest.approx(400.0)
+def ron_lines(values):
+    return [f"{model.ron_label(level)} = {value}" for level, value in zip(model.RON_LEVELS, values)]
 
 
-def test_ron_from_reversed_drop_fails():
-    with pytest.raises(ModelError):
-        model.ron_from_drops(0.009, 0.001, 20e-6)
+def test_ron_labels_as_the_bench_prints_them():
+    assert [model.ron_label(level) for level in model.RON_LEVELS] == [
+        "ron_0", "ron_0p55", "ron_1p1", "ron_1p65", "ron_2p2", "ron_2p75", "ron_3p3"]
 
 
 def test_ron_table_in_level_order():
-    lines = [f"drop at {level} V: 1e-9 {(300 + 10 * index) * 20e-6}" for index, level in
-             enumerate(model.RON_LEVELS)]
-    table = model.ron_table("\n".join(reversed(lines)))
-    assert table == pytest.approx([300 + 10 * index for index in range(7)])
+    values = [300 + 10 * index for index in range(7)]
+    text = "\n".join(ron_lines(values)[::-1] + ["ron_3p47 = 900", "ron_max = 900"])
+    assert model.ron_table(text) == pytest.approx(values)
 
 
 def test_ron_table_missing_level_fails():
-    lines = [f"drop at {level} V: 0 0.008" for level in model.RON_LEVELS[:-1]]
-    with pytest.raises(ModelError, match="3.3 V"):
-        model.ron_table("\n".join(lines))
+    with pytest.raises(ModelError, match="ron_3p3"):
+        model.ron_table("\n".join(ron_lines([400] * 6)))
 
 
 def test_ron_table_garbled_line_fails():
-    lines = [f"drop at {level} V: 0 0.008" for level in model.RON_LEVELS]
-    lines[2] = "drop at 1.1 V: 0 nan-ish"
+    lines = ron_lines([400] * 7)
+    lines[2] = "ron_1p1 = nan-ish"
     with pytest.raises(ModelError):
+        model.ron_table("\n".join(lines))
+
+
+@pytest.mark.parametrize("bad", [0.0, -400.0])
+def test_ron_table_without_positive_value_fails(bad):
+    lines = ron_lines([400] * 7)
+    lines[4] = f"ron_2p2 = {bad}"
+    with pytest.raises(ModelError, match="2.2 V"):
         model.ron_table("\n".join(lines))
 
 
@@ -174,3 +180,86 @@ def test_model_gain_falls_with_a0(tmp_path):
     beta = 3.0 / (1.0 + 3.0 + 0.1)
     gain = (1 / 3) / (1 + 1 / (100.0 * beta))
     assert levels[-1] - levels[0] == pytest.approx(3.3 * gain, abs=20e-6)
+
+
+# the switch bench on a switch of known on-resistance
+
+STUB_SWITCH = """* switch whose on-resistance follows a known function of its input, with fixed drive and boost
+.subckt bsw in out en ck vdd vss
+Xcore in out en vdd vss stub_core
+.ends
+.subckt stub_core in out en vdd vss
+Bsw in out I = u(v(en) - 0.9) * (v(in) - v(out)) / ({ron})
+Roff in out 1e12
+Bg g in V = 1.44 + 0.1 * v(in)
+Rbb bb vss 1k
+Vboost bt bb 1.7
+.ends
+"""
+
+# on-resistance as a function of the input v, and of the level (the 20 uA drops 20 mV across the 1 kOhm source)
+RON_SHAPES = {
+    "rising": ("400 + 100 * v(in)", lambda v: 400 + 100 * v),
+    "falling": ("800 - 100 * v(in)", lambda v: 800 - 100 * v),
+    "peak_between_row_levels": ("800 - 100 * abs(v(in) - 2.73)", lambda v: 800 - 100 * abs(v - 2.73)),
+}
+BENCH_LEVELS = (0.0, 0.55, 1.1, 1.65, 2.2, 2.75, 3.3, 3.47)
+ROW_LEVELS = (0.0, 1.65, 3.3, 3.47)
+
+
+def switch_bench(folder, ron="400 + 100 * v(in)", edit=lambda text: text):
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    cells = folder / "stub.spice"
+    cells.write_text(STUB_SWITCH.replace("{ron}", ron))
+    text = edit(model.compose("benches/bsw_ron.sp", str(header), str(cells), ROOT))
+    return model.run_deck(str(folder), "bsw_ron", text)
+
+
+@pytest.mark.parametrize("shape", RON_SHAPES)
+def test_switch_bench_on_a_known_switch(tmp_path, shape):
+    expression, function = RON_SHAPES[shape]
+    output = switch_bench(tmp_path, expression)
+    names = [model.ron_label(level) for level in BENCH_LEVELS]
+    found = model.figures(output, names + ["ron_max", "drive_3p47", "drive_min", "boost_v", "boost_change_mv"])
+    expected = {name: function(level - 0.02) for name, level in zip(names, BENCH_LEVELS)}
+    for name in names:
+        assert found[name] == pytest.approx(expected[name], abs=0.5), name
+    assert found["ron_max"] == pytest.approx(max(function(level - 0.02) for level in ROW_LEVELS), abs=0.5)
+    assert found["drive_3p47"] == pytest.approx(1.44 + 0.1 * 3.45, abs=1e-3)
+    assert found["drive_min"] == pytest.approx(1.44 - 0.1 * 0.02, abs=1e-4)
+    assert found["boost_v"] == pytest.approx(1.7, abs=1e-3)
+    assert found["boost_change_mv"] == pytest.approx(0.0, abs=0.01)
+    table = [expected[model.ron_label(level)] for level in model.RON_LEVELS]
+    assert model.ron_table(output) == pytest.approx(table, abs=0.5)
+
+
+def test_switch_bench_fails_when_a_measure_finds_no_point(tmp_path):
+    def late(text):
+        assert "find boost at=7.499u" in text
+        return text.replace("find boost at=7.499u", "find boost at=9u")
+    with pytest.raises(ModelError, match="ngspice failed"):
+        switch_bench(tmp_path, edit=late)
+    log = (tmp_path / "bsw_ron.log").read_text()
+    assert "a measure found no point at 0 V" in log
+    assert "ron_max =" not in log
+
+
+def test_switch_bench_fails_when_the_run_stops_early(tmp_path):
+    def cut(text):
+        assert "tran 1n 7.98u" in text
+        return text.replace("tran 1n 7.98u", "tran 1n 7.8u")
+    with pytest.raises(ModelError, match="ngspice failed"):
+        switch_bench(tmp_path, edit=cut)
+    log = (tmp_path / "bsw_ron.log").read_text()
+    assert "the run at 0 v stopped at 7.8e-06 s" in log.lower()
+    assert "ron_max =" not in log
+
+
+def test_switch_bench_fails_on_a_reversed_drop(tmp_path):
+    def reverse(text):
+        assert "Itest out 0 " in text
+        return text.replace("Itest out 0 ", "Itest 0 out ")
+    with pytest.raises(ModelError, match="ngspice failed"):
+        switch_bench(tmp_path, edit=reverse)
+    assert "ron_max =" not in (tmp_path / "bsw_ron.log").read_text()
