@@ -48,6 +48,7 @@ module seq_tb;
     bit armed = 1'b0;
 
     real last_fall = -1.0;
+    real last_rise = -1.0;
     real last_reset = -1.0;
     real last_test_rise = -1.0e12;
     event adc_sample;
@@ -102,6 +103,7 @@ module seq_tb;
         last_fall = $realtime;
         #(PERIOD / 2 - BEFORE_EDGE) -> adc_sample;
         #(BEFORE_EDGE) clk = 1'b1;
+        last_rise = $realtime;
     end
 
     // stimulus
@@ -187,8 +189,27 @@ module seq_tb;
                   $sformatf("ground selected %0.3f periods after the last test rise",
                             periods($realtime - last_test_rise)));
 
+    // the macro's select latches move only while its p2 is high
+    // cgen's latches open a few ns after the falling clk and close a few ns after the rising clk, so a select
+    // set just inside hold waits for p2, and one moved by a reset just after the rising clk still passes.
+    always @(macro.latch_in or macro.latch_gnd or macro.latch_ref)
+        if (armed)
+            check(clk ? $realtime - last_rise <= macro.P2_FALL + 0.001
+                      : $realtime - last_fall >= macro.P2_RISE - 0.001,
+                  $sformatf("the latched selects moved %0.3f ns after the %s clk, outside p2",
+                            $realtime - (clk ? last_rise : last_fall), clk ? "rising" : "falling"));
+
+    // selects as the latches close, when p2 falls after the rising clk
+    pick_t pick_held = pick_t'(3'bxxx);
+
+    always @(posedge clk) begin
+        #(macro.P2_FALL - 0.001);
+        pick_held = pick_t'({sel_ref, sel_gnd, sel_in});
+    end
+
     // held samples at the ADC's sampling instants
-    // A sample is taken in the track after the previous rising clk, with the select latched there.
+    // A sample is taken in the track after the previous rising clk, with the selects that the latches held
+    // when p2 fell.
     pick_t pick_before = pick_t'(3'bxxx);
     pick_t pick_twice_before = pick_t'(3'bxxx);
     bit reset_in_period = 1'b0;
@@ -215,9 +236,9 @@ module seq_tb;
             if (!rst_n)
                 check(pick_now == PICK_IN && valid == 1'b0, "not in normal mode during reset");
 
-            if (sample_count >= FIRST_JUDGED_SAMPLE && !$isunknown(pick_before))
-                check(near_line(vout, line(pick_before)),
-                      $sformatf("held %0.4f V, not the %s line", vout, line_name(pick_before)));
+            if (sample_count >= FIRST_JUDGED_SAMPLE && !$isunknown(pick_held))
+                check(near_line(vout, line(pick_held)),
+                      $sformatf("held %0.4f V, not the %s line", vout, line_name(pick_held)));
 
             if (sample_count >= 2) begin
                 sequence_sample = !reset_in_period && (pick_before == PICK_GND || pick_before == PICK_REF

@@ -3,7 +3,8 @@
 // filter and the switch on-resistance, which is interpolated from a table against its input. The falling clk
 // freezes the sample, and in hold vout settles through a slew limit and the closed-loop time constant to
 // vcm + offset + (vtop - vref) Cs/Cf, reduced by the finite gain at the hold feedback factor. The selects
-// pass latches that are open in hold, so a select changed in one hold decides the sample of the next track.
+// pass latches that are open while p2 is high, from a few ns after the falling clk to a few ns after the
+// rising clk, as in cgen, so a select changed in one hold decides the sample of the next track.
 `timescale 1ns / 1ps
 
 module track_hold #(
@@ -35,6 +36,12 @@ module track_hold #(
     parameter real GBW = 8.05e6,
     parameter real SLEW = 6.08e6,
     parameter real OFFSET = -1.15e-3,
+
+    // p2 after the falling and the rising clk (ns)
+    // From the cgen bench at tt, clk at vdd/2 to en_ref, one gate after p2: it rose 11.9 ns after the
+    // falling clk (t_p2 in the log) and fell 4.9 ns after the rising clk (hold_after_clk_ns).
+    parameter real P2_RISE = 11.9,
+    parameter real P2_FALL = 4.9,
 
     // input-referred noise
     parameter real NOISE_RMS = 261.0e-6,
@@ -140,8 +147,11 @@ module track_hold #(
     end
   endtask
 
-  // select latches, open in hold
-  always_latch if (!clk) begin
+  // select latches, open while p2 is high
+  logic p2;
+  assign #(P2_RISE, P2_FALL) p2 = !clk;
+
+  always_latch if (p2) begin
     latch_in = sel_in;
     latch_gnd = sel_gnd;
     latch_ref = sel_ref;

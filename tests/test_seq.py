@@ -72,3 +72,41 @@ def test_garbled_reset_logs_fail(text):
 def test_missing_model_fails(tmp_path, capsys):
     assert seq.main(["--model", str(tmp_path / "none.sv"), "--out", str(tmp_path)]) == 1
     assert "failures" not in capsys.readouterr().out
+
+
+# the bench against the select latches of cgen, which are open only while p2 is high
+
+def case_lines(*names):
+    with open(seq.CASES) as handle:
+        lines = [line for line in handle if line.split()[:1] and line.split()[0] in names]
+    assert len(lines) == len(names)
+    return "".join(lines)
+
+
+def run_cases(tmp_path, capsys, names, model=seq.MODEL):
+    cases = tmp_path / "seq.cases"
+    cases.write_text(case_lines(*names))
+    assert seq.main(["--model", str(model), "--cases", str(cases), "--out", str(tmp_path / "out")]) == 0
+    return capsys.readouterr().out
+
+
+def test_latch_cases_pass_with_the_model(tmp_path, capsys):
+    output = run_cases(tmp_path, capsys, ["reset_before_p2_opens", "reset_before_p2_closes"])
+    assert "failures = 0" in output.split("\n")
+
+
+@pytest.mark.parametrize("condition, case, message", [
+    ("!clk", "reset_before_p2_closes", "not the input line"),
+    ("!clk", "reset_before_p2_opens", "1.000 ns after the falling clk, outside p2"),
+    ("p2 && !clk", "reset_before_p2_closes", "not the input line"),
+    ("p2 || !clk", "reset_before_p2_opens", "1.000 ns after the falling clk, outside p2"),
+])
+def test_latch_open_at_other_times_fails(tmp_path, capsys, condition, case, message):
+    with open(seq.MODEL) as handle:
+        text = handle.read()
+    assert text.count("always_latch if (p2) begin") == 1
+    model = tmp_path / "track_hold.sv"
+    model.write_text(text.replace("always_latch if (p2) begin", f"always_latch if ({condition}) begin"))
+    output = run_cases(tmp_path, capsys, [case], model)
+    assert f"FAIL {case}" in output and message in output
+    assert "failures = 0" not in output.split("\n")
