@@ -8,19 +8,25 @@ Bootstrapped switch on-resistance, clocked at 1 MHz with its own precharge
 * (boost_change_mv).
 Vdd vdd 0 {vdd}
 Ven en_src 0 PULSE(0 {vdd} 0.5u 1n 1n 499n 1u)
-Ren en_src en 100
-Xsw in out en en vdd 0 bsw
 
-* source and load
 * The input moves from 0 V to the level in the eighth hold. At a steady high input every hold entry adds
 * charge to the boost capacitor, and at 3.47 V it passed vdd after a few periods, so the first track after
 * low inputs is the one with the least drive.
 Vin vin_src 0 PWL(0 0 7.2u 0 7.21u 0)
-Rin vin_src in 1k
-Cout out 0 1p
 
-* 20 uA drawn from out inside the eighth track only, so out stays in range while the switch is open
+* switch under test, with 20 uA drawn from out inside the eighth track only, so out stays in range in hold
+Ren en_src en 100
+Rin vin_src in 1k
+Xsw in out en en vdd 0 bsw
+Cout out 0 1p
 Itest out 0 PWL(0 0 7.75u 0 7.76u 20u 7.95u 20u 7.96u 0)
+
+* the same switch without the test current
+* Its drop at the same instant is the idle drop, so what is left of the first track's settling cancels.
+Ren_idle en_src en_idle 100
+Rin_idle vin_src in_idle 1k
+Xidle in_idle out_idle en_idle en_idle vdd 0 bsw
+Cout_idle out_idle 0 1p
 
 .control
 set labels = ( "0" "0p55" "1p1" "1p65" "2p2" "2p75" "3p3" "3p47" )
@@ -31,7 +37,7 @@ set boost_change = 0
 
 foreach level 0 0.55 1.1 1.65 2.2 2.75 3.3 3.47
   alter @vin[pwl] = [ 0 0 7.2e-6 0 7.21e-6 $level ]
-  save in out xsw.xcore.g xsw.xcore.bt xsw.xcore.bb
+  save in out in_idle out_idle xsw.xcore.g xsw.xcore.bt xsw.xcore.bb
   tran 1n 7.98u 0 5n
 
   * A window past the end of the data averages to 0 V rather than failing, so a run that stops early must
@@ -44,6 +50,7 @@ foreach level 0 0.55 1.1 1.65 2.2 2.75 3.3 3.47
 
   * both drops in one track, because the boost capacitor gains charge at every hold entry at a high input
   let drop = v(in) - v(out)
+  let drop_without = v(in_idle) - v(out_idle)
   let drive = v(xsw.xcore.g) - v(in)
   let boost = v(xsw.xcore.bt) - v(xsw.xcore.bb)
   let drop_idle = -1
@@ -51,7 +58,7 @@ foreach level 0 0.55 1.1 1.65 2.2 2.75 3.3 3.47
   let drive_load = -1
   let boost_before = -1
   let boost_last = -1
-  meas tran drop_idle avg drop from=7.69u to=7.74u
+  meas tran drop_idle avg drop_without from=7.89u to=7.94u
   meas tran drop_load avg drop from=7.89u to=7.94u
   meas tran drive_load avg drive from=7.89u to=7.94u
   meas tran boost_before find boost at=6.499u

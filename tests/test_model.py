@@ -184,6 +184,8 @@ def test_model_gain_falls_with_a0(tmp_path):
 
 # the switch bench on a switch of known on-resistance
 
+# The drift current sets a drop that grows through the measured track, which only an idle drop taken at the
+# same instant cancels.
 STUB_SWITCH = """* switch whose on-resistance follows a known function of its input, with fixed drive and boost
 .subckt bsw in out en ck vdd vss
 Xcore in out en vdd vss stub_core
@@ -191,6 +193,7 @@ Xcore in out en vdd vss stub_core
 .subckt stub_core in out en vdd vss
 Bsw in out I = u(v(en) - 0.9) * (v(in) - v(out)) / ({ron})
 Roff in out 1e12
+Idrift out in PWL(0 0 7.5u 0 7.98u 2u)
 Bg g in V = 1.44 + 0.1 * v(in)
 Rbb bb vss 1k
 Vboost bt bb 1.7
