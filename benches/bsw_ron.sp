@@ -48,9 +48,9 @@ foreach level 0 0.55 1.1 1.65 2.2 2.75 3.3 3.47
     quit 1
   end
 
-  * both drops in one track, because the boost capacitor gains charge at every hold entry at a high input
+  * drops of both switches over one window of the eighth track
   let drop = v(in) - v(out)
-  let drop_without = v(in_idle) - v(out_idle)
+  let drop_unloaded = v(in_idle) - v(out_idle)
   let drive = v(xsw.xcore.g) - v(in)
   let boost = v(xsw.xcore.bt) - v(xsw.xcore.bb)
   let drop_idle = -1
@@ -58,7 +58,7 @@ foreach level 0 0.55 1.1 1.65 2.2 2.75 3.3 3.47
   let drive_load = -1
   let boost_before = -1
   let boost_last = -1
-  meas tran drop_idle avg drop_without from=7.89u to=7.94u
+  meas tran drop_idle avg drop_unloaded from=7.89u to=7.94u
   meas tran drop_load avg drop from=7.89u to=7.94u
   meas tran drive_load avg drive from=7.89u to=7.94u
   meas tran boost_before find boost at=6.499u
