@@ -188,9 +188,9 @@ def test_model_gain_falls_with_a0(tmp_path):
 # same instant cancels.
 STUB_SWITCH = """* switch whose on-resistance follows a known function of its input, with fixed drive and boost
 .subckt bsw in out en ck vdd vss
-Xcore in out en vdd vss stub_core
+Xcore in out en bt vdd vss stub_core
 .ends
-.subckt stub_core in out en vdd vss
+.subckt stub_core in out en bt vdd vss
 Bsw in out I = u(v(en) - 0.9) * (v(in) - v(out)) / ({ron})
 Roff in out 1e12
 Idrift out in PWL(0 0 7.5u 0 7.98u 2u)
