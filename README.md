@@ -35,10 +35,10 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 
 | cell | ports | contents |
 |---|---|---|
-| bsw | in out en ck vdd vss | upper level: bsw_ctl, bsw_core and the kit's well diodes at the drawn areas; ck is the phase that clocks its precharge |
-| bsw_core | in out pw pre pre_b hold_b hold_g hold_w kick_b vdd vss | every device above vdd, drawn: 5 V switch, boost MIM, clock doubler and precharge, level shifter with turn-on kick, cross-coupled p-well ties with lifted gates, p-well, gate and bottom-plate holds |
+| bsw | in out en ck vdd vss | upper level: bsw_ctl, bsw_core and the kit's well diodes at the drawn areas, less the well capacitance that the extraction already counts; ck is the phase that clocks its precharge |
+| bsw_core | in out pw bt pre pre_b hold_b hold_g hold_w kick_b vdd vss | every device above vdd, drawn: 5 V switch, boost MIM, clock doubler and precharge, level shifter with turn-on kick, cross-coupled p-well ties with lifted gates and weak ties that hold the p-well in steady track, p-well, gate and bottom-plate holds; pw and bt are ports for the well diodes |
 | bsw_ctl | en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss | 1.8 V timing logic and slow delay that order the phases of the core |
-| atten | top vx vout p1e p1e_b en_gnd pw_az vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS); each instance places the p-well diode of S_az on pw_az (atten_well in devices/pw2dn.spice) |
+| atten | top vx vout p1e p1e_b en_gnd pw_az vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS); each instance places the p-well diode of S_az on pw_az (atten_well in devices/wells.spice) |
 | amp | inp inn out vbn vdd vss | NMOS lvt input pair, PMOS mirror, PMOS second stage, 10 pF Miller MIM with a high-poly nulling resistor |
 | bias | ibias vbn vdd vss | diode-connected NMOS for the 10 uA bench current, filtered |
 | cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1 p2 vdd vss | nonoverlap generator, select latches open only in p2, power-up hold-off, thick-oxide delay stages and p1e, p1e_b and en_gnd drivers |
@@ -115,23 +115,28 @@ build/layout/bsw_core.gds in about a second. The NMOS on the p-well share one is
 n-well on in, inside a substrate guard ring on vss. The PMOS on the boost node share one n-well on bt, and
 the boost capacitor and the other MIM capacitors sit in a row beside the devices. Every net has its own
 metal3 track, on which ports and probed inner nodes are labelled, so benches can still read nodes such as
-v(xsw.xcore.bt).
+v(xsw.xcore.pg).
 
 ![Drawn switch core](doc/bsw_core_layout.png)
 
 The picture is redrawn by `$PYTHON_EXE tools/layout_png.py` after `make layout`.
 
-Magic does not extract well diodes, so bsw keeps the kit's pw2dn_noresistor and ps2dn diodes outside the
-drawn cell at the drawn sizes:
+Magic does not extract well diodes, so bsw keeps the kit's diodes outside the drawn cell at the drawn sizes,
+on the core's ports:
 
-| junction | area | perimeter |
-|---|---|---|
-| p-well to deep n-well (inside the n-well ring) | 624.02 um^2 | 102.38 um |
-| deep n-well to substrate | 733.72 um^2 | 110.62 um |
+| junction | kit card | area | perimeter |
+|---|---|---|---|
+| p-well to deep n-well (inside the n-well ring) | pw2dn_noresistor | 897.50 um^2 | 129.70 um |
+| deep n-well to substrate | ps2dn | 1035.33 um^2 | 137.94 um |
+| n-well on bt to substrate | ps2nw_noresistor | 272.70 um^2 | 67.64 um |
 
-They must be updated whenever the layout script moves the p-well. Every bench of signoff/sampler.toml
-simulates the extracted core (capacitance only), and signoff/bsw.toml checks DRC, LVS and the core's own
-on-resistance at 3.47 V on its own.
+Magic does extract each of these wells as a fixed capacitance of 0.12 fF/um^2 (the kit's tech file), which
+the diode's junction capacitance would count a second time. bsw therefore places a capacitor of minus that
+value beside each diode (-107.70, -124.24 and -32.72 fF), so the junction is counted once and with its bias.
+tests/test_layout.py holds the areas and these capacitors to the GDS and the tech file, so a layout change
+that moves a well fails the unit tests until bsw.spice follows. Every bench of signoff/sampler.toml and
+signoff/crossings.toml simulates the extracted core (capacitance only), and signoff/bsw.toml checks DRC, LVS
+and the core's own on-resistance at 3.47 V on its own.
 
 ### Sequencer
 
@@ -302,7 +307,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pen
 
     make run        # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
     make layout     # the drawn switch core into build/layout
-    make check      # unit tests, the layout, signoff run on signoff/sampler.toml and signoff/bsw.toml, open items
+    make check      # unit tests, the layout, signoff run on signoff/sampler.toml, signoff/crossings.toml and signoff/bsw.toml, open items
     make crossings  # each block's shortest bench and the junction and stress runs at the crossings of the ranges, as CI runs them
     make datasheet  # README table, datasheet tables and curves from the sign-off run in RUN (default this tree)
     make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
@@ -334,7 +339,7 @@ it); the sequencer's kit cells double that in the function and start-up decks.
 | model_check/ | configuration of `make model-check` |
 | benches/ | ngspice testbenches, one a row, the fixture that wraps track_hold in its bench sources, and the sequencer's Icarus benches |
 | measure/ | Python measurements run after the benches: held samples, settling, INL, offset and gain, start-up, power, input current, noise, device stress, the absolute-maximum runs, the sequencer bench, and the model's parameters and figures |
-| devices/ | the kit's p-well junction card with its corner multipliers, and the p-well diode of atten |
+| devices/ | the corner multipliers of the kit's noresistor well cards, and the p-well diode of atten |
 | signoff/ | the configuration, the locked limits of the specification and the pending list |
 | tests/ | unit tests of the measurements, the sequencer cases in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, the runs made outside CI, and the layout picture |
