@@ -61,11 +61,12 @@ absmax: layout
 	$(PYTHON) tools/absmax_table.py || status=1; \
 	exit $$status
 
-# README table, datasheet tables and curves from the sign-off run in RUN
+# README table, datasheet tables and curves, and the crossings table, from the sign-off run in RUN
 datasheet:
 	$(PYTHON) tools/readme_table.py $(RUN)
 	$(PYTHON) tools/datasheet_table.py $(RUN)
 	$(PYTHON) tools/datasheet_plots.py $(RUN)
+	$(PYTHON) tools/crossings_table.py $(RUN)
 
 # outside CI: the transistors and the model on the same 64-sample sine at tt
 model-check: layout

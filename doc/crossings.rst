@@ -1,127 +1,36 @@
+Crossings and runs outside CI
+=============================
+
+Crossings of the ranges
+-----------------------
+
+signoff/crossings.toml runs at four crossings of the specification's ranges that the CI corners do not
+reach: ss at -40 C and 1.98 V with resistors and capacitors high (ss_cold_high), ff at 105 C and 1.62 V with
+them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), and ff at 105 C and 1.98 V with
+them high (ff_hot_rc_high). A fast input filter against slow transistors is where the junction row once
+failed, so besides each block's shortest bench (bsw_ron and bsw_step for the switch, az_ron for the
+attenuator, loop for the amplifier and its bias, cgen for the clock generator) the crossings run the
+junction, stress and start-up benches of the whole circuit with the rows that CI holds them to. CI runs the
+configuration in ``make check``, and ``make crossings`` runs it alone.
+
+.. crossings:start
+
+.. crossings:end
+
+The switch's turn-on and junction rows once missed at ss_cold_rc_low (285 % and 0.305 V on the tree of
+commit 1ba05f1), where the kick left pg about 0.25 V above ground and the gate took about 40 ns to rise. A
+small NMOS now pulls pg down to the bottom plate at turn-on. The same crossing later showed the tie gate of
+the input switch 0.51 V above the boost node on a falling full-scale edge in track, which the wider pg
+follower mended (see the design failures).
+
 Runs outside CI
-===============
+---------------
 
 These runs are too long or too many for CI and were made once, each with its make target and on the tree of
 the commit named with it. They use the drawn and extracted switch core unless the run says otherwise.
 
-Crossings
----------
-
-``make crossings`` runs each block's shortest bench (bsw_ron and bsw_step for the switch, az_ron for the
-attenuator, loop for the amplifier and its bias, cgen for the clock generator) at four crossings of the
-specification's ranges: ss at -40 C and 1.98 V (ss_cold_high), ff at 105 C and 1.62 V (ff_hot_low), and the
-resistors and capacitors against the transistors, ss at -40 C and 1.62 V with res and cap low
-(ss_cold_rc_low) and ff at 105 C and 1.98 V with res and cap high (ff_hot_rc_high). Its rows hold the same
-limits as in CI. The run was made on the tree of commit 7e8040b.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Least
-     - Greatest
-     - Status
-   * - amplifier phase margin in the hold loop with its real load
-     - at least 60
-     - 73.115
-     - deg
-     - ff_hot_low
-     - 73.115
-     - 88.821
-     - met on the schematic
-   * - amplifier phase margin in the unity-gain track loop with its real load
-     - at least 60
-     - 65.187
-     - deg
-     - ff_hot_low
-     - 65.187
-     - 86.31
-     - met on the schematic
-   * - bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in
-     - at most 1000
-     - 639.63
-     - Ohm
-     - ss_cold_rc_low
-     - 326.15
-     - 639.63
-     - met on the schematic
-   * - gate drive 20 ns after enable against its final value, worst of seven input levels
-     - at most 5
-     - 0.55829
-     - %
-     - ss_cold_high
-     - 0.1832
-     - 0.55829
-     - met on the schematic
-   * - largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels
-     - at most 0.3
-     - 0.2837
-     - V
-     - ss_cold_high
-     - 0.2246
-     - 0.2837
-     - met on the schematic
-   * - autozero switch on-resistance, worst from 0.5 to 1.3 V
-     - at most 1000
-     - 209.02
-     - Ohm
-     - ss_cold_rc_low
-     - 105.03
-     - 209.02
-     - met on the schematic
-   * - longest time two enables are high together
-     - at most 0
-     - 0
-     - ns
-     - ss_cold_high
-     - 0
-     - 0
-     - met on the schematic
-   * - p1e falls before p1
-     - at least 1
-     - 3.189
-     - ns
-     - ff_hot_rc_high
-     - 3.189
-     - 7.355
-     - met on the schematic
-   * - p2 rises after p1 falls
-     - at least 2
-     - 5.177
-     - ns
-     - ff_hot_rc_high
-     - 5.177
-     - 7.483
-     - met on the schematic
-   * - p2 falls before p1 rises
-     - at least 2
-     - 5.811
-     - ns
-     - ff_hot_rc_high
-     - 5.811
-     - 9.014
-     - met on the schematic
-   * - vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising
-     - at least 1
-     - 3.5934
-     - ns
-     - ff_hot_rc_high
-     - 3.5934
-     - 7.9167
-     - met on the schematic
-
-Every block works at every crossing, and every row is met. The switch's turn-on and junction rows missed at
-ss_cold_rc_low on the tree of commit 1ba05f1 (285 % and 0.305 V): there the kick left pg about 0.25 V above
-ground, so the top-plate PMOS had little more than its threshold at -40 C and the gate took about 40 ns to
-rise. A small NMOS now pulls pg down to the bottom plate at turn-on (see the design failures), and the same
-crossing reads 0.18 % and 0.279 V.
-
 Mismatch
---------
+~~~~~~~~
 
 ``make mismatch`` runs settling, INL and the step of the held output at vin = vref over 10 fixed-seed
 mismatch samples at tt. The last figure is what S_az and the switches leave on vx, referred to the input:
@@ -199,7 +108,7 @@ the tree of commit 3502687, with the drawn core:
 The CI settling row keeps its two units, which are equal without mismatch.
 
 Power-up
---------
+~~~~~~~~
 
 ``make powerup`` runs the power-up case of the stress command with a 20 us supply ramp, and with a 200 ns
 ramp and the clock starting 5 us late, both at tt with 3.3 V already at the input and judged over the whole
@@ -254,7 +163,7 @@ supply ramps and before any precharge device conducts, as the powerup row of CI 
 The attempts are in the design failures, and the rows stand in the pending list.
 
 Absolute maximum input
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 ``make absmax`` holds the input at one level from 1 kOhm for four periods, with the supply at 1.98 V, at
 tt, ss_cold and ff_hot. Each run is judged from the end of its second period by the rules of the stress
