@@ -4,15 +4,11 @@
 * delay chain
 XI1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XI1p en_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* The next two stages are twice as wide as the first, for the thick gates that they drive.
+* The next two stages are twice as wide as the first, for the gates of the logic below.
 XI2n en_d2 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XI2p en_d2 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XI3n en_b3 en_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XI3p en_b3 en_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-* Every device on en_d4 is thick. When en rises, the stack node of the bottom-plate NOR discharges through the
-* channel that en_d4 gates and drags en_d4 below ground for over 1 ns, however strong its driver.
-XI4n en_d4 en_b3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XI4p en_d4 en_b3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * slow delay for the p-well release and the precharge
 * Weak inverters into MIM loads. The p-well stays grounded for several ns after en rises, until the top node
@@ -86,15 +82,17 @@ XW2p well_buf well_nand vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 a
 XW3n hold_w well_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XW3p hold_w well_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
-* bottom-plate hold, NOR(en, en_d4): with the p-well in hold, first in track
+* bottom-plate hold, NAND(en_b1, en_b3): with the p-well in hold, first in track
 * The bottom plate floats from hold_g to hold_b, so hold_b comes up as early as hold_w and no later.
-XB1a plate_nor en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XB1b plate_nor en_d4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XB1c plate_mid en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XB1d plate_nor en_d4 plate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* Wider for the thick stage behind it.
-XB2n plate_buf plate_nor vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XB2p plate_buf plate_nor vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* The late tap meets thin gates only, and the output is loaded by the large thick stage. A NOR of en and a thick
+* fourth tap had the drains of that tap's wide devices on its small output, and their falling gates coupled it
+* 0.17 V below ground at every hold entry, 2.15 V across the thin stage behind it at 1.98 V.
+* Narrow: a 4 um stack pulled plate_buf down so fast that the gate-drain capacitance of the thick stage took
+* hold_b 0.29 V below ground at ss_cold. en_b3 falls last in track, so it is on top.
+XB1a plate_buf en_b3 plate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB1b plate_mid en_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB1c plate_buf en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB1d plate_buf en_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB3n hold_b plate_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XB3p hold_b plate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
@@ -130,7 +128,6 @@ XP3p pre pre_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps
 * 30 fF keeps every 1.8 V device inside 1.98 V at the high supply.
 XCgate_mid gate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCwell_mid well_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCplate_mid plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCpre_mid pre_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCpre_low pre_low vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -138,7 +135,6 @@ XCpre_low pre_low vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Cw01 en_b1 vss 5f
 Cw02 en_d2 vss 5f
 Cw03 en_b3 vss 5f
-Cw04 en_d4 vss 5f
 Cw05 late_b vss 5f
 Cw06 late_a vss 5f
 Cw07 en_late vss 5f
@@ -151,7 +147,6 @@ Cw11 gate_buf vss 5f
 Cw16 well_nand vss 5f
 Cw17 well_mid vss 5f
 Cw18 well_buf vss 5f
-Cw20 plate_nor vss 5f
 Cw21 plate_mid vss 5f
 Cw22 plate_buf vss 5f
 Cw24 pre_nor vss 5f

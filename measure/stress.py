@@ -2,7 +2,9 @@
 
 Every kit device of the netlist is found through the hierarchy. A 5 V device is judged on the raw
 peak of each terminal pair, a 1.8 V device on the largest value a pair holds for 1 ns or longer.
-Junction forward bias covers every MOS source and drain against its body and every kit diode.
+Junction forward bias covers every MOS source and drain against its body and every kit diode. Every deck
+also carries a chain of the kit's inverters on the clock source, whose raw 1.8 V peak is the reference for
+the macro's, and the levels case judges how closely each p-well follows the lower terminal of its switch.
 
 The steady and edge cases start from the DC operating point, in which the boost capacitors hold no
 charge and the latches sit where the solver left them. The circuit never passes through that state after
@@ -27,6 +29,19 @@ HOLD_WINDOW = 1e-9
 GRID_STEP = 10e-12
 V18_LIMIT = 1.98
 JUDGE_FROM = 2e-6
+PERIOD = 1e-6
+
+# kit inverters on the bench's clock, the reference of the raw 1.8 V peak
+KIT_CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+CHAIN_CELL = "sky130_fd_sc_hd__inv_1"
+CHAIN_STAGES = 4
+CLOCK_RESISTANCE = 50
+
+# p-well follow of each switch
+FOLLOW_WINDOW = 100e-9
+FOLLOW_GRID = 1e-9
+SWITCH_CELL = "bsw"
+FIXTURE_PORTS = ["vsrc_a", "vref_a", "clk_a", "sel_a", "0", "0", "vout_a", "vdd", "0"]
 
 
 class StressError(Exception):
@@ -75,7 +90,7 @@ def _difference(wave, first, second, length):
     return a - b
 
 
-def judge(devices, wave, start=0.0):
+def judge(devices, wave, start=0.0, required=("mos5", "mos18")):
     """Figures and the device behind each worst case, over the samples at or after `start`."""
     t = wave.get("time")
     if t is None:
@@ -121,7 +136,7 @@ def judge(devices, wave, start=0.0):
             counted["diode"] += 1
             forward = _difference(wave, device.nets[0], device.nets[1], length)
             better("junction_fwd_v", float(np.max(forward)), f"{device.path} ac")
-    if counted["mos5"] == 0 or counted["mos18"] == 0:
+    if any(counted[kind] == 0 for kind in required):
         raise StressError(f"too few devices found: {counted}")
     return worst, counted
 
@@ -139,6 +154,8 @@ class Case:
     ramp: float = None
     clock_delay: float = 0.5e-6
     switched_array: bool = False
+    # (input level, period) of each on-phase in which the p-well follow is judged
+    follow: tuple = ()
 
     @property
     def power_up(self):
@@ -162,15 +179,138 @@ CASES = {
     "powerup_late": Case("8u", "dc 3.3", "1k", ramp=200e-9, clock_delay=5e-6),
     # the ADC's array switched, holding the previous sample: 0 V, then 3.47 V
     "sar": Case("4u", "pwl(0 0 1.75u 0 1.751u 3.47)", "1k", switched_array=True),
+    # steady 0, 1.65 and 3.47 V for two periods each after the hold-off, changing in hold; the second period
+    # of each level is judged, and the run ends just after the hold of period 7
+    "levels": Case("8.05u", "pwl(0 0 3.75u 0 3.751u 1.65 5.75u 1.65 5.751u 3.47)", "1k",
+                   follow=((0.0, 3), (1.65, 5), (3.47, 7))),
 }
+
+
+def chain_lines(load=True):
+    """Kit inverters driven from the clock source through the fixture's clock resistance, each loaded by
+    the next and the last by a copy, which is not judged."""
+    lines = [f"Rchain clk_a chain0 {CLOCK_RESISTANCE}"]
+    for stage in range(1, CHAIN_STAGES + 1):
+        lines.append(f"Xchain{stage} chain{stage - 1} 0 0 vdd vdd chain{stage} {CHAIN_CELL}")
+    if load:
+        lines.append(f"Xchain_load chain{CHAIN_STAGES} 0 0 vdd vdd chain_load {CHAIN_CELL}")
+    return lines
+
+
+def kit_cell(pdk_root, name=CHAIN_CELL):
+    """The kit's own SPICE of one standard cell, as signoff supplies it to a deck."""
+    if not pdk_root:
+        raise StressError("PDK_ROOT is not set")
+    text = _read(os.path.join(pdk_root, KIT_CELLS))
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not lines and words[:2] == [".subckt", name]:
+            lines.append(line)
+        elif lines:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(lines) + "\n"
+    raise StressError(f"no complete subcircuit {name} in {KIT_CELLS}")
+
+
+def chain_devices(cell_text):
+    subcircuits = read_subcircuits([cell_text])
+    top = Subcircuit("clock chain", [])
+    top.lines = [line.split() for line in logical_lines("\n".join(chain_lines(load=False)))
+                 if line.startswith("x")]
+    subcircuits[top.name] = top
+    return flatten(subcircuits, top.name, [])
+
+
+@dataclass(frozen=True)
+class Switch:
+    name: str
+    enable: str
+    source: str
+    drain: str
+    well: str
+
+
+def switches(root):
+    """Each bootstrapped switch in the fixture, with its nets as ngspice names them."""
+    subcircuits = read_subcircuits([_read(os.path.join(root, *parts)) for parts in
+                                    (("cells", "bsw.spice"), ("cells", "track_hold.spice"),
+                                     ("benches", "fixture.spice"))])
+    found = []
+
+    def walk(name, nets, path):
+        cell = subcircuits[name]
+        mapping = dict(zip(cell.ports, nets))
+        for words in cell.lines:
+            plain = [word for word in words[1:] if "=" not in word]
+            if not words[0].startswith("x") or plain[-1] not in subcircuits:
+                continue
+            inner = [mapping.get(net, "0" if net in ("0", "gnd") else f"{path}.{net}") for net in plain[:-1]]
+            here = f"{path}.{words[0]}"
+            if plain[-1] == SWITCH_CELL:
+                ports = dict(zip(subcircuits[SWITCH_CELL].ports, inner))
+                found.append(Switch(words[0], ports["en"], ports["in"], ports["out"], f"{here}.pw"))
+            else:
+                walk(plain[-1], inner, here)
+
+    walk("th_bench", FIXTURE_PORTS, "xa")
+    if not found:
+        raise StressError(f"the fixture places no {SWITCH_CELL}")
+    return found
+
+
+def on_phase(t, enable, period, threshold):
+    """First and last sample of the interval in which `enable` is high that begins within `period`."""
+    high = enable > threshold
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    begin, end = period * PERIOD, (period + 1) * PERIOD
+    starts = [index for index in rises if begin <= t[index] < end]
+    if len(starts) != 1:
+        raise StressError(f"{len(starts)} rising enable edges in period {period}")
+    ends = [index for index in falls if index > starts[0]]
+    if not ends:
+        raise StressError(f"the enable that rises in period {period} never falls")
+    return t[starts[0]], t[ends[0] - 1]
+
+
+def follow(wave, parts, levels, supply):
+    """Largest |pw - min(in, out)| over the last FOLLOW_WINDOW of each judged on-phase of each switch, as
+    (value, switch, level, time) per switch."""
+    t = wave.get("time")
+    if t is None:
+        raise StressError("the run saved no time vector")
+    result = []
+    for part in parts:
+        enable, source, drain, well = (_wave(wave, net) for net in (part.enable, part.source, part.drain,
+                                                                    part.well))
+        worst = (-np.inf, part.name, None, None)
+        for level, period in levels:
+            start, end = on_phase(t, enable, period, supply / 2)
+            if end - start < FOLLOW_WINDOW:
+                raise StressError(f"{part.name} is on for only {end - start:g} s in period {period}")
+            grid = end - FOLLOW_WINDOW + FOLLOW_GRID * np.arange(int(round(FOLLOW_WINDOW / FOLLOW_GRID)) + 1)
+            inside = (t >= end - FOLLOW_WINDOW) & (t <= end)
+            times = np.concatenate([grid, t[inside]])
+            lower = np.minimum(np.interp(times, t, source), np.interp(times, t, drain))
+            error = np.abs(np.interp(times, t, well) - lower)
+            index = int(np.argmax(error))
+            if error[index] > worst[0]:
+                worst = (float(error[index]), part.name, level, float(times[index]))
+        result.append(worst)
+    return result
 
 
 def write_deck(path, header, cells, root, supply, name, nets):
     case = CASES[name]
     delay = case.clock_delay if case.power_up else 0
+    # The kit inverters' overshoots last a few tens of ps, and at the default trtol the time step stepped over
+    # most of them: 2.134 V at tt against 2.155 V with 5 ps steps, and different at every edge. trtol=1 reads
+    # 2.149 V on every edge for a fifth more run time.
     lines = [
         f"Stress run {name} at {supply} V",
-        ".option num_threads=1",
+        ".option num_threads=1 trtol=1",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
@@ -185,6 +325,7 @@ def write_deck(path, header, cells, root, supply, name, nets):
     ]
     if case.switched_array:
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
+    lines += chain_lines()
     lines += [
         ".control",
     ]
@@ -230,17 +371,30 @@ def fixture_devices(root, cells_text):
     texts = cells_text + device_texts(root) + [_read(os.path.join(root, "cells", "track_hold.spice")),
                                                _read(os.path.join(root, "benches", "fixture.spice"))]
     subcircuits = read_subcircuits(texts)
-    ports = ["vsrc_a", "vref_a", "clk_a", "sel_a", "0", "0", "vout_a", "vdd", "0"]
-    return flatten(subcircuits, "th_bench", ports, "xa")
+    return flatten(subcircuits, "th_bench", FIXTURE_PORTS, "xa")
+
+
+@dataclass
+class Result:
+    worst: dict
+    counted: dict
+    whole: dict
+    start: float
+    chain: tuple
+    follow: list
 
 
 def run(case, supply, folder, header, netlist, root):
     texts = leaf_cells(root, netlist)
+    inverter = kit_cell(os.environ.get("PDK_ROOT"))
     cells = os.path.join(folder, "stress_cells.spice")
     with open(cells, "w") as handle:
-        handle.write("\n".join(texts))
+        handle.write("\n".join(texts + [inverter]))
     devices = fixture_devices(root, texts)
-    nets = needed_nets(devices)
+    chain = chain_devices(inverter)
+    parts = switches(root) if CASES[case].follow else []
+    extra = [net for part in parts for net in (part.enable, part.source, part.drain, part.well)]
+    nets = sorted(set(needed_nets(devices) + needed_nets(chain) + extra))
     deck = os.path.join(folder, f"stress_{case}.sp")
     write_deck(deck, header, cells, root, supply, case, nets)
     log = os.path.join(folder, f"stress_{case}.log")
@@ -251,7 +405,27 @@ def run(case, supply, folder, header, netlist, root):
     wave = read_raw(os.path.join(folder, "wave.raw"))
     os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
     start = 0.0 if CASES[case].power_up else JUDGE_FROM
-    return judge(devices, wave, start), judge(devices, wave)[0], start
+    worst, counted = judge(devices, wave, start)
+    return Result(worst, counted, judge(devices, wave)[0], start, chain_peak(chain, wave, start),
+                  follow(wave, parts, CASES[case].follow, supply) if parts else [])
+
+
+def peak_excess(peaks):
+    """The case whose macro peak stands highest over the inverters' peak of the same run, from
+    (case, macro, inverters) with each peak as (value, where)."""
+    if not peaks:
+        raise StressError("no run to compare with the kit inverters")
+    worst = None
+    for case, macro, chain in peaks:
+        difference = macro[0] - chain[0]
+        if worst is None or difference > worst[0]:
+            worst = (difference, case, macro, chain)
+    return worst
+
+
+def chain_peak(chain, wave, start):
+    """Raw 1.8 V peak of the kit inverters, judged as the macro's devices are."""
+    return judge(chain, wave, start, required=("mos18",))[0]["v18_peak_v"]
 
 
 def deck_devices(texts):
@@ -326,23 +500,45 @@ def main(argv=None):
     root = os.getcwd()
 
     total = {}
+    peaks = []
+    pw_follow = None
     try:
         for case in options.case:
-            (worst, counted), whole, start = run(case, supply, folder, header, netlist, root)
+            result = run(case, supply, folder, header, netlist, root)
+            counted = result.counted
             print(f"case {case} at {supply} V: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS,"
-                  f" {counted['diode']} diodes, judged from {start:g} s")
-            for key, (value, where) in worst.items():
+                  f" {counted['diode']} diodes, judged from {result.start:g} s")
+            for key, (value, where) in result.worst.items():
                 print(f"  {key}: {value:.4f} at {where}")
                 if key not in total or value > total[key][0]:
                     total[key] = (value, where)
-            if start > 0:
-                for key, (value, where) in whole.items():
+            chain_value, chain_where = result.chain
+            print(f"  v18_chain_peak_v: {chain_value:.4f} at {chain_where}")
+            if "v18_chain_peak_v" not in total or chain_value > total["v18_chain_peak_v"][0]:
+                total["v18_chain_peak_v"] = (chain_value, chain_where)
+            print(f"  v18_peak_excess_v: {result.worst['v18_peak_v'][0] - chain_value:.4f}")
+            peaks.append((case, result.worst["v18_peak_v"], result.chain))
+            for value, name, level, time in result.follow:
+                print(f"  pw_follow_mv of {name}: {1e3 * value:.1f} at {level:g} V in, {time * 1e6:.4f} us")
+                if pw_follow is None or value > pw_follow[0]:
+                    pw_follow = (value, name, level, time)
+            if result.start > 0:
+                for key, (value, where) in result.whole.items():
                     print(f"  from 0 s, not judged, {key}: {value:.4f} at {where}")
+        difference, case, (macro, macro_where), (chain, chain_where) = peak_excess(peaks)
     except (StressError, NetlistError, RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
+    print(f"worst raw 1.8 V peak over the kit inverters: {difference:.4f} V in case {case},"
+          f" macro {macro:.4f} V at {macro_where}, inverters {chain:.4f} V at {chain_where}")
+    if pw_follow is not None:
+        value, name, level, time = pw_follow
+        print(f"worst p-well follow: {1e3 * value:.1f} mV at {name}, {level:g} V in, {time * 1e6:.4f} us")
     for key, (value, _) in total.items():
         print(f"{options.prefix}{key} = {value:.4f}")
+    print(f"{options.prefix}v18_peak_excess_v = {difference:.4f}")
+    if pw_follow is not None:
+        print(f"{options.prefix}pw_follow_mv = {1e3 * pw_follow[0]:.2f}")
     return 0
 
 

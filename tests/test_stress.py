@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -6,6 +8,7 @@ from measure.netlist import Device, NetlistError, flatten, read_subcircuits
 from measure.stress import StressError
 
 T = np.linspace(0, 10e-9, 1001)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def pulse(start, width, height, base=1.0):
@@ -202,3 +205,150 @@ def test_step_post_fails_without_raw_files_or_nets(tmp_path):
     write_raw(tmp_path / "step0.raw", {"time": T, "in": np.full_like(T, 1.0)})
     with pytest.raises(StressError):
         stress.step_post(str(tmp_path))
+
+
+# raw 1.8 V peak against the kit inverters
+
+INVERTER = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def chain_wave(overshoot, **macro):
+    """Clock chain nets at the rails, with the last judged output overshooting vdd by `overshoot`."""
+    nets = {f"chain{stage}": 0.0 if stage % 2 else 1.98 for stage in range(stress.CHAIN_STAGES + 1)}
+    last = f"chain{stress.CHAIN_STAGES}"
+    nets[last] = nets[last] + pulse(5e-9, 0.1e-9, overshoot, base=0.0)
+    return wave_of(vdd=1.98, **nets, **macro)
+
+
+def test_chain_is_judged_on_its_own_stages_only():
+    chain = stress.chain_devices(INVERTER)
+    assert len(chain) == 2 * stress.CHAIN_STAGES
+    assert all(device.kind == "mos18" for device in chain)
+    assert not any("load" in device.path for device in chain)
+    value, where = stress.chain_peak(chain, chain_wave(0.15), 0.0)
+    assert value == pytest.approx(2.13)
+    assert where == f"xchain{stress.CHAIN_STAGES}.x0 ds"
+
+
+def test_chain_devices_do_not_count_in_the_macro_figures():
+    wave = chain_wave(0.3, d1=0.0, d2=0.0, g1=1.0, g2=1.0, p=0.0)
+    worst, counted = stress.judge(devices("g1", "g2"), wave)
+    assert worst["v18_peak_v"][0] == pytest.approx(1.98)
+    assert counted["mos18"] == 1
+
+
+@pytest.mark.parametrize("macro, chain, excess", [(2.15, 2.13, 0.02), (2.10, 2.13, -0.03)])
+def test_excess_is_the_macro_peak_less_the_chain_peak(macro, chain, excess):
+    difference, case, _, _ = stress.peak_excess([("steady0", (macro, "xa.m1 gs"), (chain, "xchain4.x0 ds"))])
+    assert difference == pytest.approx(excess)
+    assert case == "steady0"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_excess_picks_the_worst_case_in_either_order(order):
+    # the higher macro peak is not the worst case: its own run has a higher inverter peak
+    peaks = [("sar", (2.16, "xa.m1 gs"), (2.158, "xchain4.x0 ds")),
+             ("steady0", (2.14, "xa.m2 gs"), (2.12, "xchain4.x0 ds"))][::order]
+    difference, case, macro, chain = stress.peak_excess(peaks)
+    assert difference == pytest.approx(0.02)
+    assert case == "steady0"
+    assert macro == (2.14, "xa.m2 gs")
+
+
+def test_excess_without_runs_fails():
+    with pytest.raises(StressError):
+        stress.peak_excess([])
+
+
+def test_run_without_the_chain_nets_fails():
+    chain = stress.chain_devices(INVERTER)
+    with pytest.raises(StressError):
+        stress.chain_peak(chain, wave_of(vdd=1.98, chain0=0.0, chain1=1.98), 0.0)
+
+
+def test_chain_takes_the_clock_through_the_fixture_resistance():
+    fixture = (ROOT / "benches" / "fixture.spice").read_text().lower().split("\n")
+    clock = {tuple(line.split()) for line in fixture if line.startswith("rclk ")}
+    assert clock == {("rclk", "clksrc", "clk", str(stress.CLOCK_RESISTANCE))}
+    lines = stress.chain_lines()
+    assert lines[0] == f"Rchain clk_a chain0 {stress.CLOCK_RESISTANCE}"
+    assert lines[-1].startswith(f"Xchain_load chain{stress.CHAIN_STAGES} ")
+    assert len(lines) == stress.CHAIN_STAGES + 2
+
+
+def test_kit_cell_reads_one_subcircuit_and_fails_without_it(tmp_path):
+    library = tmp_path / stress.KIT_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nX0 a b c d e\n.ends\n\n"
+                       + INVERTER + "\n.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    text = stress.kit_cell(str(tmp_path))
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_1 ")
+    assert text.count(".ends") == 1 and "X1 VPWR" in text
+    library.write_text(INVERTER.replace(".ends\n", ""))
+    with pytest.raises(StressError):
+        stress.kit_cell(str(tmp_path))
+    with pytest.raises(StressError):
+        stress.kit_cell(str(tmp_path / "nokit"))
+    with pytest.raises(StressError):
+        stress.kit_cell(None)
+
+
+# p-well follow
+
+FOLLOW_T = np.arange(0, 8.05e-6, 1e-9)
+
+
+def follow_wave(offsets, vdd=1.62, drop=None):
+    """Input switch on in track, reference switch in hold. Each p-well sits offsets[period] above the
+    lower of its terminals, and `drop` adds 0.2 V in the first 300 ns of every on-phase."""
+    phase = FOLLOW_T % stress.PERIOD
+    period = (FOLLOW_T // stress.PERIOD).astype(int)
+    track = phase < 0.5e-6
+    level = np.select([FOLLOW_T < 3.75e-6, FOLLOW_T < 5.75e-6], [0.0, 1.65], 3.47)
+    offset = np.array([offsets.get(int(index), 0.0) for index in period])
+    early = (phase % 0.5e-6) < 300e-9 if drop else np.zeros_like(track)
+    offset = offset + np.where(early, 0.2, 0.0)
+    top = np.where(track, level + 0.01, 1.65)
+    return {"time": FOLLOW_T, "xa.xth.en_in": np.where(track, vdd, 0.0), "xa.xth.en_ref": np.where(track, 0.0, vdd),
+            "xa.xth.vin_filt": level, "xa.vref": np.full_like(FOLLOW_T, 1.65), "xa.xth.top": top,
+            "xa.xth.xin.pw": np.minimum(level, top) + offset, "xa.xth.xref.pw": np.minimum(1.65, top) - offset}
+
+
+def test_switches_of_the_macro():
+    found = {part.name: part for part in stress.switches(str(ROOT))}
+    assert found["xin"] == stress.Switch("xin", "xa.xth.en_in", "xa.xth.vin_filt", "xa.xth.top", "xa.xth.xin.pw")
+    assert found["xref"] == stress.Switch("xref", "xa.xth.en_ref", "xa.vref", "xa.xth.top", "xa.xth.xref.pw")
+
+
+@pytest.mark.parametrize("offsets, level, period", [({3: 0.02, 7: 0.045}, 3.47, 7), ({3: 0.045, 7: 0.02}, 0.0, 3)])
+def test_follow_picks_the_worst_level_in_either_order(offsets, level, period):
+    parts = stress.switches(str(ROOT))
+    results = stress.follow(follow_wave(offsets), parts, stress.CASES["levels"].follow, 1.62)
+    for value, name, found_level, time in results:
+        assert value == pytest.approx(0.045)
+        assert found_level == level
+        on = 0.4e-6 if name == "xin" else 0.9e-6
+        assert period * 1e-6 + on - 2e-9 <= time <= period * 1e-6 + on + 0.1e-6
+
+
+def test_follow_judges_the_second_period_and_the_end_of_each_phase_only():
+    parts = stress.switches(str(ROOT))
+    results = stress.follow(follow_wave({2: 0.3, 4: 0.3, 5: 0.01}, drop=True), parts,
+                            stress.CASES["levels"].follow, 1.62)
+    assert [round(value, 6) for value, _, _, _ in results] == [0.01, 0.01]
+
+
+def test_follow_fails_on_a_missing_well_or_a_switch_that_stays_off():
+    parts = stress.switches(str(ROOT))
+    wave = follow_wave({})
+    del wave["xa.xth.xref.pw"]
+    with pytest.raises(StressError):
+        stress.follow(wave, parts, stress.CASES["levels"].follow, 1.62)
+    wave = follow_wave({})
+    wave["xa.xth.en_in"] = np.where(FOLLOW_T < 5e-6, wave["xa.xth.en_in"], 0.0)
+    with pytest.raises(StressError):
+        stress.follow(wave, parts, stress.CASES["levels"].follow, 1.62)
