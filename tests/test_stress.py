@@ -352,3 +352,15 @@ def test_follow_fails_on_a_missing_well_or_a_switch_that_stays_off():
     wave["xa.xth.en_in"] = np.where(FOLLOW_T < 5e-6, wave["xa.xth.en_in"], 0.0)
     with pytest.raises(StressError):
         stress.follow(wave, parts, stress.CASES["levels"].follow, 1.62)
+
+
+def test_every_deck_carries_and_saves_the_chain(tmp_path):
+    chain = stress.chain_devices(INVERTER)
+    deck = tmp_path / "deck.sp"
+    stress.write_deck(str(deck), "header.spice", "cells.spice", str(ROOT), 1.98, "steady0",
+                      stress.needed_nets(chain))
+    lines = deck.read_text().splitlines()
+    for line in stress.chain_lines():
+        assert line in lines
+    saved = {word for line in lines if line.startswith("save ") for word in line.split()[1:]}
+    assert {f"chain{stage}" for stage in range(stress.CHAIN_STAGES + 1)} <= saved
