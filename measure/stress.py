@@ -307,7 +307,7 @@ def write_deck(path, header, cells, root, supply, name, nets):
     delay = case.clock_delay if case.power_up else 0
     # The kit inverters' overshoots last a few tens of ps, and at the default trtol the time step stepped over
     # most of them: 2.134 V at tt against 2.155 V with 5 ps steps, and different at every edge. trtol=1 reads
-    # 2.149 V on every edge for a fifth more run time.
+    # 2.15 V on every edge for a fifth more run time.
     lines = [
         f"Stress run {name} at {supply} V",
         ".option num_threads=1 trtol=1",
