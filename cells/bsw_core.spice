@@ -7,8 +7,11 @@ XD1 vdd dblx dbl vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 XD2 vdd dbl dblx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XD3 vdd vdd dbl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD4 vdd vdd dblx vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCD1 dbl pre sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCD2 dblx pre_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Large against the 50 fF on each doubler node, so the pair starts within two periods at ss, -40 C with the
+* capacitors low. At 7 um the boost capacitor still held 0.8 V at the first turn-on there, and the first two
+* samples after power-up were lost.
+XCD1 dbl pre sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCD2 dblx pre_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * boost capacitor, lower plate on bb
 XCB bt bb sky130_fd_pr__cap_mim_m3_1 w=34 l=34

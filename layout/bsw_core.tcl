@@ -41,8 +41,8 @@ set devices {
 # device whose left edge each one starts over
 set capacitors {
     XCBB  16 bb   vss   XD1
-    XCD1  7  dbl  pre   XD1
-    XCD2  7  dblx pre_b XD1
+    XCD1  12 dbl  pre   XD1
+    XCD2  12 dblx pre_b XD1
     XCB   34 bt   bb    XTI
     XCK   12 pg   kick  XMP
     XCGI  8  gi   bb    XMP
