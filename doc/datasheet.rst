@@ -389,8 +389,9 @@ of that hold. The dashed line is the 0.54 mV limit of the settling row.
 .. image:: on_resistance.png
 
 On-resistance of the input switch in track against the input, from the model bench's run of the extracted
-switch core at each corner. It rises by about a quarter from 0 to 3.3 V because the boost capacitor shares
-its charge with the gate.
+switch core at each corner, in the first track after 0 V samples, where the drive is least. It rises with the
+input because the boost capacitor shares its charge with the gate and the parasitics of the boost node, so
+the drive falls as the input rises.
 
 .. image:: spectrum.png
 

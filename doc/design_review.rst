@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below is a case they worked through by hand. A second reading of the
 plan added three cases (R-1 to R-3). The first whole circuit was then read as netlists and waveforms
-(RV-1 to RV-8), and the plan as changed by it went to a fresh reviewer (RV-9 to RV-14). The last column says
-which test or run covers the finding now. Where a row is named, its figure at every corner is in the table of
+(RV-1 to RV-8), and the plan as changed by it went to a fresh reviewer (RV-9 to RV-14). The tree with the
+drawn core, the model and the sequencer was read again as netlists, extraction and waveforms (RV-15 to RV-25).
+The last column says which test or run covers the finding now. Where a row is named, its figure at every corner is in the table of
 results of the README.
 
 .. list-table::
@@ -227,7 +228,7 @@ results of the README.
      - minor
      - The deep n-well diode is the kit's ps2dn card. The kit's pw2dn card stops ngspice through its rs of a
        few picoohms (bsw_ron at tt, and the card alone on a ramp), so the p-well diodes are the kit's
-       pw2dn_noresistor card as the kit ships it, with its corner multipliers set in devices/pw2dn.spice.
+       pw2dn_noresistor card as the kit ships it, with its corner multipliers set in devices/wells.spice.
        Magic extracts no well diode, so the switch's diodes sit in the upper level at the drawn areas, and
        atten's p-well diode is placed by each instance of atten on its port pw_az.
      - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas to the GDS, and
@@ -272,3 +273,103 @@ results of the README.
      - minor
      - The stress runs hold 3.47 V for four periods in a row, and the drivers follow the RV-3 rule.
      - Locked rows stress_5v and stress_1v8 at every corner.
+   * - RV-15
+     - At ss, -40 C, 1.62 V with resistors and capacitors low, a falling full-scale edge in track lifted the tie
+       gate of the input switch 0.51 V above the boost node (0.42 V from 1 kOhm). The filter output falls at
+       0.74 V/ns there, and gtie followed the boost node down only through XTP, gated by a pg that lagged the
+       input by 0.6 V. The gate lagged the same way (0.31 V).
+     - serious
+     - pg is what lagged: its follower XNPG, 2 um wide, could not move the kick capacitor at the filter's
+       fastest edge, and every boost-well device that pg gates (XTP for gtie, XMP for the gate) then lost its
+       drive. XNPG is 6 um wide, so pg keeps up and gtie and g follow the boost node by the devices they had.
+       A second way down for gtie alone, a PMOS from gtie to the gate gated by the bottom plate, read
+       0.37 V, because the gate lagged as well, and was not kept.
+     - The crossings run in CI (signoff/crossings.toml) with junction_forward and the other junction and
+       stress rows at all four crossings: 0.277 V at ss_cold_rc_low with the edges case.
+   * - RV-16
+     - In steady track at ss_cold the tie-gate lifts sit under the ties' threshold, so once in and out agreed
+       the p-well floated on its well capacitance, 0.12 to 0.22 V below the lower terminal.
+     - serious
+     - Two weak ties (0.42/4 um) hold tin and tout, the nodes between the cross ties and their series devices,
+       on the p-well, with their gates on the boost node so they are on at all times. With the series devices
+       on in track they give the p-well a DC path to in and out. They are weak against the cross ties, so while
+       out lags an edge the p-well stays with the lower terminal rather than in the middle (RV-10), and tin
+       and tout no longer float when the tie gate falls at hold entry.
+     - Own row ``pw_follow`` (largest deviation over the last 100 ns of each on-phase at 0, 1.65 and 3.47 V,
+       at most 50 mV) at every corner and crossing: 2.6 mV at ss_cold against 216 mV before (junction bench,
+       ``signoff sim`` at ss_cold), and the junction rows under the input edges.
+   * - RV-17
+     - bsw_ron and model_ron forced the boost, pg and doubler nodes with .ic and took one turn-on, so the
+       precharge path was never exercised, and the model's table inherited the ideal start.
+     - serious
+     - benches/bsw_ron.sp clocks the switch at 1 MHz from its operating point with en and ck on one phase,
+       so its own logic clocks the precharge every hold. After seven periods at 0 V the input moves to the
+       level in the eighth hold, and the drop with 20 uA in that track is taken against an identical switch
+       without it at the same instant, which is the least drive a sample sees. The model bench takes its table
+       from this deck, and model_ron is gone.
+     - Own row ``bsw_ron`` at every corner and crossing, ``sndr`` and ``model_agreement``.
+       tests/test_model.py runs the deck on a switch of known on-resistance and on broken copies.
+   * - RV-18
+     - The drawn core is loose: 84 fF on the boost node besides the boost capacitor, and every net on a
+       metal3 track the length of the device row.
+     - serious
+     - Not built here: the compact redraw comes with the drawing of the other blocks. The core changes of
+       RV-15, RV-16 and RV-21 were made in layout/bsw_core.tcl as it stands.
+     - Open.
+   * - RV-19
+     - XB2p of the switch logic held 2.12 to 2.18 V gate to source for about 150 ps every period at 1.98 V,
+       which the 1 ns window of the 1.8 V row passes. plate_nor was coupled 0.17 V below ground by the wide
+       thick devices gated by the late en_d4 at hold entry.
+     - serious
+     - The NOR, its thin inverter and the en_d4 stage are replaced by NAND(en_b1, en_b3) into the thick
+       hold_b stage, so the late edge meets only small thin gates and the NAND's output carries the large
+       thick gates.
+     - Own row ``stress_1v8_peak``: the raw 1.8 V peak of the stress run no more than 10 mV above that of four
+       kit inverters (sky130_fd_sc_hd__inv_1) on the bench's clock edge in the same run, at every corner and
+       crossing. tests/test_stress.py holds the chain's figure apart from the macro's.
+   * - RV-20
+     - The power-up junction figure (0.92 V at ss_cold) comes from the kick node rising with the supply and
+       lifting pg above a boost node that no precharge can charge yet.
+     - serious
+     - Three attempts, in the design failures: a pg clamp to the boost node in hold, the kick's supply held at
+       ground until the hold-off ends, and the same supply released by a slow gate. The second and third took
+       pg off the boost node in the ramp, but the unpowered operating point alone already puts 0.36 to 0.45 V
+       across junctions of the floating wells at ss_cold, and further mechanisms (the autozero switch's wells
+       and the bottom plate in the ramp, the first reference turn-on) stand above 0.3 V. None was kept. The
+       larger doubler capacitors of the start-up fix charge the boost capacitors in fewer periods.
+     - Own row ``powerup_junction`` and the slow-ramp and late-clock runs of ``make powerup``, in the pending
+       list.
+   * - RV-21
+     - The extraction's well-layer capacitances were counted again by the kit diodes placed at the same
+       areas, and the n-well on bt had no diode.
+     - minor
+     - bt is a port of the core, and bsw places the kit's ps2nw_noresistor diode on it at the drawn area. Beside
+       each of the three diodes a capacitor of minus the extraction's well share (0.12 fF/um^2 of well area,
+       from the kit's Magic tech file) leaves the junction counted once, by the diode with its bias.
+     - LVS of bsw_core in signoff/bsw.toml; tests/test_layout.py holds the diode areas and the three capacitors
+       to the GDS and the tech file, and tests/test_well_cards.py the ps2nw card and its multipliers to the
+       kit's.
+   * - RV-22
+     - The junction and stress rows are judged from 2 us on, which hides 0.84 V at the first turn-on.
+     - minor
+     - Not done: the first turn-on after the operating point is a power-up event of the same kind as RV-20,
+       and the rows stay judged from 2 us until power-up is met. Each run prints the whole-run figures beside
+       the judged ones, marked as not judged.
+     - Open, with RV-20.
+   * - RV-23
+     - The README put layout, sequencer and model ahead of its results, and the datasheet's plots needed
+       matplotlib, which requirements.txt did not list.
+     - minor
+     - Results follow the block diagram; matplotlib is in requirements.txt; ``make datasheet RUN=ROOT`` writes
+       the README table, the datasheet's tables and curves and the crossings table from one run.
+     - A fresh clone in CI installs the packages of requirements.txt. Covered now.
+   * - RV-24
+     - -0.3 V at the input stops ngspice at the deep n-well to substrate knee.
+     - minor
+     - Absolute maximum ratings from the project's own runs, with the levels where a run stops written down.
+     - ``make absmax`` (absmax/absmax.toml), recorded in doc/crossings.rst, and the datasheet. Covered now.
+   * - RV-25
+     - The hold-off's ready node has no DC path, so a supply that dips and returns finds it still set.
+     - serious
+     - Not built here: ready gets its reset with the power-down mode.
+     - Open.

@@ -446,3 +446,121 @@ At the CI corners the junction bench read 0.2558, 0.2799, 0.2375 and 0.2637 V of
 ss_hot, ff_hot), at most 1.9800 V on a 1.8 V pair and 5.1533 V on a 5 V pair. The stress bench read 1.9800 V
 on a 1.8 V pair at all four, at most 5.2235 V on a 5 V pair and at most 0.2836 V of forward bias. Start-up at
 ss_cold takes 3 cycles.
+
+Tie gate above the boost node at the cold crossing
+--------------------------------------------------
+With the junction bench at ss, -40 C, 1.62 V and the resistors and capacitors low, a falling full-scale edge
+in track lifted the tie gate of the input switch 0.51 V above the boost node and the gate 0.31 V above it.
+The filter output falls at 0.74 V/ns there. Both nodes follow the boost node down only through PMOS that pg
+gates (XTP and XMP), and pg, which moves the 290 fF kick capacitor through its 2 um follower XNPG, lagged the
+input by 0.6 V. Two changes were run on the extracted core with the edges case of that crossing:
+
+1. A PMOS from gtie to the gate, gated by the bottom plate, so that gtie follows the gate without pg: 0.37 V.
+   The gate itself still lagged the boost node by 0.36 V. Not kept.
+2. XNPG three times wider (6/0.5 um): 0.278 V, with the worst junction back in the switch logic. Kept.
+
+P-well left floating in steady track
+------------------------------------
+Once in and out agree neither cross tie conducts at ss_cold, so the p-well sat 0.12 V (input switch at
+3.47 V) and 0.22 V (reference switch) below the lower terminal at the end of the on-phase, wherever the last
+edge had left it. Each change was run on the extracted core with the steady cases at ss_cold and the edges
+case at ss_cold_rc_low.
+
+1. Weak plain ties (0.42/4 um) from in and out to the p-well, gated by gtie: 2.7 mV of deviation, but the
+   junctions went to 0.296 V (steady) and 0.290 V (edges). The nodes between the cross ties and their series
+   devices, tin and tout, float once gtie falls at hold entry, and its 5 V fall coupled them below a p-well
+   that now sat exactly at the input. Before, the floating p-well had sat lower and hidden it.
+2. The weak ties from tin and tout to the p-well, gated by the boost node, so they never turn off: 2.7 mV and
+   0.279 V (steady), 0.285 V (edges). Kept.
+
+The p-well that now sits at the source also takes the body effect off the switch: bsw_ron at ss_cold fell
+from 659 to 591 Ohm, and at ss_cold_rc_low from 901 to 794 Ohm.
+
+First samples lost after power-up at the cold crossing
+------------------------------------------------------
+Once the crossings ran the start-up bench, it read 4 cycles at ss, -40 C, 1.62 V with the capacitors low: the
+first two samples after the hold-off were 0.55 and 0.43 V short. At the first turn-on the boost capacitor of
+the input switch held only 0.8 V. The cross-coupled doubler starts from a threshold below vdd and gains
+each pump the share of vdd that its 7 um capacitors put across about 50 fF of wiring and devices on each
+node, less a threshold of its cross-coupled NMOS. At -40 C that gain nearly vanishes, so dbl reached 1.72,
+2.11 and 2.37 V over the first three pumps against 2.82 V in steady state, and the precharge NMOS stops a
+threshold under dbl. With 12 um doubler capacitors the bench reads 2 cycles there, and the first sample is
+on the line.
+
+Power-up, second round
+----------------------
+Judged from 0 s, the power-up run at ss_cold read 0.96 V on the extracted core after the changes above, again
+at the reference switch: when the logic wakes at about 1.2 V of supply, the bottom plate is grounded, the
+boost node falls with it to about 0 V, and the kick rises to vdd and lifts pg to 1.17 V. Three attempts, each
+run with the powerup bench on the schematic core at ss_cold and tt (the schematic reads 0.96 and 0.77 V):
+
+1. An NMOS clamp from pg to the boost node, gated by the bottom-plate hold. At 0.42/0.5 um it read 0.83 V,
+   and at 4/0.5 um 0.79 V, with pg still 0.73 V over the boost node in the ramp. With 1.3 V of gate drive
+   and a threshold near 1 V at -40 C the clamp cannot take the kick's charge, which arrives in 20 to 40 ns.
+2. The kick's supply on a port of its own, held at ground until the clock generator's hold-off ends and then
+   raised by a weak PMOS into a 10 um MIM, with the clamp gated by the gate pull-down: 0.79 V at ss_cold and
+   0.77 V at tt. pg stayed within 0.35 V of the boost node through the ramp. The kick, now floating through
+   the hold-off, was dragged 0.62 V below ground when the clamp took pg down, and at the first hold entry the
+   weak supply drooped from 1.55 to 1.08 V under the kick capacitor's charge, so the kick stopped short and
+   was dragged 0.74 V below ground when the boost node fell.
+3. The kick's supply from a strong PMOS whose gate falls slowly after the hold-off, and the kick held at
+   ground by its own NMOS until then: 0.79 V at ss_cold and 0.67 V at tt. In the ramp pg again stood 0.67 V
+   over the boost node, which the clamp could not follow down when the bottom plate was grounded, and the
+   input switch's kick rose in hold over a boost capacitor at about 1 V.
+
+None was kept. Besides the kick, every run shows these, each above 0.3 V at ss_cold:
+
+- The operating point before the ramp. With the supply at 0 and 3.3 V at the input, every well and node of
+  the switches floats, and at -40 C the kit's junctions need 0.36 to 0.45 V of forward bias to carry the
+  picoamperes that the reverse junctions leak into them (0.25 V at tt, 0.04 V at ss_hot). Lowering gmin to
+  1e-15 in a copy of the deck raised it to 0.70 V. No device conducts without a supply, so no change of the
+  switch holds this state.
+- The autozero switch's wells in the ramp (vx 0.49 V and vout 0.48 V under pw_az), and the bottom plates
+  under their p-wells (0.42 V).
+- The first turn-on of the reference switch, one period after the hold-off, with its boost capacitor at
+  0.81 V: the kick takes pg to -0.49 V.
+
+The row stays in the pending list with its figure.
+
+Thin inverter past the rail behind the bottom-plate NOR
+-------------------------------------------------------
+The raw 1.8 V peak of the stress run showed XB2p of the switch logic at 2.12 to 2.18 V gate to source for
+about 150 ps every period at 1.98 V, which the 1 ns window of the 1.8 V row passes. At hold entry en_d4 fell
+about 0.9 ns after en, in about 100 ps from its thick driver. The output of NOR(en, en_d4), plate_nor, was
+then held low only by the thick NMOS gated by en_d4, which was turning off, and pulled up through the
+10/0.5 um thick PMOS gated by en_d4, which was turning on. The gate-drain and channel charge of those two
+devices landed on plate_nor, whose only other load was the thin inverter behind it, and took it to -0.17 V.
+
+The NOR, its thin inverter and the en_d4 stage are replaced by NAND(en_b1, en_b3), which drives the thick
+hold_b stage directly. A first NAND with a 4 um NMOS stack pulled plate_buf down so fast that the gate-drain
+capacitance of the thick stage took hold_b 0.286 V below ground at ss_cold. A 1 um stack reads 0.237 V there,
+now at the hold_w driver. The raw 1.8 V peak of the stress run at tt went from 2.1495 V at XB2p to 2.1241 V at
+the p2 inverter of cgen, 27 mV below four kit inverters on the clock edge in the same run.
+
+Raw peaks of the kit inverters and the time step
+------------------------------------------------
+Each stage of the kit inverter chain in the stress and junction decks switches in about 40 ps. At ngspice's
+default trtol the time step stepped over most of the overshoot: at tt the fourth stage read 2.134 V, with an
+undershoot that changed from edge to edge, against 2.155 V with the step held to 5 ps near the clock edges.
+With trtol=1 every edge reads 2.149 V at tt, and the steady case takes 55 s against 45 s. Breakpoints every
+5 ps near the edges read 2.155 V but doubled the run time, so they were not kept.
+
+On-resistance measured over two tracks
+--------------------------------------
+The clocked on-resistance bench first took the unloaded drop in one track and the loaded drop in the next. At
+a high input the boost capacitor gains charge at every hold entry, and the drive rose by up to 117 mV from one
+track to the next at ss_cold, so the two drops came from different switches. A steady 3.47 V read 401 Ohm
+against 659 Ohm in the first track after 0 V samples. Both drops now come from that first track, the unloaded
+one from an identical switch without the test current. With the boost_third fault the single switch had not
+settled 200 ns before the loaded drop, and the deck stopped on a negative on-resistance, which the fault
+check does not count as a catch. In ngspice, ``meas avg`` over a window past the end of the data returns 0
+rather than failing, so the deck checks the run's last time point.
+
+Input below ground
+------------------
+At -0.3 V, at tt and ss_cold, the deep n-well of the input switch (on the filtered input) reaches the sidewall
+knee of the kit's ps2dn card and ngspice stops with a time step too small. The card is left as shipped, and
+the absolute maximum input is set at -0.05 V, where every junction stays within 0.3 V. In the first
+absolute-maximum configuration a single stopped run left every row it belonged to without a value, so the
+rated levels and the levels past them are rows of their own, and a table of every run is written from the
+logs.

@@ -215,8 +215,9 @@ is already high when reset is released.
 
 rst_n clears every flop at once, with or without a clock, to normal mode with valid low. Its release passes
 a two-flop synchroniser and takes effect at the second falling clk after rst_n rises. Because the assertion
-is asynchronous it can move the selects in track, but cgen's latches are closed then and pass the
-normal-mode selects at the next p2.
+is asynchronous it can move the selects in track. cgen's latches are still open for a few ns after the
+rising clk (until p2 falls) and pass the normal-mode selects at once; later in track they are closed and pass
+them at the next p2. The enables rise only after p2 has fallen, so no two overlap.
 
 `make seq-bench`, the bench `seq` of signoff/sampler.toml, compiles the sequencer with the real-number
 model (model/track_hold.sv) in Icarus Verilog and runs each case of tests/cases/seq.cases, one a line, then
@@ -226,7 +227,8 @@ the reset test. The case bench (benches/seq_tb.sv) checks:
 |---|---|
 | selects one-hot and known | after every change and at every clk edge |
 | selects and valid change only at a falling clk or at the assertion of rst_n | every change |
-| held output on the line whose select was latched at the previous rising clk | every rising clk from the fourth |
+| held output on the line whose selects the latches held when p2 fell after the previous rising clk | every rising clk from the fourth |
+| the model's latched selects move only while its p2 is high | every change |
 | valid high for the ground, reference and input samples of a sequence and low otherwise | every rising clk |
 | the valid samples held on the ground, reference and input lines in that order, three in a row | every sequence |
 | ground selected one to four periods after a test rise | every sequence |
@@ -234,7 +236,7 @@ the reset test. The case bench (benches/seq_tb.sv) checks:
 | normal mode while rst_n is low | every rising clk |
 
 A held output must lie within 25 mV of vcm + (x - vref)/3, the offset, gain error and noise that the
-specification allows the model. With the model's defaults the largest error was 0.31 mV. The reset test
+specification allows the model. With the model's defaults the largest error was 1.40 mV (case reset_then_new_edge). The reset test
 (benches/seq_reset_tb.sv) counts x or z outputs 1 ns after rst_n falls with no clock edge yet, with clk
 unknown and test floating, and 1 ns after every clk edge through releases in track and in hold and a reset
 in mid-sequence. The planted fault tests/faults/valid_late.patch delays valid by one period and must fail
@@ -249,7 +251,7 @@ macro's signal ports, with the supply, ground and bias left out:
 |---|---|---|---|
 | vin, vref, vcm | input | real | input, reference and output common mode (V) |
 | clk | input | logic | high is track, low is hold |
-| sel_in, sel_gnd, sel_ref | input | logic | one-hot source of the next sample, latched while clk is low |
+| sel_in, sel_gnd, sel_ref | input | logic | one-hot source of the next sample, latched while the model's p2 is high (P2_RISE after the falling clk to P2_FALL after the rising clk), as in cgen |
 | vout | output | real | held output (V) |
 
 In track the top plate follows the selected source. For the input we step the ladder of the source
@@ -270,7 +272,7 @@ of the blocks alone, with the extracted switch core:
 
 | parameter | tt | unit | run |
 |---|---|---|---|
-| RON_0 to RON_6 | 351 to 447 | Ohm | benches/model_ron.sp: drop across the clocked switch with and without 20 uA, at 0 to 3.3 V in steps of 0.55 V |
+| RON_0 to RON_6 | 351 to 447 | Ohm | benches/bsw_ron.sp: the switch clocked at 1 MHz with its own precharge from its operating point, 0 V for seven periods and the level in the eighth hold; drop in that track with 20 uA against an identical switch without it, at 0 to 3.3 V in steps of 0.55 V |
 | CS, CF, CP | 999, 2997, 56 | fF | benches/noise.sp: copy of atten in hold at its operating point; CP adds the 20 fF vx wire |
 | NOISE_RMS | 261 | uV | benches/noise.sp through measure.noise, at the corner's own temperature |
 | A0 | 4155 | | benches/model_loop.sp: amplifier held by a servo at vdd/2 and 0.55 V either side, gain across that swing |
@@ -278,6 +280,11 @@ of the blocks alone, with the extracted switch core:
 | OFFSET, SLEW | -1.15, 6.08 | mV, V/us | benches/model_offset.sp: cgen, atten and amp clocked with vref on the top plate, then holds that move vout by 0.55 V up and down; the slower slope from 30 % to 70 % |
 | R_SOURCE, R_FILTER, C_FILTER | 1, 2, 1.8 | kOhm, kOhm, pF | the bench source and the filter of cells/track_hold.spice |
 | C_TOP, R_GND | 0.1, 500 | pF, Ohm | estimates |
+| P2_RISE, P2_FALL | 11.9, 4.9 | ns | benches/cgen.sp at tt: clk at vdd/2 to en_ref rising after the falling clk and falling after the rising clk (hold_after_clk_ns); fixed, not set by the model bench |
+
+Both drops of the on-resistance are taken in the first track at the level, because at a steady high input
+each hold entry adds charge to the boost capacitor (1.91 V at ss_cold after a dozen periods at 3.47 V,
+against 1.62 V of supply). That track gives the least drive, so the table is the worst case for the sine.
 
 We take A0 from the servo because the held outputs sit 0.55 V either side of vcm, where the gain is lower
 than at the centre. The loop gain at 1 Hz of an AC run with vx held through 1 TOhm, as in benches/loop.sp,
@@ -288,8 +295,8 @@ The `model` bench (measure/model.py) then runs the model in Icarus and the whole
 (benches/model_levels.sp) at 0, 0.825, 1.65, 2.475 and 3.3 V and prints the largest difference of the held
 outputs as `agree_mv`. It runs
 the model on a 3.0 Vpp sine of 1003 cycles in 4096 samples and prints `sndr_db`, with `snr_db`, `thd_db`
-and the rms noise and distortion at the output from the FFT bins. The bench costs about 130 CPU-seconds a
-corner, most of it in the whole-circuit run and the noise bench.
+and the rms noise and distortion at the output from the FFT bins. The bench costs about 160 CPU-seconds a
+corner, about 70 of it in the switch deck.
 
 `make model-check` runs the whole circuit on a sine of 15 cycles in 64 samples at tt (about 7 minutes) and
 prints its SNDR beside the model's on the same input and sampling instants, with and without the model's
