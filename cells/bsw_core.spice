@@ -41,8 +41,10 @@ XMP g pg bt bt sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd
 XMLS pg g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * Wide, because pg must follow the filter's fastest edge (0.74 V/ns with res and cap low) while it also moves
 * the kick capacitor. At 2 um pg lagged the input by 0.6 V there, and the tie gate and the gate, which follow
-* the boost node down only through devices that pg gates, rose 0.51 V and 0.31 V above it.
-XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* the boost node down only through devices that pg gates, rose 0.51 V and 0.31 V above it. Not wider: at turn-on
+* it also lifts pg from the kick to the input, which ends the top-plate PMOS's strong drive, and at 6 um the
+* gate was 5.5 % short of its drive 20 ns after enable at ss_cold.
+XNPG pg g in pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * pg pull-up at hold entry
 * The boost node drops by the input when the bottom plate is grounded, and pg must follow it closely to keep its

@@ -63,7 +63,9 @@ XG3p hold_g gate_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2
 * node, and the gate coupling held a 1.8 V driver 11 mV past the rail for over 1 ns at 1.98 V.
 * Wide and thin: the NOR's gates, whose drains swing with kick_b, held a 1 um inverter's output 0.1 mV
 * below ground for over 1 ns. A thick inverter held kick_b back at hold entry until after the gate fell.
-XKinv en_fast_b en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 3 um still left 0.06 mV for over 1 ns at ss_hot, when kick_b rises 0.1 V past the rail as pg and the
+* bottom plate follow the input after turn-on.
+XKinv en_fast_b en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XKinp en_fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XK1a kick_b en_fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XK1b kick_b hold_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -23,7 +23,7 @@ set devices {
     XSI   nfet 4    0.5 in    gtie   tin   pw
     XNBF  nfet 16   0.5 bb    g      in    pw
     XMS   nfet 12   0.5 out   g      in    pw
-    XNPG  nfet 6    0.5 pg    g      in    pw
+    XNPG  nfet 4    0.5 pg    g      in    pw
     XNL   nfet 0.42 0.5 lift  g      pg    pw
     XNBFO nfet 4    0.5 gob   g      out   pw
     XSO   nfet 4    0.5 out   gtie   tout  pw
