@@ -28,13 +28,13 @@ layout:
 	test -s build/layout/bsw_core.gds
 
 # every configuration, each to its verdict, before make fails
-# The sampler and the crossings run side by side, so the crossings fill the cores that the sampler's last
-# benches and faults leave idle; each log is printed once its run is over.
+# The crossings run beside the sampler at the lowest priority, so they take only the cores that the
+# sampler's last benches and its faults leave idle; each log is printed once its run is over.
 signoff: layout
 	mkdir -p build
 	status=0; \
 	signoff run $(CONFIG) > build/sampler.log 2>&1 & sampler=$$!; \
-	signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	nice -n 19 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	wait $$sampler || status=1; \
 	cat build/sampler.log; \
 	wait $$crossings || status=1; \

@@ -105,7 +105,8 @@ the tree of commit 3502687, with the drawn core:
      - 0.0446
      - met on the schematic
 
-The CI settling row keeps its two units, which are equal without mismatch.
+The CI settling rows now take the same single-unit form (benches/settle_one.sp and, with the ADC's array
+switched, benches/settle_sar_one.sp).
 
 Power-up
 ~~~~~~~~

@@ -406,7 +406,7 @@ def _print_valid(wave, found):
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m measure.held track|settle|settle_one|inl|offgain|startup|power|input [DIR]", file=sys.stderr)
+        print("usage: python3 -m measure.held track|settle_one|inl|offgain|startup|power|input [DIR]", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
@@ -417,12 +417,6 @@ def main(argv):
             _print_samples(found)
             print(f"err_mv = {track_error_mv(found):.4f}")
             _print_valid(wave, found)
-        elif bench == "settle":
-            # The first period may fall in the power-up hold-off, which leaves every enable low.
-            normal, stretched = samples(wave, "a")[1:], samples(wave, "b")[1:]
-            _print_samples(normal)
-            _print_samples(stretched)
-            _print_settling(normal, stretched)
         elif bench == "settle_one":
             found = samples(wave)[1:]
             _print_samples(found)

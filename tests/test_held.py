@@ -186,18 +186,16 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
     assert "err_mv = 12.0000" in capsys.readouterr().out
 
 
-def test_main_settle_skips_a_first_period_without_enables(tmp_path, capsys):
-    levels = [0.0, 0.0] + [3.3] * 6 + [0.0] * 6
-    sources = ["none"] + ["in"] * 13
-    normal = [ideal(v) for v in levels]
-    normal[2] += 0.0003
-    normal[8] -= 0.0002
-    wave = track_hold_wave(levels, normal, sources, unit="a")
-    wave.update(track_hold_wave(levels, [ideal(v) for v in levels], sources, unit="b"))
-    write_raw(tmp_path / "wave.raw", wave)
-    assert held.main(["held", "settle", str(tmp_path)]) == 0
+def test_main_settle_one_skips_a_first_period_and_splits_the_run(tmp_path, capsys):
+    # 1 MS/s up to 14 us, then the stretched part, which the measure takes from its hold times alone
+    levels = [0.0, 0.0] + [3.3] * 6 + [0.0] * 6 + [3.3] * 5 + [0.0] * 5
+    sources = ["none"] + ["in"] * (len(levels) - 1)
+    outputs = [ideal(v) for v in levels]
+    outputs[2] += 0.0003
+    outputs[8] -= 0.0002
+    write_raw(tmp_path / "wave.raw", track_hold_wave(levels, outputs, sources))
+    assert held.main(["held", "settle_one", str(tmp_path)]) == 0
     assert "err_mv = 0.3000" in capsys.readouterr().out
-
 
 def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
     assert held.main(["held", "track", str(tmp_path)]) == 1
