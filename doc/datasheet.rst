@@ -486,8 +486,11 @@ Caveats
   the figure adds the frozen kT/C charge on the sampling node to .noise runs of the track and hold networks.
   The hold term keeps the band below 1 kHz, where the off autozero PMOS holds vx through about 1 TOhm, which
   makes the figure conservative.
-- The power-up junction row of the project stands open in signoff/pending: while the supply itself ramps,
-  before any precharge device conducts, the gate driver of the reference switch's top-plate PMOS is lifted
-  above its uncharged boost node and its junction is forward-biased by up to 0.92 V for a few ns (ss, -40 C).
+- The power-up junction row of the project stands open in signoff/pending. With the supply off and the input
+  present, the floating wells of the switches sit up to 0.45 V forward at -40 C (picoamperes). While the
+  supply ramps, the turn-on kick of each switch lifts the gate of its top-plate PMOS above a boost node that
+  no precharge has charged yet, by up to 0.96 V for a few tens of ns at ss, -40 C, and the first turn-on of
+  the reference switch finds its boost capacitor at about 0.8 V. The other whole-circuit runs are judged from
+  2 us on, after the first turn-ons, for that reason.
 - The p-well diodes of the switch and the autozero switch use the kit's pw2dn_noresistor card, because ngspice
   cannot run the pw2dn card with its series resistance of a few picoohms.
