@@ -237,32 +237,19 @@ def test_switch_bench_on_a_known_switch(tmp_path, shape):
     assert model.ron_table(output) == pytest.approx(table, abs=0.5)
 
 
-def test_switch_bench_fails_when_a_measure_finds_no_point(tmp_path):
-    def late(text):
-        assert "find boost at=7.499u" in text
-        return text.replace("find boost at=7.499u", "find boost at=9u")
+# broken copies of the deck: a measure past the data, a run cut short, a drop of the wrong sign
+@pytest.mark.parametrize("old, new, said", [
+    ("find boost at=7.499u", "find boost at=9u", "a measure found no point at 0 v"),
+    ("tran 1n 7.98u", "tran 1n 7.8u", "the run at 0 v stopped at 7.8e-06 s"),
+    ("Itest out 0 ", "Itest 0 out ", None),
+])
+def test_switch_bench_fails_on_a_broken_copy(tmp_path, old, new, said):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new)
     with pytest.raises(ModelError, match="ngspice failed"):
-        switch_bench(tmp_path, edit=late)
+        switch_bench(tmp_path, edit=edit)
     log = (tmp_path / "bsw_ron.log").read_text()
-    assert "a measure found no point at 0 V" in log
+    if said is not None:
+        assert said in log.lower()
     assert "ron_max =" not in log
-
-
-def test_switch_bench_fails_when_the_run_stops_early(tmp_path):
-    def cut(text):
-        assert "tran 1n 7.98u" in text
-        return text.replace("tran 1n 7.98u", "tran 1n 7.8u")
-    with pytest.raises(ModelError, match="ngspice failed"):
-        switch_bench(tmp_path, edit=cut)
-    log = (tmp_path / "bsw_ron.log").read_text()
-    assert "the run at 0 v stopped at 7.8e-06 s" in log.lower()
-    assert "ron_max =" not in log
-
-
-def test_switch_bench_fails_on_a_reversed_drop(tmp_path):
-    def reverse(text):
-        assert "Itest out 0 " in text
-        return text.replace("Itest out 0 ", "Itest 0 out ")
-    with pytest.raises(ModelError, match="ngspice failed"):
-        switch_bench(tmp_path, edit=reverse)
-    assert "ron_max =" not in (tmp_path / "bsw_ron.log").read_text()
