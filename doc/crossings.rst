@@ -15,6 +15,188 @@ configuration in ``make check``, and ``make crossings`` runs it alone.
 
 .. crossings:start
 
+Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of 2026-12-25 22:23 UTC on the tree of commit 2daf9e3, verdict PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - amplifier phase margin in the hold loop with its real load
+     - at least 60
+     - 73.111
+     - deg
+     - ff_hot_low
+     - 73.111
+     - 88.819
+     - met on the schematic
+   * - amplifier phase margin in the unity-gain track loop with its real load
+     - at least 60
+     - 65.186
+     - deg
+     - ff_hot_low
+     - 65.186
+     - 86.31
+     - met on the schematic
+   * - bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in
+     - at most 1000
+     - 603.96
+     - Ohm
+     - ff_hot_low
+     - 316.98
+     - 603.96
+     - met on the schematic
+   * - gate drive 20 ns after enable against its final value, worst of seven input levels
+     - at most 5
+     - 1.2833
+     - %
+     - ss_cold_rc_low
+     - 0.32357
+     - 1.2833
+     - met on the schematic
+   * - largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels
+     - at most 0.3
+     - 0.2793
+     - V
+     - ss_cold_rc_low
+     - 0.2249
+     - 0.2793
+     - met on the schematic
+   * - autozero switch on-resistance, worst from 0.5 to 1.3 V
+     - at most 1000
+     - 209.02
+     - Ohm
+     - ss_cold_rc_low
+     - 105.03
+     - 209.02
+     - met on the schematic
+   * - longest time two enables are high together
+     - at most 0
+     - 0
+     - ns
+     - ss_cold_high
+     - 0
+     - 0
+     - met on the schematic
+   * - p1e falls before p1
+     - at least 1
+     - 3.19
+     - ns
+     - ff_hot_rc_high
+     - 3.19
+     - 7.358
+     - met on the schematic
+   * - p2 rises after p1 falls
+     - at least 2
+     - 5.177
+     - ns
+     - ff_hot_rc_high
+     - 5.177
+     - 7.483
+     - met on the schematic
+   * - p2 falls before p1 rises
+     - at least 2
+     - 5.812
+     - ns
+     - ff_hot_rc_high
+     - 5.812
+     - 9.0151
+     - met on the schematic
+   * - vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising
+     - at least 1
+     - 3.5939
+     - ns
+     - ff_hot_rc_high
+     - 3.5939
+     - 7.917
+     - met on the schematic
+   * - largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm
+     - at most 0.3
+     - 0.268
+     - V
+     - ss_cold_rc_low
+     - 0.2251
+     - 0.268
+     - met
+   * - largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row
+     - at most 1.98
+     - 1.98
+     - V
+     - ss_cold_high
+     - 1.7334
+     - 1.98
+     - met
+   * - largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row
+     - at most 5.5
+     - 5.2951
+     - V
+     - ss_cold_high
+     - 4.8928
+     - 5.2951
+     - met
+   * - largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input
+     - at most 5.5
+     - 5.2094
+     - V
+     - ss_cold_rc_low vdd=1.98 vin_max=3.47
+     - 5.1628
+     - 5.2094
+     - met
+   * - largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input
+     - at most 1.98
+     - 1.98
+     - V
+     - ss_cold_rc_low vdd=1.98 vin_max=3.47
+     - 1.98
+     - 1.98
+     - met
+   * - largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input
+     - at most 0.3
+     - 0.2645
+     - V
+     - ff_hot_rc_high vdd=1.98 vin_max=3.47
+     - 0.2578
+     - 0.2645
+     - met
+   * - clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (whole circuit)
+     - at most 3
+     - 2
+     - cycles
+     - ss_cold_high
+     - 2
+     - 2
+     - met on the schematic
+   * - rising clk edges of the start-up run at which valid is high; no test sequence is started there
+     - at most 0
+     - 0
+     - 
+     - ss_cold_high
+     - 0
+     - 0
+     - met on the schematic
+   * - largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run
+     - at most 0.01
+     - -0.0068
+     - V
+     - ss_cold_rc_low vdd=1.98 vin_max=3.47
+     - -0.0156
+     - -0.0068
+     - met
+   * - largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply
+     - at most 50
+     - 4.27
+     - mV
+     - ff_hot_rc_high
+     - 2.88
+     - 4.27
+     - met
+
 .. crossings:end
 
 The switch's turn-on and junction rows once missed at ss_cold_rc_low (285 % and 0.305 V on the tree of
@@ -113,7 +295,7 @@ Power-up
 
 ``make powerup`` runs the power-up case of the stress command with a 20 us supply ramp, and with a 200 ns
 ramp and the clock starting 5 us late, both at tt with 3.3 V already at the input and judged over the whole
-run. The run was made on the tree of commit 9e2a22a.
+run. The run was made on the tree of commit 8667af8, whose circuit is that of the CI run of 2daf9e3.
 
 .. list-table::
    :header-rows: 1
@@ -128,40 +310,40 @@ run. The run was made on the tree of commit 9e2a22a.
      - Status
    * - largest forward bias of any junction over a 20 us supply ramp with 3.3 V at the input
      - at most 0.3
-     - 0.6277
+     - 0.6337
      - V
      - tt
-     - 0.6277
-     - 0.6277
+     - 0.6337
+     - 0.6337
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns over a 20 us supply ramp
      - at most 1.98
-     - 1.9737
+     - 1.9458
      - V
      - tt
-     - 1.9737
-     - 1.9737
+     - 1.9458
+     - 1.9458
      - met
    * - largest forward bias of any junction with the clock starting 5 us after a 200 ns supply ramp
      - at most 0.3
-     - 0.7695
+     - 0.7801
      - V
      - tt
-     - 0.7695
-     - 0.7695
+     - 0.7801
+     - 0.7801
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns with the clock starting 5 us late
      - at most 1.98
-     - 1.9737
+     - 1.946
      - V
      - tt
-     - 1.9737
-     - 1.9737
+     - 1.946
+     - 1.946
      - met
 
-Both miss the junction limit at the reference switch's level shifter (its pg above the boost node) while the
-supply ramps and before any precharge device conducts, as the powerup row of CI does with its 200 ns ramp.
-The attempts are in the design failures, and the rows stand in the pending list.
+Both miss the junction limit at the reference switch's level shifter (its pg above the boost node, at the
+drain of the long PMOS XMLS) while the supply ramps, as the powerup row of CI does with its 200 ns ramp. The
+attempts are in the design failures, and the rows stand in the pending list.
 
 Absolute maximum input
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -171,7 +353,8 @@ tt, ss_cold and ff_hot. Each run is judged from the end of its second period by 
 rows (junctions within 0.3 V of forward bias, 5 V device pairs within 5.5 V, 1.8 V device pairs within
 1.98 V for 1 ns or longer) and by the held output against the ideal line (within 25 mV). The rated levels,
 -0.05 and 3.7 V, are binding rows of absmax/absmax.toml, and the levels past them are printed rows that
-gate nothing. The run was made on the tree of commit a898048, and its verdict was SIGNOFF PASS.
+gate nothing. The run was made on the tree of commit 8667af8, whose circuit is that of the CI run of
+2daf9e3, and its verdict was SIGNOFF PASS.
 tools/absmax_table.py wrote the table below from its logs. The devices are named as in the extracted
 switch core: x0 is the pg pull-down on the bottom plate (XNPB) and x36 the gate pull-down (XNG).
 
@@ -191,130 +374,131 @@ switch core: x0 is the pg pull-down on the bottom plate (XNPB) and x36 the gate 
      - 
      - 
      - 
-     - stops at 12.071 ns, timestep too small at vclk#branch
+     - stops at 32.117 ns, timestep too small at xa.xth.xrin.rb
    * - -0.3
      - ss_cold
      - 
      - 
      - 
      - 
-     - stops at 1507.04 ns, timestep too small at xa.xth.xrin.rb
+     - stops at 14.384 ns, timestep too small at xa.xth.xrin.rb
    * - -0.3
      - ff_hot
-     - 0.4824
-     - 3.4567
+     - 0.4835
+     - 3.7968
      - 1.98
-     - 1.3115
+     - 2.0194
      - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
    * - -0.2
      - tt
-     - 0.383
-     - 3.5273
+     - 0.3878
+     - 3.8349
      - 1.98
-     - 2.0549
+     - 2.0558
      - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
    * - -0.2
      - ss_cold
-     - 0.3535
-     - 3.5987
+     - 0.358
+     - 3.8842
      - 1.98
-     - 1.6622
+     - 1.6633
      - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
    * - -0.2
      - ff_hot
-     - 0.4086
-     - 3.4564
+     - 
+     - 
+     - 
+     - 
+     - stops at 8.618 ns, timestep too small at xa.xth.xin.kick_b
+   * - -0.1
+     - tt
+     - 0.2995
+     - 3.8347
      - 1.98
-     - 2.8506
+     - 2.0671
+     - within every rule
+   * - -0.1
+     - ss_cold
+     - 0.268
+     - 3.8843
+     - 1.98
+     - 1.655
+     - within every rule
+   * - -0.1
+     - ff_hot
+     - 0.33
+     - 3.7966
+     - 1.98
+     - 3.3247
      - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
-   * - -0.1
-     - tt
-     - 0.293
-     - 3.5269
-     - 1.98
-     - 2.0676
-     - within every rule
-   * - -0.1
-     - ss_cold
-     - 0.2834
-     - 3.5988
-     - 1.98
-     - 1.6542
-     - within every rule
-   * - -0.1
-     - ff_hot
-     - 0.3247
-     - 3.456
-     - 1.98
-     - 3.3302
-     - junction over 0.3 (xa.xth.xin.xcore.x0 sb)
    * - -0.05
      - tt
-     - 0.2645
-     - 3.5269
+     - 0.2656
+     - 3.835
      - 1.98
-     - 2.0696
+     - 2.0689
      - within every rule
    * - -0.05
      - ss_cold
-     - 0.2836
-     - 3.5987
+     - 0.2555
+     - 3.8842
      - 1.98
-     - 1.6532
+     - 1.6504
      - within every rule
    * - -0.05
      - ff_hot
-     - 0.2825
-     - 3.4557
+     - 0.2888
+     - 3.7964
      - 1.98
-     - 3.3932
+     - 3.3909
      - within every rule
    * - 3.7
      - tt
-     - 0.2635
-     - 5.3651
+     - 0.2656
+     - 5.3954
      - 1.98
-     - 2.4069
+     - 2.405
      - within every rule
    * - 3.7
      - ss_cold
-     - 0.2829
-     - 5.4413
+     - 0.2562
+     - 5.4671
      - 1.98
-     - 1.3566
+     - 1.3605
      - within every rule
    * - 3.7
      - ff_hot
-     - 0.2609
-     - 5.3068
+     - 0.2613
+     - 5.3374
      - 1.98
-     - 5.757
+     - 5.7566
      - within every rule
    * - 3.8
      - tt
-     - 0.2643
-     - 5.4599
+     - 0.2651
+     - 5.4912
      - 1.98
-     - 2.4251
+     - 2.4227
      - within every rule
    * - 3.8
      - ss_cold
-     - 0.2836
-     - 5.5369
+     - 0.2558
+     - 5.5621
      - 1.98
-     - 1.3468
+     - 1.345
      - 5 V pair over 5.5 (xa.xth.xin.xcore.x36 dg)
    * - 3.8
      - ff_hot
-     - 0.261
-     - 5.3935
+     - 0.2613
+     - 5.433
      - 1.98
-     - 6.5191
+     - 6.5163
      - within every rule
 
 The rated range is therefore -0.05 to 3.7 V. Above it the gate pull-down of the input switch holds the
-boosted gate and reaches 5.54 V at 3.8 V at ss_cold. Below it the bottom plate, which follows the input in
-track, dips about 0.22 V further at each hold entry, so -0.1 V forward-biases the pg pull-down's source by
-0.32 V at ff_hot. At -0.3 V the runs at tt and ss_cold stop with a time step too small, with the deep
-n-well to substrate junction of the input switch at 0.31 and 0.32 V, at the sidewall knee of the kit's
-well diodes. The held output stays on the ideal line at every level that runs to the end.
+boosted gate and reaches 5.56 V at 3.8 V at ss_cold. Below it the bottom plate, which follows the input in
+track, dips further at each hold entry, so -0.1 V forward-biases the pg pull-down's source by 0.33 V at
+ff_hot. At -0.3 V the runs at tt and ss_cold, and at -0.2 V the run at ff_hot, stop with a time step too
+small within the first 35 ns. The held output stays on the ideal line at every level that runs to the end.
+The run before the switch changes of this round (commit a898048) gave the same ratings; there -0.2 V at ff_hot
+ran to the end with 0.41 V on the pg pull-down.

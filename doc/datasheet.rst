@@ -144,7 +144,7 @@ Electrical characteristics
 
 .. characteristics:start
 
-Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 4b37f85.
+Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 2daf9e3.
 
 .. list-table::
    :header-rows: 1
@@ -158,23 +158,23 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - From
    * - Settling error at the end of hold
      - full-scale step, 1 MS/s
-     - 0.0324
-     - 0.0324
-     - 0.1077
+     - 0.0366
+     - 0.0366
+     - 0.1132
      - mV
      - transistors, extracted switch core
    * - Settling error, ADC array switched
      - 0 V then 3.47 V
-     - 0.0375
-     - 0.0375
-     - 0.2359
+     - 0.039
+     - 0.039
+     - 0.2205
      - mV
      - transistors, extracted switch core
    * - INL, input-referred
      - 33 levels, 0 to 3.3 V
-     - 0.0393
-     - 0.0393
-     - 0.2053
+     - 0.0392
+     - 0.0392
+     - 0.2073
      - mV
      - transistors, extracted switch core
    * - Noise, input-referred rms
@@ -187,64 +187,64 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
    * - SNDR
      - 3.0 Vpp, 244.87 kHz, 1 MS/s
      - 69.73
-     - 72.18
-     - 73.46
+     - 72.21
+     - 73.68
      - dB
      - model, parameters from block runs
    * - Model against transistors
      - settled output, five levels
-     - 0.125
-     - 0.1878
-     - 0.4035
+     - 0.1142
+     - 0.1876
+     - 0.4042
      - mV
      - model and transistors
    * - Offset, output-referred
      - 
-     - -12.87
-     - -3.411
-     - 9.111
+     - -12.86
+     - -3.408
+     - 9.1
      - mV
      - transistors, extracted switch core
    * - Gain error
      - 
-     - -0.1487
-     - -0.02708
-     - -0.02708
+     - -0.1485
+     - -0.0273
+     - -0.02618
      - %
      - transistors, extracted switch core
    * - Offset over mismatch
      - 30 samples at tt
-     - -8.594
+     - -13.8
      - 
-     - 3.015
+     - 3.809
      - mV
      - transistors, extracted switch core
    * - Gain error over mismatch
      - 30 samples at tt
-     - -0.08184
+     - -0.07788
      - 
-     - 0.04722
+     - 0.00554
      - %
      - transistors, extracted switch core
    * - Held output against the ideal line
      - five levels and the test samples
-     - 0.4611
-     - 1.292
-     - 5.064
+     - 0.4603
+     - 1.286
+     - 5.06
      - mV
      - transistors, extracted switch core
    * - Supply power
      - 1 MS/s
-     - 0.3546
-     - 0.3546
-     - 0.3546
+     - 0.3539
+     - 0.3539
+     - 0.3539
      - mW
      - transistors, extracted switch core
    * - Start-up
      - supply ramp, 3.3 V at the input
      - 2
      - 2
-     - 3
+     - 2
      - cycles
      - transistors, extracted switch core
    * - vout held after the sampling clk edge
@@ -256,16 +256,16 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - transistors, clock generator
    * - Input switch on-resistance
      - 0 to 3.47 V
-     - 424.7
-     - 452.9
-     - 782.9
+     - 415.7
+     - 439.6
+     - 754.7
      - Ohm
      - transistors, extracted switch core
    * - Phase margin in hold
      - 
-     - 72.86
+     - 72.85
      - 79.46
-     - 88.78
+     - 88.76
      - deg
      - transistors, amplifier and attenuator
    * - Phase margin in track
@@ -277,9 +277,9 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - transistors, amplifier and attenuator
    * - Largest 5 V device pair voltage
      - 1.98 V supply, 3.47 V in
-     - 5.089
-     - 5.152
-     - 5.226
+     - 5.126
+     - 5.186
+     - 5.252
      - V
      - transistors, extracted switch core
    * - Largest 1.8 V device pair voltage, held 1 ns
@@ -288,6 +288,20 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - 1.98
      - 1.98
      - V
+     - transistors, extracted switch core
+   * - Input current, average
+     - largest of 0 to 3.47 V
+     - 6.4
+     - 7.114
+     - 8
+     - uA
+     - transistors, extracted switch core
+   * - Input current in hold
+     - largest of 0 to 3.47 V
+     - 0.012
+     - 0.0469
+     - 4.304
+     - nA
      - transistors, extracted switch core
 
 .. characteristics:end
@@ -310,7 +324,7 @@ the own rows input_current_average and input_current_hold at every corner.
 
 .. input-current:start
 
-From `signoff sim signoff/sampler.toml input_current --corner tt,ss_cold,ss_hot,ff_hot` on the tree of commit a898048. `make datasheet` writes this part again from the input_current bench of a sign-off run.
+Written by tools/datasheet_table.py from the input_current bench of `signoff run signoff/sampler.toml` on the tree of commit 2daf9e3.
 
 .. list-table:: Average over a period (uA)
    :header-rows: 1
@@ -321,25 +335,25 @@ From `signoff sim signoff/sampler.toml input_current --corner tt,ss_cold,ss_hot,
      - ss_hot
      - ff_hot
    * - 0
-     - -1.358
-     - -1.625
-     - -1.534
-     - -1.136
+     - -1.355
+     - -1.612
+     - -1.524
+     - -1.135
    * - 1.65
-     - 2.684
-     - 2.811
-     - 3.013
-     - 2.482
+     - 2.705
+     - 2.867
+     - 3.061
+     - 2.485
    * - 3.3
-     - 6.679
-     - 7.246
-     - 7.471
-     - 6.049
+     - 6.703
+     - 7.329
+     - 7.541
+     - 6.034
    * - 3.47
-     - 7.091
-     - 7.726
-     - 7.93
-     - 6.416
+     - 7.114
+     - 7.786
+     - 8
+     - 6.4
 
 .. list-table:: Last 200 ns of hold (nA)
    :header-rows: 1
@@ -350,25 +364,25 @@ From `signoff sim signoff/sampler.toml input_current --corner tt,ss_cold,ss_hot,
      - ss_hot
      - ff_hot
    * - 0
-     - -0.0505
-     - -0.2572
-     - -0.4166
-     - -1.249
+     - -0.005
+     - -0.0076
+     - -0.2642
+     - -1.396
    * - 1.65
-     - -0.022
-     - -0.0887
-     - 1.299
-     - 2.621
+     - 0.0229
+     - 0.0034
+     - 1.788
+     - 2.945
    * - 3.3
-     - 0.0054
-     - 0.0443
-     - 1.695
-     - 3.834
+     - 0.0444
+     - 0.0115
+     - 2.035
+     - 4.167
    * - 3.47
-     - 0.0104
-     - 0.0542
-     - 1.782
-     - 3.97
+     - 0.0469
+     - 0.012
+     - 2.063
+     - 4.304
 
 .. input-current:end
 
@@ -463,17 +477,15 @@ the second period on, and holds the output within 25 mV of the ideal line. These
 rows. The supply is rated at the 1.98 V that the 1.8 V devices allow, and no run went beyond it.
 
 Above the range the boosted gate of the input switch sits about one supply above the input. At 3.8 V it
-puts 5.54 V across the drain and gate of the gate pull-down at ss_cold, while tt and ff_hot stay below 5.5 V.
+puts 5.56 V across the drain and gate of the gate pull-down at ss_cold, while tt and ff_hot stay below 5.5 V.
 
 Below the range the deep n-well and the boost bottom plate of the input switch follow the input below
-ground, and at each hold entry the bottom plate dips about 0.22 V further for a few ns. At -0.1 V that
-forward-biases the source junction of the pg pull-down on the bottom plate by 0.32 V at ff_hot, and at
--0.2 V by 0.35 to 0.41 V at every corner. At -0.3 V ngspice stops with a time step too small at tt (12 ns
-into the run, at the first turn-on) and at ss_cold (1.507 us, at the hold entry of the second period). The
-deep n-well to substrate junction of the input switch is then forward-biased by 0.31 and 0.32 V, at the
-sidewall knee of the kit's well diodes (about 0.27 V at 27 C and 0.33 V at -40 C), where ngspice 45
-computes the sidewall charge wrongly. What the macro does there is therefore not known from simulation. At
-ff_hot the same level runs to the end with 0.48 V of forward bias on the pg pull-down.
+ground, and at each hold entry the bottom plate dips further for a few ns. At -0.1 V that forward-biases the
+source junction of the pg pull-down on the bottom plate by 0.33 V at ff_hot, and at -0.2 V by 0.36 and
+0.39 V at ss_cold and tt. At -0.2 V at ff_hot and at -0.3 V at tt and ss_cold ngspice stops with a time step
+too small within the first 35 ns, at the junction knees of the kit's diodes where ngspice 45 computes the
+sidewall charge wrongly, so what the macro does there is not known from simulation. At ff_hot -0.3 V runs to
+the end with 0.48 V of forward bias on the pg pull-down.
 
 The held output stays within 6.6 mV of the ideal line at every level that runs to the end, -0.3 V and
 3.8 V included, so the ratings are set by the devices and junctions, not by clipping. The ratings are for a

@@ -281,11 +281,13 @@ results of the README.
      - serious
      - pg is what lagged: its follower XNPG, 2 um wide, could not move the kick capacitor at the filter's
        fastest edge, and every boost-well device that pg gates (XTP for gtie, XMP for the gate) then lost its
-       drive. XNPG is 6 um wide, so pg keeps up and gtie and g follow the boost node by the devices they had.
+       drive. XNPG is twice as wide (4/0.5 um), so pg keeps up and gtie and g follow the boost node by the
+       devices they had. At 6 um it also cut short the turn-on kick (5.5 % of drive missing 20 ns after
+       enable at ss_cold).
        A second way down for gtie alone, a PMOS from gtie to the gate gated by the bottom plate, read
        0.37 V, because the gate lagged as well, and was not kept.
      - The crossings run in CI (signoff/crossings.toml) with junction_forward and the other junction and
-       stress rows at all four crossings: 0.277 V at ss_cold_rc_low with the edges case.
+       stress rows at all four crossings: junction_forward 0.268 V at ss_cold_rc_low in the CI run of 2daf9e3.
    * - RV-16
      - In steady track at ss_cold the tie-gate lifts sit under the ties' threshold, so once in and out agreed
        the p-well floated on its well capacitance, 0.12 to 0.22 V below the lower terminal.
@@ -296,8 +298,8 @@ results of the README.
        out lags an edge the p-well stays with the lower terminal rather than in the middle (RV-10), and tin
        and tout no longer float when the tie gate falls at hold entry.
      - Own row ``pw_follow`` (largest deviation over the last 100 ns of each on-phase at 0, 1.65 and 3.47 V,
-       at most 50 mV) at every corner and crossing: 2.6 mV at ss_cold against 216 mV before (junction bench,
-       ``signoff sim`` at ss_cold), and the junction rows under the input edges.
+       at most 50 mV) at every corner and crossing: 2.6 to 4.7 mV in the CI run of 2daf9e3, against 216 mV at
+       ss_cold before, and the junction rows under the input edges.
    * - RV-17
      - bsw_ron and model_ron forced the boost, pg and doubler nodes with .ic and took one turn-on, so the
        precharge path was never exercised, and the model's table inherited the ideal start.
@@ -307,8 +309,9 @@ results of the README.
        level in the eighth hold, and the drop with 20 uA in that track is taken against an identical switch
        without it at the same instant, which is the least drive a sample sees. The model bench takes its table
        from this deck, and model_ron is gone.
-     - Own row ``bsw_ron`` at every corner and crossing, ``sndr`` and ``model_agreement``.
-       tests/test_model.py runs the deck on a switch of known on-resistance and on broken copies.
+     - Own row ``bsw_ron`` at every corner and crossing (754.7 Ohm at worst, ss_hot, in the CI run of
+       2daf9e3), ``sndr`` and ``model_agreement``. tests/test_model.py runs the deck on a switch of known
+       on-resistance and on broken copies.
    * - RV-18
      - The drawn core is loose: 84 fF on the boost node besides the boost capacitor, and every net on a
        metal3 track the length of the device row.
@@ -326,7 +329,8 @@ results of the README.
        thick gates.
      - Own row ``stress_1v8_peak``: the raw 1.8 V peak of the stress run no more than 10 mV above that of four
        kit inverters (sky130_fd_sc_hd__inv_1) on the bench's clock edge in the same run, at every corner and
-       crossing. tests/test_stress.py holds the chain's figure apart from the macro's.
+       crossing: -0.045 to -0.006 V in the CI run of 2daf9e3. tests/test_stress.py holds the chain's figure
+       apart from the macro's.
    * - RV-20
      - The power-up junction figure (0.92 V at ss_cold) comes from the kick node rising with the supply and
        lifting pg above a boost node that no precharge can charge yet.

@@ -457,7 +457,10 @@ input by 0.6 V. Two changes were run on the extracted core with the edges case o
 
 1. A PMOS from gtie to the gate, gated by the bottom plate, so that gtie follows the gate without pg: 0.37 V.
    The gate itself still lagged the boost node by 0.36 V. Not kept.
-2. XNPG three times wider (6/0.5 um): 0.278 V, with the worst junction back in the switch logic. Kept.
+2. XNPG three times wider (6/0.5 um): 0.278 V, with the worst junction back in the switch logic. In CI the
+   switch-step bench then read 5.5 % of drive missing 20 ns after enable at ss_cold: at turn-on XNPG lifts
+   pg from the kick to the input, which ends the strong drive of the top-plate PMOS, and the stronger device
+   ended it sooner. At 4/0.5 um the step bench reads 1.4 % there and the crossing 0.268 V. Kept at 4 um.
 
 P-well left floating in steady track
 ------------------------------------
@@ -564,3 +567,11 @@ the absolute maximum input is set at -0.05 V, where every junction stays within 
 absolute-maximum configuration a single stopped run left every row it belonged to without a value, so the
 rated levels and the levels past them are rows of their own, and a table of every run is written from the
 logs.
+
+The kick NOR's en inverter once more
+------------------------------------
+With the wider pg follower the CI stress run read 1.9801 V at ss_hot, at the thin en inverter of the reference
+switch's kick NOR. After turn-on pg and the bottom plate follow the input up, their gate capacitance to
+kick_b lifts it 0.1 V past the rail, and the NOR's gates, whose drains sit on kick_b, held the inverter's
+output 0.06 mV below ground for a little over 1 ns. The narrower follower alone still read 1.9801 V. The
+inverter's NMOS went from 3 to 5 um, and the stress run reads 1.9800 V at ss_hot and tt.

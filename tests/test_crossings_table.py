@@ -19,6 +19,11 @@ def test_list_table_has_one_item_a_cell():
     assert text.count("   * - ") == 3
 
 
+def test_an_escaped_pipe_stays_in_its_cell():
+    rows = markdown_rows("| Row | Limit |\n|---|---|\n| largest \\|pw\\| | at most 50 |\n")
+    assert rows[1] == ["largest \\|pw\\|", "at most 50"]
+
+
 @pytest.mark.parametrize("text", ["", "| Row |\n|---|\n", "| a | b |\n| c |\n", "Row | Limit\n"])
 def test_garbled_tables_fail(text):
     with pytest.raises(ValueError):

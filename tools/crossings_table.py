@@ -7,6 +7,7 @@ make check).
 import datetime
 import json
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -23,7 +24,8 @@ def markdown_rows(text):
     for line in text.strip().splitlines():
         if not line.startswith("|") or not line.endswith("|"):
             raise ValueError(f"not a table line: {line}")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        # a cell may hold an escaped pipe, which RST reads alike
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line[1:-1])]
         if all(set(cell) <= set("-: ") for cell in cells):
             continue
         rows.append(cells)
