@@ -1,15 +1,12 @@
 import os
-import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import numpy as np
 import pytest
 
-import absmax_table
 from measure import absmax
 from measure.held import MeasureError, Sample
 from tests.waves import write_raw
+from tools import absmax_table
 
 
 def held_sample(t_hold, vin, error_mv, source="in"):
