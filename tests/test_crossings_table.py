@@ -1,6 +1,7 @@
 import pytest
 
-from tools.crossings_table import list_table, markdown_rows
+from tools.crossings_table import markdown_rows
+from tools.markers import list_table
 
 TABLE = """| Row | Limit | Worst |
 |---|---|---|

@@ -9,6 +9,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from markers import list_table  # noqa: E402
+
 FIGURES = ["junction_fwd_v", "v5_max_v", "v18_max_v", "err_mv"]
 NAMES = {"junction_fwd_v": "junction", "v5_max_v": "5 V pair", "v18_max_v": "1.8 V pair", "err_mv": "held error"}
 
@@ -66,15 +69,12 @@ def verdict(run, bounds):
 
 
 def table(runs, bounds):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Input (V)", "     - Corner", "     - Junction forward (V)", "     - 5 V pair (V)",
-             "     - 1.8 V pair, 1 ns (V)", "     - Held error (mV)", "     - Result"]
+    rows = [["Input (V)", "Corner", "Junction forward (V)", "5 V pair (V)", "1.8 V pair, 1 ns (V)",
+             "Held error (mV)", "Result"]]
     for run in runs:
         values = [f"{run['figures'][figure]:g}" if figure in run["figures"] else "" for figure in FIGURES]
-        cells = [f"{run['level']:g}", run["corner"]] + values + [verdict(run, bounds)]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines)
+        rows.append([f"{run['level']:g}", run["corner"]] + values + [verdict(run, bounds)])
+    return list_table(rows)
 
 
 def collect(root):

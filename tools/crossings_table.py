@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from markers import replace_between  # noqa: E402
+from markers import list_table, replace_between  # noqa: E402
 
 START = ".. crossings:start"
 END = ".. crossings:end"
@@ -32,14 +32,6 @@ def markdown_rows(text):
     if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
         raise ValueError("a table needs a header and rows of equal length")
     return rows
-
-
-def list_table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-"""Replace the generated part of a document, between its start and end markers."""
+"""Generated parts of the documents: the part between two markers, and reStructuredText tables."""
 
 import sys
 
@@ -13,3 +13,12 @@ def replace_between(path, start, end, block):
     _, tail = rest.split(end, 1)
     path.write_text(head + block + tail)
     return True
+
+
+def list_table(rows):
+    """A reStructuredText list-table of rows of cells, the first row its header."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
