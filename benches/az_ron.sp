@@ -1,8 +1,9 @@
 Autozero switch on-resistance from 0.5 to 1.3 V
 .option num_threads=1
-Xatten top vx vout p1e p1e_b 0 pw_az vdd 0 atten
+Xatten top vx vout vcm p1e p1e_b p1e 0 pw_az vdd 0 atten
 Xatten_well pw_az vdd atten_well
 Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
 Vp1e p1e 0 {vdd}
 Vp1e_b p1e_b 0 0
 Vtop top 0 0

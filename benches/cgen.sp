@@ -20,8 +20,9 @@ Rsel_in sel_in_source sel_in 1k
 Rsel_gnd sel_gnd_source sel_gnd 1k
 Rsel_ref sel_ref_source sel_ref 1k
 
-* loads, switch input inverter and wire on each enable, S_az gates with wiring, precharge gates on p1 and p2
-Cp1_out p1_out 0 25f
+* loads, switch input inverter and wire on each enable, S_az gates with wiring, precharge gates on p1 and p2,
+* and on p1 also the p1_b inverter of atten
+Cp1_out p1_out 0 50f
 Cp2_out p2_out 0 25f
 Cen_in en_in 0 40f
 Cen_gnd en_gnd 0 40f

@@ -23,7 +23,7 @@ Vtopt srct 0 {vin}
 XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
 XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Rtopt filtt topt {1k+ron}
-Xattt topt vxt voutt vdd 0 0 pwt vdd 0 atten
+Xattt topt vxt voutt vcmt vdd 0 vdd 0 pwt vdd 0 atten
 Xattt_well pwt vdd atten_well
 Xampt vcmt vxt aot vbnt vdd 0 amp
 Vit voutt aot dc 0 ac 1
@@ -31,18 +31,19 @@ Iit 0 voutt dc 0 ac 0
 CLt voutt 0 2p
 
 * hold, S_az off
-* The 1 TOhm resistor only gives vx its DC level. It is far above the impedance of Cf at 1 Hz.
+* The 1 GOhm resistor only gives vx its DC level, far below the crossing. With 1 TOhm the leakage of the well
+* ties into vx, which no longer reaches vout through S_az, railed vout at ff_hot.
 Vcmh cmh 0 {vdd/2}
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
 Rtoph srch toph {100+ron}
-Xatth toph vxh vouth 0 vdd 0 pwh vdd 0 atten
+Xatth toph vxh vouth vcmh 0 vdd 0 0 pwh vdd 0 atten
 Xatth_well pwh vdd atten_well
 Xamph vcmh vxh aoh vbnh vdd 0 amp
 Vih vouth aoh dc 0 ac 1
 Iih 0 vouth dc 0 ac 0
 CLh vouth 0 2p
-Rdch vxh vouth 1e12
+Rdch vxh vouth 1e9
 
 * input switch at 1.65 V behind the input filter, clocked as in the macro, 20 uA drawn from out late in
 * the sixth track

@@ -27,7 +27,7 @@ Vcmh cmh 0 {vdd/2}
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
 Rtoph srch toph {100+ron}
-Xatth toph vxh vouth 0 vdd 0 pwh vdd 0 atten
+Xatth toph vxh vouth vcmh 0 vdd 0 0 pwh vdd 0 atten
 Xatth_well pwh vdd atten_well
 Xamph vcmh vxh aoh vbnh vdd 0 amp
 Cwth toph 0 20f

@@ -20,7 +20,7 @@ XCin vin_filt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Rsw vin_filt top {ron}
 
 Xcgen clk sel_in 0 0 en_in en_gnd en_ref p1e p1e_b p1 p2 vdd 0 cgen
-Xatten top vx vout p1e p1e_b en_gnd pw_az vdd 0 atten
+Xatten top vx vout vcm p1e p1e_b p1 en_gnd pw_az vdd 0 atten
 Xatten_well pw_az vdd atten_well
 Xamp vcm vx vout vbn vdd 0 amp
 Xbias ibias vbn vdd 0 bias

@@ -17,10 +17,9 @@ Input-referred noise at 105 C, estimated from .noise
 * conservative. The own row noise_charge checks the combination on a passive network.
 *
 * Hold term. The hold output noise counts 3 times at the input. vx is held at DC only by
-* the noiseless 1 TOhm of Gdch, so the off PMOS of S_az drives it freely below about 1 kHz.
-* We leave that band in although a hold lasts 500 ns, and print it apart. The leakage of vx
-* into 1 TOhm also puts vout about 0.5 V above vx in the operating point at ff_hot. With
-* 1 GOhm instead, the amplifier terms moved by less than 4 %.
+* the noiseless 1 GOhm of Gdch, which Cf bypasses from about 50 Hz up. We leave the band
+* below 1 kHz in although a hold lasts 500 ns, and print it apart. With 1 TOhm the leakage
+* of the well ties into vx railed vout in the operating point at ff_hot.
 
 .param vin=1.65 vref=1.65
 
@@ -42,7 +41,7 @@ Vtopt srct 0 {vin}
 XRft srct filtt 0 sky130_fd_pr__res_high_po w=1 l=6
 XCft filtt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Rtopt filtt topt {1k+ron}
-Xattt topt vxt voutt vdd 0 0 pwt vdd 0 atten
+Xattt topt vxt voutt vcmt vdd 0 vdd 0 pwt vdd 0 atten
 Xattt_well pwt vdd atten_well
 Vsmt vxt vxmt 0
 Xampt vcmt vxmt voutt vbnt vdd 0 amp
@@ -63,20 +62,21 @@ Vcmh cmh 0 dc {vdd/2} ac 1
 Rcmh cmh vcmh 1k
 Vtoph srch 0 {vref}
 Rtoph srch toph {100+ron}
-Xatth toph vxh vouth 0 vdd 0 pwh vdd 0 atten
+Xatth toph vxh vouth vcmh 0 vdd 0 0 pwh vdd 0 atten
 Xatth_well pwh vdd atten_well
 Xamph vcmh vxh vouth vbnh vdd 0 amp
 Cwth toph 0 20f
 Cwxh vxh 0 20f
 Cwoh vouth 0 20f
 CLh vouth 0 2p
-Gdch vxh 0 vxh vouth 1e-12
+Gdch vxh 0 vxh vouth 1e-9
 
 * copy of atten in hold for the vx capacitances, each port driven in turn
 Vtc topc 0 dc {vref} ac 0
 Vxc vxc 0 dc {vdd/2} ac 0
 Voc voutc 0 dc {vdd/2} ac 0
-Xattc topc vxc voutc 0 vdd 0 pwc vdd 0 atten
+Vcmc cmc 0 {vdd/2}
+Xattc topc vxc voutc cmc 0 vdd 0 0 pwc vdd 0 atten
 Xattc_well pwc vdd atten_well
 
 * input switch at 1.65 V behind the input filter, clocked as in the macro, 20 uA drawn from out late in

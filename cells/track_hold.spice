@@ -10,7 +10,7 @@ XCin vin_filt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 Xin vin_filt top en_in p1 vdd vss bsw
 Xref vref top en_ref p2 vdd vss bsw
-Xatten top vx vout p1e p1e_b en_gnd pw_az vdd vss atten
+Xatten top vx vout vcm p1e p1e_b p1 en_gnd pw_az vdd vss atten
 Xatten_well pw_az vdd atten_well
 Xamp vcm vx vout vbn vdd vss amp
 Xbias ibias vbn vdd vss bias

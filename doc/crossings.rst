@@ -10,8 +10,10 @@ them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), an
 them high (ff_hot_rc_high). A fast input filter against slow transistors is where the junction row once
 failed, so besides each block's shortest bench (bsw_ron and bsw_step for the switch, az_ron for the
 attenuator, loop for the amplifier and its bias, cgen for the clock generator) the crossings run the
-junction, stress and start-up benches of the whole circuit with the rows that CI holds them to. CI runs the
-configuration in ``make check``, and ``make crossings`` runs it alone.
+junction, stress and start-up benches of the whole circuit with the rows that CI holds them to. At ff_hot_low,
+where the held output comes closest to the supply and the off switches on vx leak most, they also run the
+INL, settling and settling_sar benches against the specification's limits. CI runs the configuration in
+``make check``, and ``make crossings`` runs it alone.
 
 .. crossings:start
 

@@ -496,8 +496,7 @@ Caveats
 
 - Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
   the figure adds the frozen kT/C charge on the sampling node to .noise runs of the track and hold networks.
-  The hold term keeps the band below 1 kHz, where the off autozero PMOS holds vx through about 1 TOhm, which
-  makes the figure conservative.
+  The hold term is integrated from 1 Hz although a hold lasts 500 ns, which makes the figure conservative.
 - The power-up junction row of the project stands open in signoff/pending. With the supply off and the input
   present, the floating wells of the switches sit up to 0.45 V forward at -40 C (picoamperes). While the
   supply ramps, the turn-on kick of each switch lifts the gate of its top-plate PMOS above a boost node that

@@ -6,6 +6,7 @@ specification and the plan. Each finding below is a case they worked through by 
 plan added three cases (R-1 to R-3). The first whole circuit was then read as netlists and waveforms
 (RV-1 to RV-8), and the plan as changed by it went to a fresh reviewer (RV-9 to RV-14). The tree with the
 drawn core, the model and the sequencer was read again as netlists, extraction and waveforms (RV-15 to RV-25).
+Faults found later in whole-circuit runs are RV-26 onward.
 The last column says which test or run covers the finding now. Where a row is named, its figure at every corner is in the table of
 results of the README.
 
@@ -22,7 +23,8 @@ results of the README.
      - Plain 1.8 V transmission gates at VCM = 0.81 V (ss_cold, 1.62 V) barely conduct, so the track loop loses
        phase and the Cf reset is incomplete.
      - serious
-     - Cf stays across vx and vout and S_az is an lvt transmission gate (nfet 20/0.35, pfet 40/0.35).
+     - Cf stays across vx and vout and S_az is lvt: nfet 20/0.35 beside a T of pfets 40/0.35 and 120/0.35
+       (RV-26).
      - Own row ``az_ron`` (worst on-resistance from 0.5 to 1.3 V) at every corner, ``pm_track`` and
        ``settling`` at every corner. Covered now.
    * - DR-2
@@ -377,3 +379,8 @@ results of the README.
      - serious
      - Not built here: ready gets its reset with the power-down mode.
      - Open.
+   * - RV-26
+     - ff, 1.62 V, 105 C: the lvt PMOS of S_az leaks tens of nA from vout into vx (INL 3.77 mV).
+     - serious
+     - PMOS half as a T, middle on vcm in hold, vout half opened by p1.
+     - ``inl``, ``settling``, ``settling_sar`` at ff_hot_low.

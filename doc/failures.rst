@@ -575,3 +575,38 @@ switch's kick NOR. After turn-on pg and the bottom plate follow the input up, th
 kick_b lifts it 0.1 V past the rail, and the NOR's gates, whose drains sit on kick_b, held the inverter's
 output 0.06 mV below ground for a little over 1 ns. The narrower follower alone still read 1.9801 V. The
 inverter's NMOS went from 3 to 5 um, and the stress run reads 1.9800 V at ss_hot and tt.
+
+Autozero PMOS leaking into vx at the fast, hot, low-supply crossing
+-------------------------------------------------------------------
+At ff, 1.62 V, 105 C with resistors and capacitors low (ff_hot_low), the held output at the top of the range
+sits only 0.2 to 0.26 V below the 1.62 V gate of S_az's PMOS, and the lvt device did not turn off. With
+signoff sim on the tree of commit 1fddb9e, INL read 3.77 mV, settling 5.38 mV and settling_sar 18.9 mV at
+that crossing, each against the stretched sample, which holds for 2 us. The attenuator alone at its hold
+operating point passed 11.7 nA into vx with vout at 1.36 V and 57 nA at 1.417 V, against a flat 65 pA with
+vout below 1.1 V. No CI corner had fast transistors at 1.62 V, so the crossings now run the inl, settle and
+settle_sar benches at ff_hot_low.
+
+No single device meets both ends. A standard-threshold PMOS stops the leak but gave az_ron 2789 Ohm at
+ss_cold (40/0.35) and 1154 Ohm (120/0.35). A longer lvt device (120/1.0) kept az_ron at 222 Ohm but still
+leaked 0.85 nA at 1.417 V, 0.57 mV on Cf over the 2 us of the stretched hold.
+
+The PMOS half is now a T whose middle a thick NMOS ties to vcm in hold, so the outer half leaks into vcm and
+the inner one sees only the amplifier's offset. Three attempts led there, each read at ff_hot_low on the
+settle deck's first periods:
+
+- Both halves 80/0.35 on p1e_b, thin lvt tie: the leak was gone (settling 0.24 mV) but the held output sat
+  40 mV low. Both halves open on the same edge, the middle floats until the tie conducts, and the inner half's
+  channel charge went back into vx rather than to vout.
+- Inner half 40/0.35, outer 80 or 120/0.35, both on p1e_b: 11 mV low.
+- Inner half 40/0.35 on p1e_b, outer 120/0.35 on p1 through a thick inverter in atten, so the middle stays on
+  the driven vout while the inner half opens: 2.1 mV low against 0.55 mV with the plain gate. This is the
+  design now. INL reads 1.33 mV, settling 0.181 mV and settling_sar 0.184 mV at ff_hot_low, az_ron 277 Ohm at
+  ss_cold (209 before), the corner offset -18.9 mV at ff_hot (-12.9 before), pm_track 64.1 deg at ff_hot
+  (65.0 before).
+
+The held output no longer droops at the top of the range (5 uV over the last 100 ns of the hold, against
+0.39 mV before), so the rest of the 1.33 mV is a static bow, which was not traced further here.
+
+With S_az no longer joining vout to vx through its leakage in hold, the 1 TOhm that gave vx its DC level in
+the hold copies of benches/loop.sp and benches/noise.sp let the well ties' leakage rail vout in the operating
+point at ff_hot, and the loop bench found no crossing. Both now use 1 GOhm, which Cf bypasses from about 50 Hz.

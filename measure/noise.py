@@ -185,7 +185,7 @@ def bench(folder):
     print(f"top-plate part of the track term {top:.4g} uV at the input, against kT/Cs of "
           f"{kt_c_uv(temp_k, cs):.4g} uV, which is not added")
     slow_saz = slow_groups.get("S_az", 0.0)
-    print(f"S_az gives {1e6 * slow_saz:.4g} uV of the hold output below 1 kHz, where only the 1 TOhm of "
+    print(f"S_az gives {1e6 * slow_saz:.4g} uV of the hold output below 1 kHz, where only the 1 GOhm of "
           f"the bench holds vx; it is left in")
     print(f"hold_saz_below_1k_uv = {1e6 * GAIN_HOLD * slow_saz:.4f}")
     figures = input_referred(track_out, hold_out)

@@ -28,6 +28,10 @@ and vout rest at vcm plus the offset. The falling p1e opens S_az and takes the s
 reference switch moves the top plate of Cs to vref, and Cs pushes its charge onto Cf. The selects pick the
 input, ground or the reference for the next sample, and cgen passes them on only while p2 is high.
 
+The PMOS half of S_az is a T. Its vout side opens with p1, a few ns after p1e, and its middle then goes to
+vcm, so that a held output close to the supply leaks into vcm and not into vx. A single lvt PMOS would pass
+tens of nA into vx at ff, 1.62 V and 105 C.
+
 The input filter (about 2 kOhm of high-resistance poly and a 1.8 pF MIM) slows a full-scale input edge to a
 few ns at the switch, so that the p-well and the nodes on the boost n-well follow it. After power-up cgen
 holds every enable low until a p2 and the next p1 have passed, while the precharge of each switch is clocked
@@ -38,7 +42,7 @@ from its own phase, so the first turn-on finds the boost capacitors charged.
 | bsw | in out en ck vdd vss | upper level: bsw_ctl, bsw_core and the kit's well diodes at the drawn areas, less the well capacitance that the extraction already counts; ck is the phase that clocks its precharge |
 | bsw_core | in out pw bt pre pre_b hold_b hold_g hold_w kick_b vdd vss | every device above vdd, drawn: 5 V switch, boost MIM, clock doubler and precharge, level shifter with turn-on kick, cross-coupled p-well ties with lifted gates and weak ties that hold the p-well in steady track, p-well, gate and bottom-plate holds; pw and bt are ports for the well diodes |
 | bsw_ctl | en ck pre pre_b hold_b hold_g hold_w kick_b vdd vss | 1.8 V timing logic and slow delay that order the phases of the core |
-| atten | top vx vout p1e p1e_b en_gnd pw_az vdd vss | Cs, Cf as three MIM units, S_az (lvt transmission gate, each half in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS); each instance places the p-well diode of S_az on pw_az (atten_well in devices/wells.spice) |
+| atten | top vx vout vcm p1e p1e_b p1 en_gnd pw_az vdd vss | Cs, Cf as three MIM units, S_az (an lvt NMOS beside a T of two lvt PMOS whose middle goes to vcm in hold, each type in its own well, on vout in track and on its rail in hold), S_gnd (5 V NMOS); each instance places the p-well diode of S_az on pw_az (atten_well in devices/wells.spice) |
 | amp | inp inn out vbn vdd vss | NMOS lvt input pair, PMOS mirror, PMOS second stage, 10 pF Miller MIM with a high-poly nulling resistor |
 | bias | ibias vbn vdd vss | diode-connected NMOS for the 10 uA bench current, filtered |
 | cgen | clk sel_in sel_gnd sel_ref en_in en_gnd en_ref p1e p1e_b p1 p2 vdd vss | nonoverlap generator, select latches open only in p2, power-up hold-off, thick-oxide delay stages and p1e, p1e_b and en_gnd drivers |
@@ -317,8 +321,7 @@ each hold entry adds charge to the boost capacitor (1.91 V at ss_cold after a do
 against 1.62 V of supply). That track gives the least drive, so the table is the worst case for the sine.
 
 We take A0 from the servo because the held outputs sit 0.55 V either side of vcm, where the gain is lower
-than at the centre. The loop gain at 1 Hz of an AC run with vx held through 1 TOhm, as in benches/loop.sp,
-gave an A0 of about 21000 at ff_hot against 1000 from the servo, and the model then missed the transistors
+than at the centre. The loop gain at 1 Hz of an AC run with vx held through 1 TOhm gave an A0 of about 21000 at ff_hot against 1000 from the servo, and the model then missed the transistors
 by 1.11 mV. In that operating point the leakage of vx puts vout about 0.5 V away from vx at 105 C.
 
 The `model` bench (measure/model.py) then runs the model in Icarus and the whole circuit without the sequencer
@@ -345,7 +348,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pen
     make run        # five input levels, a ground and a reference sample at tt: held outputs against the ideal line
     make layout     # the drawn switch core into build/layout
     make check      # unit tests, the layout, signoff run on signoff/sampler.toml, signoff/crossings.toml and signoff/bsw.toml, open items
-    make crossings  # each block's shortest bench and the junction and stress runs at the crossings of the ranges, as CI runs them
+    make crossings  # each block's shortest bench, the junction and stress runs, and INL and settling at ff_hot_low, as CI runs them
     make datasheet  # README table, datasheet tables and curves from the sign-off run in RUN (default this tree)
     make mismatch   # outside CI: settling, INL and S_az injection over 10 mismatch samples
     make powerup    # outside CI: power-up with a 20 us supply ramp and with the clock 5 us late
