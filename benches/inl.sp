@@ -1,5 +1,7 @@
 Input-referred INL over a 33-level staircase from 0 to 3.3 V, one level a period
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

@@ -1,5 +1,7 @@
 Input current of the track-and-hold at four steady input levels
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

@@ -1,5 +1,7 @@
 Offset and slew of the attenuator and amplifier, clocked by cgen, for the model
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 
 * ron, the input switch at 1.65 V, is set by the model bench ahead of this deck

@@ -1,5 +1,7 @@
 Offset and gain error from samples at 0, 1.65 and 3.3 V
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

@@ -1,5 +1,7 @@
 Supply power over five periods of full-scale samples
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

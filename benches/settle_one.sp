@@ -1,5 +1,7 @@
 Settling after full-scale steps in one unit, against five periods later and against the same unit with stretched track and hold
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

@@ -1,5 +1,7 @@
 Settling with the ADC's array switched in one unit: 0 V, then 3.47 V, against five periods later and with stretched track and hold
 .option num_threads=1
+* KLU gives the held samples of Sparse to a few uV in about a sixth less time.
+.option klu
 .include cells/bsw.spice
 .include cells/track_hold.spice
 .include benches/fixture.spice

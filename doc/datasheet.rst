@@ -503,5 +503,12 @@ Caveats
   no precharge has charged yet, by up to 0.96 V for a few tens of ns at ss, -40 C, and the first turn-on of
   the reference switch finds its boost capacitor at about 0.8 V. The other whole-circuit runs are judged from
   2 us on, after the first turn-ons, for that reason.
+- The test-mode sequencer, built of the kit's standard cells, misses the 1.8 V device limit at 1.98 V supply.
+  Where two devices of a kit cell are in series, the node between them floats once both are off, and an edge
+  on one of their gates couples it 0.3 to 0.4 V past the rail, where it stays for the rest of the clock phase
+  at low temperature. The device between that node and the output then holds up to 2.4 V (own row
+  ``seq_stress_1v8``, pending), and the node's junction sits up to 0.49 V forward. Every flip-flop and latch of
+  the kit's library does the same when run alone, so no choice of kit cells meets the limit. Every device of
+  track_hold stays within it.
 - The p-well diodes of the switch and the autozero switch use the kit's pw2dn_noresistor card, because ngspice
   cannot run the pw2dn card with its series resistance of a few picoohms.

@@ -384,3 +384,9 @@ results of the README.
      - serious
      - PMOS half as a T, middle on vcm in hold, vout half opened by p1.
      - ``inl``, ``settling``, ``settling_sar`` at ff_hot_low.
+   * - RV-27
+     - At 1.98 V the sequencer's kit cells leave stack nodes coupled 0.35 V past the rail: 1.8 V pairs held
+       at 2.4 V.
+     - serious
+     - None with kit cells: every stacked gate and storage cell does it (three attempts).
+     - ``seq_stress_1v8`` (pending), ``seq_stress_5v``.

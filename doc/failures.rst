@@ -610,3 +610,35 @@ The held output no longer droops at the top of the range (5 uV over the last 100
 With S_az no longer joining vout to vx through its leakage in hold, the 1 TOhm that gave vx its DC level in
 the hold copies of benches/loop.sp and benches/noise.sp let the well ties' leakage rail vout in the operating
 point at ff_hot, and the loop bench found no crossing. Both now use 1 GOhm, which Cf bypasses from about 50 Hz.
+
+Kit cells of the sequencer past the rail at 1.98 V
+--------------------------------------------------
+The stress rows judged track_hold alone, with the selects from ideal sources, so the sequencer's kit cells ran
+only in the function and start-up decks, where no pair is judged. The own rows seq_stress_1v8 and seq_stress_5v
+now judge the sampler with its sequencer (measure.stress, case sequence): 1.98 V supply, clk, rst_n and test
+each through a kit buf_2, rst_n released in period 1 and one test sequence from period 4, full-scale edges to
+3.47 V from 1 kOhm, and the ADC's array switched. With signoff sim on the netlist of commit 1fddb9e the 1.8 V
+pair held for 1 ns reads 2.397 V at tt, 2.329 V at ss_cold, 2.379 V at ss_hot and 2.230 V at ff_hot, all in
+the sequencer; track_hold's own devices stay within 1.98 V and the 5 V pairs within 5.27 V.
+
+The cause is in the kit's cells. The node between two devices in series floats once both are off, and the
+edge on one of their gates couples it 0.3 to 0.4 V past the rail. At -40 C the junction leakage takes hundreds
+of ns to bring it back, so the device between that node and the output, which sits at the other rail, holds
+2.3 to 2.4 V. Every flip-flop and latch has such a stack in its clocked feedback, and every gate with series
+devices has one too. The same nodes forward-bias their n-well or p-well junctions by up to 0.49 V, which no
+row judges.
+
+Three attempts, each read with the sequence case at ss_cold, where the netlist of the flow as it stands reads
+2.3285 V:
+
+- The flow with the cells that the first run named excluded (dfstp, dfrtn, nor4 and nor4b in every drive): it
+  chose dfrtp_1, dfsbp_1 and or4b gates, and read 2.3264 V at the series PMOS of an or4b_4.
+- The flow restricted to inverters, two-input NAND and NOR gates and dfrtp_1: 2.3386 V at a nand2_1.
+- 31 of the library's flip-flops and latches alone (every type of df*, dl* and edf*, in drives 1 to 4), 5 fF
+  on each output, clocked at 1 MHz with data and reset edges at ss, -40 C, 1.98 V, and judged as the stress
+  rows judge: every one held 2.30 to 2.33 V, so no kit storage cell can hold the state within the limit. The
+  scan flip-flops were not run.
+
+The flow was kept as it was, since neither netlist was better by more than 3 mV. The row stands in
+signoff/pending as unmet with the figures above. A sequencer that meets it needs storage and gates whose inner
+nodes cannot float, which the kit's standard cells do not provide.

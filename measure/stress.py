@@ -156,6 +156,13 @@ class Case:
     switched_array: bool = False
     # (input level, period) of each on-phase in which the p-well follow is judged
     follow: tuple = ()
+    # rst_n and test of the sampler with its sequencer, or None for track_hold alone
+    reset: str = None
+    test: str = None
+
+    @property
+    def sampler(self):
+        return self.reset is not None
 
     @property
     def power_up(self):
@@ -183,7 +190,18 @@ CASES = {
     # of each level is judged, and the run ends just after the hold of period 7
     "levels": Case("8.05u", "pwl(0 0 3.75u 0 3.751u 1.65 5.75u 1.65 5.751u 3.47)", "1k",
                    follow=((0.0, 3), (1.65, 5), (3.47, 7))),
+    # the sampler with its sequencer: rst_n released in period 1 and a test sequence from period 4, full-scale
+    # edges at track start, mid-track, mid-hold and hold start, the ADC's array switched; valid falls at 10.5 us
+    "sequence": Case("10.6u", "pwl(0 0 2u 0 2.001u 3.47 3.25u 3.47 3.251u 0 4.75u 0 4.751u 3.47 6.5u 3.47 6.501u 0"
+                     " 8u 0 8.001u 3.47 9.25u 3.47 9.251u 0)", "1k", switched_array=True,
+                     reset="pwl(0 0 1.25u 0 1.251u {supply})",
+                     test="pwl(0 0 4.25u 0 4.251u {supply} 6.25u {supply} 6.251u 0)"),
 }
+
+# The sampler's inputs come from kit buffers, as the chip's logic drives them.
+DRIVER_CELL = "sky130_fd_sc_hd__buf_2"
+SAMPLER_PORTS = ["vsrc_a", "vref_a", "clk_a", "rst_a", "test_a", "vout_a", "valid_a", "vdd", "0"]
+SEQUENCE_SAMPLES = 3
 
 
 def chain_lines(load=True):
@@ -302,15 +320,24 @@ def follow(wave, parts, levels, supply):
     return result
 
 
+def _save_lines(nets):
+    saved = ["time"] + nets
+    return ["save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
+
+
 def write_deck(path, header, cells, root, supply, name, nets):
     case = CASES[name]
+    if case.sampler:
+        _write_sampler_deck(path, header, cells, root, supply, name, nets)
+        return
     delay = case.clock_delay if case.power_up else 0
     # The kit inverters' overshoots last a few tens of ps, and at the default trtol the time step stepped over
     # most of them: 2.134 V at tt against 2.155 V with 5 ps steps, and different at every edge. trtol=1 reads
-    # 2.15 V on every edge for a fifth more run time.
+    # 2.15 V on every edge for a fifth more run time. KLU gives the figures of Sparse to 0.05 mV in a tenth
+    # less time.
     lines = [
         f"Stress run {name} at {supply} V",
-        ".option num_threads=1 trtol=1",
+        ".option num_threads=1 trtol=1 klu",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
@@ -326,15 +353,69 @@ def write_deck(path, header, cells, root, supply, name, nets):
     if case.switched_array:
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
     lines += chain_lines()
-    lines += [
-        ".control",
-    ]
-    saved = ["time"] + nets
-    for start in range(0, len(saved), 20):
-        lines.append("save " + " ".join(saved[start:start + 20]))
+    lines += [".control"] + _save_lines(nets)
     lines += [f"tran 1n {case.stop}", "write wave.raw", ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
+
+
+def _write_sampler_deck(path, header, cells, root, supply, name, nets):
+    case = CASES[name]
+    # KLU, because the kit cells of the sequencer more than double the matrix
+    lines = [
+        f"Stress run {name} at {supply} V",
+        ".option num_threads=1 trtol=1 klu",
+        f".include {header}",
+        f".include {cells}",
+        f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
+        f".include {os.path.join(root, 'benches', 'fixture.spice')}",
+        f"Vdd vdd 0 {supply}",
+        f"Vclk clk_drive 0 pulse(0 {supply} 0 1n 1n 499n 1u)",
+        f"Vrst rst_drive 0 {case.reset.format(supply=supply)}",
+        f"Vtest test_drive 0 {case.test.format(supply=supply)}",
+        f"Xclk_buffer clk_drive 0 0 vdd vdd clk_a {DRIVER_CELL}",
+        f"Xrst_buffer rst_drive 0 0 vdd vdd rst_a {DRIVER_CELL}",
+        f"Xtest_buffer test_drive 0 0 vdd vdd test_a {DRIVER_CELL}",
+        "Vref vref_a 0 1.65",
+        f"Vin vsrc_a 0 {case.source}",
+        f"Xa {' '.join(SAMPLER_PORTS)} sampler_bench rsrc={case.resistance}"
+        + (" cload=1f" if case.switched_array else ""),
+    ]
+    if case.switched_array:
+        lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
+    lines += chain_lines()
+    # Steps of up to 5 ns read the figures of 1 ns steps to 0.5 mV here in a sixth less time, because the
+    # held levels of the kit cells last hundreds of ns and every edge still sets its own step.
+    lines += [".control"] + _save_lines(nets + ["clk_a", "valid_a"])
+    lines += [f"tran 1n {case.stop} 0 5n", "write wave.raw", ".endc", ".end", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def sequence_samples(wave, supply):
+    """Rising edges of the sampler's clk at which valid is high."""
+    clock, valid = (_wave(wave, net) for net in ("clk_a", "valid_a"))
+    if clock is None or valid is None:
+        raise StressError("clk_a and valid_a are needed to count the samples of the sequence")
+    half = supply / 2
+    rises = np.nonzero((clock[:-1] <= half) & (clock[1:] > half))[0] + 1
+    return int(np.count_nonzero(valid[rises] > half))
+
+
+def check_sequence(wave, supply):
+    """Fails unless valid marked exactly the samples of one test sequence."""
+    samples = sequence_samples(wave, supply)
+    if samples != SEQUENCE_SAMPLES:
+        raise StressError(f"valid was high at {samples} rising clk edges, not at the {SEQUENCE_SAMPLES} "
+                          f"samples of one test sequence")
+
+
+def seq_cells(root, pdk_root):
+    """The kit's SPICE of every standard cell that the sequencer's netlist places, and of the driver."""
+    names = {DRIVER_CELL}
+    for cell in read_subcircuits([_read(os.path.join(root, "cells", "seq.spice"))]).values():
+        names.update(words[-1] for words in cell.lines if words[-1].startswith("sky130_fd_sc_hd__"))
+    return [kit_cell(pdk_root, name) for name in sorted(names)]
 
 
 def _read(name):
@@ -367,10 +448,12 @@ def device_texts(root):
     return [_read(os.path.join(folder, name)) for name in sorted(os.listdir(folder)) if name.endswith(".spice")]
 
 
-def fixture_devices(root, cells_text):
+def fixture_devices(root, cells_text, sampler=False):
     texts = cells_text + device_texts(root) + [_read(os.path.join(root, "cells", "track_hold.spice")),
                                                _read(os.path.join(root, "benches", "fixture.spice"))]
     subcircuits = read_subcircuits(texts)
+    if sampler:
+        return flatten(subcircuits, "sampler_bench", SAMPLER_PORTS, "xa")
     return flatten(subcircuits, "th_bench", FIXTURE_PORTS, "xa")
 
 
@@ -387,10 +470,12 @@ class Result:
 def run(case, supply, folder, header, netlist, root):
     texts = leaf_cells(root, netlist)
     inverter = kit_cell(os.environ.get("PDK_ROOT"))
+    sampler = CASES[case].sampler
+    kit = seq_cells(root, os.environ.get("PDK_ROOT")) if sampler else []
     cells = os.path.join(folder, "stress_cells.spice")
     with open(cells, "w") as handle:
-        handle.write("\n".join(texts + [inverter]))
-    devices = fixture_devices(root, texts)
+        handle.write("\n".join(texts + [inverter] + [text for text in kit if text != inverter]))
+    devices = fixture_devices(root, texts + kit, sampler)
     chain = chain_devices(inverter)
     parts = switches(root) if CASES[case].follow else []
     extra = [net for part in parts for net in (part.enable, part.source, part.drain, part.well)]
@@ -404,6 +489,8 @@ def run(case, supply, folder, header, netlist, root):
         raise StressError(f"ngspice failed on {deck} (exit {status.returncode}), see {log}")
     wave = read_raw(os.path.join(folder, "wave.raw"))
     os.replace(os.path.join(folder, "wave.raw"), os.path.join(folder, f"stress_{case}.raw"))
+    if sampler:
+        check_sequence(wave, supply)
     start = 0.0 if CASES[case].power_up else JUDGE_FROM
     worst, counted = judge(devices, wave, start)
     return Result(worst, counted, judge(devices, wave)[0], start, chain_peak(chain, wave, start),

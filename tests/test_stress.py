@@ -1,3 +1,4 @@
+import os
 import pathlib
 
 import numpy as np
@@ -364,3 +365,82 @@ def test_every_deck_carries_and_saves_the_chain(tmp_path):
         assert line in lines
     saved = {word for line in lines if line.startswith("save ") for word in line.split()[1:]}
     assert {f"chain{stage}" for stage in range(stress.CHAIN_STAGES + 1)} <= saved
+
+
+# the sampler with its sequencer
+
+SEQ_T = np.arange(0, 10.6e-6, 1e-9)
+
+
+def sequence_wave(high_at):
+    """clk high in the first half of each period, valid high through the periods before the rising edges
+    at high_at (us)."""
+    clock = np.where(SEQ_T % 1e-6 < 0.5e-6, 1.98, 0.0)
+    valid = np.zeros_like(SEQ_T)
+    for edge in high_at:
+        valid[(SEQ_T > (edge - 1) * 1e-6 + 0.6e-6) & (SEQ_T < edge * 1e-6 + 0.5e-6)] = 1.98
+    return {"time": SEQ_T, "clk_a": clock, "valid_a": valid}
+
+
+def test_sequence_counts_valid_at_rising_clk_only():
+    assert stress.sequence_samples(sequence_wave([8, 9, 10]), 1.98) == 3
+    assert stress.sequence_samples(sequence_wave([8]), 1.98) == 1
+    wave = sequence_wave([8, 9, 10])
+    wave["valid_a"] = np.where((SEQ_T > 3.1e-6) & (SEQ_T < 3.9e-6), 1.98, 0.0)
+    assert stress.sequence_samples(wave, 1.98) == 0
+
+
+@pytest.mark.parametrize("edges", [[8, 9], [7, 8, 9, 10], []])
+def test_sequence_check_fails_unless_one_sequence_ran(edges):
+    stress.check_sequence(sequence_wave([8, 9, 10]), 1.98)
+    with pytest.raises(StressError):
+        stress.check_sequence(sequence_wave(edges), 1.98)
+
+
+def test_sequence_check_fails_without_valid():
+    wave = sequence_wave([8, 9, 10])
+    del wave["valid_a"]
+    with pytest.raises(StressError):
+        stress.check_sequence(wave, 1.98)
+
+
+def kit_library(tmp_path, names):
+    library = tmp_path / stress.KIT_CELLS
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text("".join(f".subckt {name} A VGND VNB VPB VPWR X\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 "
+                               f"w=1 l=0.15\n.ends\n" for name in names))
+    return str(tmp_path)
+
+
+def test_seq_cells_are_the_netlist_cells_and_the_driver(tmp_path):
+    placed = {words[-1] for words in (line.split() for line in (ROOT / "cells" / "seq.spice").read_text().lower()
+                                      .splitlines()) if words and words[-1].startswith("sky130_fd_sc_hd__")}
+    pdk = kit_library(tmp_path, sorted(placed | {stress.DRIVER_CELL}))
+    texts = stress.seq_cells(str(ROOT), pdk)
+    names = {text.split()[1].lower() for text in texts}
+    assert names == placed | {stress.DRIVER_CELL}
+    pdk = kit_library(tmp_path / "short", sorted(placed))
+    with pytest.raises(StressError):
+        stress.seq_cells(str(ROOT), pdk)
+
+
+def test_sampler_devices_reach_the_sequencer_and_track_hold():
+    texts = stress.leaf_cells(str(ROOT), str(ROOT / "cells" / "bsw_core.spice"))
+    kit = stress.seq_cells(str(ROOT), os.environ["PDK_ROOT"])
+    devices = stress.fixture_devices(str(ROOT), texts + kit, sampler=True)
+    paths = {device.path for device in devices}
+    assert any(path.startswith("xa.xsampler.xseq.x_") for path in paths)
+    assert any(path.startswith("xa.xsampler.xth.xin.xcore.") for path in paths)
+    assert not any(".xseq." in device.path for device in stress.fixture_devices(str(ROOT), texts))
+
+
+def test_sequence_deck_buffers_its_inputs_and_saves_clk_and_valid(tmp_path):
+    deck = tmp_path / "deck.sp"
+    stress.write_deck(str(deck), "header.spice", "cells.spice", str(ROOT), 1.98, "sequence", ["vdd"])
+    lines = deck.read_text().splitlines()
+    assert f"Xa {' '.join(stress.SAMPLER_PORTS)} sampler_bench rsrc=1k cload=1f" in lines
+    for net in ("clk", "rst", "test"):
+        assert f"X{net}_buffer {net}_drive 0 0 vdd vdd {net}_a {stress.DRIVER_CELL}" in lines
+    saved = {word for line in lines if line.startswith("save ") for word in line.split()[1:]}
+    assert {"clk_a", "valid_a", "vdd", "time"} <= saved
+    assert any(line.startswith(".option") and "klu" in line for line in lines)

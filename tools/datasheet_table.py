@@ -37,7 +37,9 @@ ROWS = [
     ("pm_hold", "Phase margin in hold", "", "transistors, amplifier and attenuator"),
     ("pm_track", "Phase margin in track", "", "transistors, amplifier and attenuator"),
     ("stress_5v", "Largest 5 V device pair voltage", "1.98 V supply, 3.47 V in", WHOLE),
-    ("stress_1v8", "Largest 1.8 V device pair voltage, held 1 ns", "1.98 V supply, 3.47 V in", WHOLE),
+    ("stress_1v8", "Largest 1.8 V device pair voltage, held 1 ns", "1.98 V supply, 3.47 V in, track_hold", WHOLE),
+    ("seq_stress_1v8", "Largest 1.8 V device pair voltage, held 1 ns", "1.98 V supply, test sequence",
+     "transistors, sequencer in kit cells"),
     ("input_current_average", "Input current, average", "largest of 0 to 3.47 V", WHOLE),
     ("input_current_hold", "Input current in hold", "largest of 0 to 3.47 V", WHOLE),
 ]

@@ -38,7 +38,7 @@ def main(argv):
         "agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows "
         "from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core "
         "(bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated "
-        "wire loads, and the sequencer as kit cells in the function and start-up decks.",
+        "wire loads, and the sequencer as kit cells in the function, start-up and sequence stress decks.",
         "",
         table,
         "",

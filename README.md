@@ -194,11 +194,18 @@ The benches simulate the synthesised netlist (the flow's 1_2_yosys.v) in the kit
 SPICE signoff supplies. cells/seq_spice.py types it out as cells/seq.spice, and flow/run.sh fails when the
 committed file is no longer the flow's synthesis, so after a change of the RTL `make seq-netlist` runs the
 flow and writes it again. The sequencer's 422 transistors are more than those of track_hold (377), so only
-the function and start-up decks simulate the sampler, and both use the KLU solver. In each, valid is judged
+the function, start-up and sequence stress decks simulate the sampler. In the first two, valid is judged
 at every rising clk: it must be high where the edge ends the hold of a sample of a test sequence and low at
 every other edge (own rows `valid_sampling_instant` and `valid_sampling_instant_startup`). The function deck
 raises test in the track of period 3, so that periods 6 to 8 take ground, the reference and the input
 (1.0 V), and runs one period more to see valid fall.
+
+The sequence stress deck (bench `stress_seq`, measure.stress with the case sequence) runs the sampler at
+1.98 V with clk, rst_n and test each from a kit buf_2, releases rst_n in period 1 and runs one test sequence
+from period 4 while the input steps between 0 and 3.47 V, and fails unless valid marks exactly three samples.
+It judges every device of the sampler as the stress rows do (own rows `seq_stress_1v8` and `seq_stress_5v`).
+The kit cells of the sequencer miss the 1.8 V row, as the datasheet's caveats explain, and the row stands in
+signoff/pending.
 
 ## Interface to the ADC
 
@@ -361,7 +368,10 @@ commit 2daf9e3, in a fresh clone with an empty HOME, took 23 min 3 s on 8 cores 
 the specification's aim of 30 minutes: 200 unit tests, the sampler's benches at four corners and 30
 mismatch samples (810 s), its four planted faults (320 s), the crossings beside them at the lowest priority
 (1366 s, most of it in cores that the sampler left idle), and the drawn switch core with its planted fault.
-The whole-circuit benches step at most 5 ns and the stress, junction and switch-step benches 1 ns. When these
+The whole-circuit benches and the sequence stress deck step at most 5 ns and the stress, junction and
+switch-step benches 1 ns. Every transient deck of the whole circuit uses the KLU solver, which gave the
+figures of Sparse to a few uV (held samples) and 0.05 mV (stress) in a tenth to a sixth less time; the noise
+decks keep Sparse, because KLU breaks .noise. When these
 steps were chosen, 1 ns steps at tt moved the settling, function, offset and gain figures by under 3 uV, the
 switch-step figures by under 0.5 mV, and the INL at ss_hot by 13 uV; that comparison has not been run again on
 the present tree. The whole circuit with the extracted switch core costs 8.4
