@@ -132,8 +132,9 @@ it would share its charge through the autozero switch into the sampled node.
 
 In test mode a rising edge on test, synchronised to clk, starts one sequence: the next three samples take
 ground, the reference and the input. valid is high through the hold of each of them and still high at the
-rising clk that ends it, and low at every other rising clk. Further test edges are ignored until the sequence
-ends, and rst_n returns the sequencer to normal mode with valid low. The selects change only at the start of
+rising clk that ends it, and low at every other rising clk. Test edges are ignored until the sequence ends,
+and before the third falling clk after rst_n rises. A low rst_n returns the sequencer to normal mode with
+valid low. The selects change only at the start of
 hold and reach the switches through latches that are open in hold, so a test edge never cuts a track short.
 
 After power-up the first enabled sample is the one after the first hold and track of the running clock, so the
@@ -198,7 +199,7 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - 0.4042
      - mV
      - model and transistors
-   * - Offset, output-referred
+   * - Offset, input-referred
      - 
      - -12.86
      - -3.408

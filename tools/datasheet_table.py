@@ -25,7 +25,7 @@ ROWS = [
     ("noise", "Noise, input-referred rms", "105 C, kT/C and .noise estimate", WHOLE),
     ("sndr", "SNDR", "3.0 Vpp, 244.87 kHz, 1 MS/s", "model, parameters from block runs"),
     ("model_agreement", "Model against transistors", "settled output, five levels", "model and transistors"),
-    ("offset_corners", "Offset, output-referred", "", WHOLE),
+    ("offset_corners", "Offset, input-referred", "", WHOLE),
     ("gain_error_corners", "Gain error", "", WHOLE),
     ("offset", "Offset over mismatch", "30 samples at tt", WHOLE),
     ("gain_error", "Gain error over mismatch", "30 samples at tt", WHOLE),

@@ -251,8 +251,8 @@ into the track of period 4:
 
 test passes a two-flop synchroniser, so the ground select is set at the third falling clk after the rise,
 and test must stay high for at least one period to be seen. A test that stays high gives one sequence. An
-edge that comes while a sequence runs, or in the period after valid falls, is dropped, and so is a test that
-is already high when reset is released.
+edge that comes while a sequence runs, or in the period after valid falls, is dropped, and so is a rise that
+comes before the third falling clk after rst_n rises.
 
 rst_n clears every flop at once, with or without a clock, to normal mode with valid low. Its release passes
 a two-flop synchroniser and takes effect at the second falling clk after rst_n rises. Because the assertion
