@@ -134,8 +134,8 @@ In test mode a rising edge on test, synchronised to clk, starts one sequence: th
 ground, the reference and the input. valid is high through the hold of each of them and still high at the
 rising clk that ends it, and low at every other rising clk. Test edges are ignored until the sequence ends,
 and before the third falling clk after rst_n rises. A low rst_n returns the sequencer to normal mode with
-valid low. The selects change only at the start of
-hold and reach the switches through latches that are open in hold, so a test edge never cuts a track short.
+valid low. The selects change only at the start of hold and reach the switches through latches that are open
+in hold, so a test edge never cuts a track short.
 
 After power-up the first enabled sample is the one after the first hold and track of the running clock, so the
 ADC must discard the samples of the first two clock periods.
