@@ -325,12 +325,34 @@ def _save_lines(nets):
     return ["save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
 
 
+def _sources(case, supply):
+    """Supply, clock, reference, input and the macro under test with its bench sources."""
+    if case.sampler:
+        return [
+            f"Vdd vdd 0 {supply}",
+            f"Vclk clk_drive 0 pulse(0 {supply} 0 1n 1n 499n 1u)",
+            f"Vrst rst_drive 0 {case.reset.format(supply=supply)}",
+            f"Vtest test_drive 0 {case.test.format(supply=supply)}",
+            f"Xclk_buffer clk_drive 0 0 vdd vdd clk_a {DRIVER_CELL}",
+            f"Xrst_buffer rst_drive 0 0 vdd vdd rst_a {DRIVER_CELL}",
+            f"Xtest_buffer test_drive 0 0 vdd vdd test_a {DRIVER_CELL}",
+            "Vref vref_a 0 1.65",
+            f"Vin vsrc_a 0 {case.source}",
+            f"Xa {' '.join(SAMPLER_PORTS)} sampler_bench rsrc={case.resistance}",
+        ]
+    delay = case.clock_delay if case.power_up else 0
+    return [
+        f"Vdd vdd 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vdd vdd 0 {supply}",
+        f"Vclk clk_a 0 pulse(0 {supply} {delay:g} 1n 1n 499n 1u)",
+        "Vref vref_a 0 1.65",
+        f"Vsel sel_a 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vsel sel_a 0 {supply}",
+        f"Vin vsrc_a 0 {case.source}",
+        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={case.resistance}",
+    ]
+
+
 def write_deck(path, header, cells, root, supply, name, nets):
     case = CASES[name]
-    if case.sampler:
-        _write_sampler_deck(path, header, cells, root, supply, name, nets)
-        return
-    delay = case.clock_delay if case.power_up else 0
     # The kit inverters' overshoots last a few tens of ps, and at the default trtol the time step stepped over
     # most of them: 2.134 V at tt against 2.155 V with 5 ps steps, and different at every edge. trtol=1 reads
     # 2.15 V on every edge for a fifth more run time. KLU gives the figures of Sparse to 0.05 mV in a tenth
@@ -342,52 +364,21 @@ def write_deck(path, header, cells, root, supply, name, nets):
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f"Vdd vdd 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vdd vdd 0 {supply}",
-        f"Vclk clk_a 0 pulse(0 {supply} {delay:g} 1n 1n 499n 1u)",
-        "Vref vref_a 0 1.65",
-        f"Vsel sel_a 0 pwl(0 0 {case.ramp:g} {supply})" if case.power_up else f"Vsel sel_a 0 {supply}",
-        f"Vin vsrc_a 0 {case.source}",
-        f"Xa vsrc_a vref_a clk_a sel_a 0 0 vout_a vdd 0 th_bench rsrc={case.resistance}"
-        + (" cload=1f" if case.switched_array else ""),
     ]
+    lines += _sources(case, supply)
     if case.switched_array:
+        lines[-1] += " cload=1f"
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
     lines += chain_lines()
-    lines += [".control"] + _save_lines(nets)
-    lines += [f"tran 1n {case.stop}", "write wave.raw", ".endc", ".end", ""]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-
-
-def _write_sampler_deck(path, header, cells, root, supply, name, nets):
-    case = CASES[name]
-    # KLU, because the kit cells of the sequencer more than double the matrix
-    lines = [
-        f"Stress run {name} at {supply} V",
-        ".option num_threads=1 trtol=1 klu",
-        f".include {header}",
-        f".include {cells}",
-        f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
-        f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f"Vdd vdd 0 {supply}",
-        f"Vclk clk_drive 0 pulse(0 {supply} 0 1n 1n 499n 1u)",
-        f"Vrst rst_drive 0 {case.reset.format(supply=supply)}",
-        f"Vtest test_drive 0 {case.test.format(supply=supply)}",
-        f"Xclk_buffer clk_drive 0 0 vdd vdd clk_a {DRIVER_CELL}",
-        f"Xrst_buffer rst_drive 0 0 vdd vdd rst_a {DRIVER_CELL}",
-        f"Xtest_buffer test_drive 0 0 vdd vdd test_a {DRIVER_CELL}",
-        "Vref vref_a 0 1.65",
-        f"Vin vsrc_a 0 {case.source}",
-        f"Xa {' '.join(SAMPLER_PORTS)} sampler_bench rsrc={case.resistance}"
-        + (" cload=1f" if case.switched_array else ""),
-    ]
-    if case.switched_array:
-        lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
-    lines += chain_lines()
-    # Steps of up to 5 ns read the figures of 1 ns steps to 0.5 mV here in a sixth less time, because the
-    # held levels of the kit cells last hundreds of ns and every edge still sets its own step.
-    lines += [".control"] + _save_lines(nets + ["clk_a", "valid_a"])
-    lines += [f"tran 1n {case.stop} 0 5n", "write wave.raw", ".endc", ".end", ""]
+    if case.sampler:
+        # Steps of up to 5 ns read the figures of 1 ns steps to 0.5 mV here in a sixth less time, because the
+        # held levels of the kit cells last hundreds of ns and every edge still sets its own step.
+        lines += [".control"] + _save_lines(nets + ["clk_a", "valid_a"])
+        lines += [f"tran 1n {case.stop} 0 5n"]
+    else:
+        lines += [".control"] + _save_lines(nets)
+        lines += [f"tran 1n {case.stop}"]
+    lines += ["write wave.raw", ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
