@@ -28,13 +28,17 @@ layout:
 	test -s build/layout/bsw_core.gds
 
 # every configuration, each to its verdict, before make fails
-# The crossings run beside the sampler at the lowest priority, so they take only the cores that the
-# sampler's last benches and its faults leave idle; each log is printed once its run is over.
+# The crossings run beside the sampler on a quarter of the cores and the sampler on the rest, so that neither
+# waits behind the other: a run starved for half an hour hits the sign-off's time-out. Each log is printed
+# once its run is over.
+CORES := $(shell nproc)
+CROSSING_CORES := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+SAMPLER_CORES := $(shell echo $$(( $(CORES) - $(CROSSING_CORES) > 0 ? $(CORES) - $(CROSSING_CORES) : 1 )))
 signoff: layout
 	mkdir -p build
 	status=0; \
-	signoff run $(CONFIG) > build/sampler.log 2>&1 & sampler=$$!; \
-	nice -n 19 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	signoff run $(CONFIG) -j $(SAMPLER_CORES) > build/sampler.log 2>&1 & sampler=$$!; \
+	signoff run signoff/crossings.toml -j $(CROSSING_CORES) > build/crossings.log 2>&1 & crossings=$$!; \
 	wait $$sampler || status=1; \
 	cat build/sampler.log; \
 	wait $$crossings || status=1; \

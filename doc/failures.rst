@@ -542,11 +542,13 @@ the p2 inverter of cgen, 27 mV below four kit inverters on the clock edge in the
 
 Raw peaks of the kit inverters and the time step
 ------------------------------------------------
-Each stage of the kit inverter chain in the stress and junction decks switches in about 40 ps. At ngspice's
+Each stage of the kit inverter chain in the stress decks switches in about 40 ps. At ngspice's
 default trtol the time step stepped over most of the overshoot: at tt the fourth stage read 2.134 V, with an
 undershoot that changed from edge to edge, against 2.155 V with the step held to 5 ps near the clock edges.
 With trtol=1 every edge reads 2.149 V at tt, and the steady case takes 55 s against 45 s. Breakpoints every
-5 ps near the edges read 2.155 V but doubled the run time, so they were not kept.
+5 ps near the edges read 2.155 V but doubled the run time, so they were not kept. The chain and trtol=1 go only
+into the decks of the stress bench, whose row stress_1v8_peak reads the chain; the junction, power-up and
+sequence decks run without them, as the junction and power-up decks did before the chain came in.
 
 On-resistance measured over two tracks
 --------------------------------------

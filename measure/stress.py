@@ -2,9 +2,9 @@
 
 Every kit device of the netlist is found through the hierarchy. A 5 V device is judged on the raw
 peak of each terminal pair, a 1.8 V device on the largest value a pair holds for 1 ns or longer.
-Junction forward bias covers every MOS source and drain against its body and every kit diode. Every deck
-also carries a chain of the kit's inverters on the clock source, whose raw 1.8 V peak is the reference for
-the macro's, and the levels case judges how closely each p-well follows the lower terminal of its switch.
+Junction forward bias covers every MOS source and drain against its body and every kit diode. With --chain
+a deck also carries a chain of the kit's inverters on the clock source, whose raw 1.8 V peak is the reference
+for the macro's, and the levels case judges how closely each p-well follows the lower terminal of its switch.
 
 The steady and edge cases start from the DC operating point, in which the boost capacitors hold no
 charge and the latches sit where the solver left them. The circuit never passes through that state after
@@ -123,8 +123,11 @@ def judge(devices, wave, start=0.0, required=("mos5", "mos18")):
                     better("v5_max_v", peak, where)
                 else:
                     better("v18_peak_v", peak, where)
-                    held = held_for(t, difference) if peak > V18_LIMIT else peak
-                    better("v18_max_v", held, where)
+                    # A pair holds no more than its peak, so only a peak above the worst held level so far
+                    # needs the sliding window.
+                    if peak > worst["v18_max_v"][0]:
+                        held = held_for(t, difference) if peak > V18_LIMIT else peak
+                        better("v18_max_v", held, where)
             body = device.nets[3]
             for terminal in (0, 2):
                 forward = _difference(wave, device.nets[terminal], body, length)
@@ -351,15 +354,15 @@ def _sources(case, supply):
     ]
 
 
-def write_deck(path, header, cells, root, supply, name, nets):
+def write_deck(path, header, cells, root, supply, name, nets, chain=False):
     case = CASES[name]
     # The kit inverters' overshoots last a few tens of ps, and at the default trtol the time step stepped over
     # most of them: 2.134 V at tt against 2.155 V with 5 ps steps, and different at every edge. trtol=1 reads
-    # 2.15 V on every edge for a fifth more run time. KLU gives the figures of Sparse to 0.05 mV in a tenth
-    # less time.
+    # 2.15 V on every edge for a fifth more run time, so it comes with the chain. KLU gives the figures of
+    # Sparse to 0.05 mV in a tenth less time.
     lines = [
         f"Stress run {name} at {supply} V",
-        ".option num_threads=1 trtol=1 klu",
+        ".option num_threads=1 trtol=1 klu" if chain else ".option num_threads=1 klu",
         f".include {header}",
         f".include {cells}",
         f".include {os.path.join(root, 'cells', 'track_hold.spice')}",
@@ -369,10 +372,12 @@ def write_deck(path, header, cells, root, supply, name, nets):
     if case.switched_array:
         lines[-1] += " cload=1f"
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
-    lines += chain_lines()
+    if chain:
+        lines += chain_lines()
     if case.sampler:
-        # Steps of up to 5 ns read the figures of 1 ns steps to 0.5 mV here in a sixth less time, because the
-        # held levels of the kit cells last hundreds of ns and every edge still sets its own step.
+        # Without the chain's trtol=1 and with steps of up to 5 ns, the held 1.8 V figure here reads that of
+        # 1 ns steps at trtol=1 to 0.1 mV in 45 % less time, because the held levels of the kit cells last
+        # hundreds of ns. The raw 5 V peak reads 9 mV lower; the stress rows judge those devices at trtol=1.
         lines += [".control"] + _save_lines(nets + ["clk_a", "valid_a"])
         lines += [f"tran 1n {case.stop} 0 5n"]
     else:
@@ -458,7 +463,7 @@ class Result:
     follow: list
 
 
-def run(case, supply, folder, header, netlist, root):
+def run(case, supply, folder, header, netlist, root, with_chain=False):
     texts = leaf_cells(root, netlist)
     inverter = kit_cell(os.environ.get("PDK_ROOT"))
     sampler = CASES[case].sampler
@@ -467,12 +472,12 @@ def run(case, supply, folder, header, netlist, root):
     with open(cells, "w") as handle:
         handle.write("\n".join(texts + [inverter] + [text for text in kit if text != inverter]))
     devices = fixture_devices(root, texts + kit, sampler)
-    chain = chain_devices(inverter)
+    chain = chain_devices(inverter) if with_chain else []
     parts = switches(root) if CASES[case].follow else []
     extra = [net for part in parts for net in (part.enable, part.source, part.drain, part.well)]
     nets = sorted(set(needed_nets(devices) + needed_nets(chain) + extra))
     deck = os.path.join(folder, f"stress_{case}.sp")
-    write_deck(deck, header, cells, root, supply, case, nets)
+    write_deck(deck, header, cells, root, supply, case, nets, with_chain)
     log = os.path.join(folder, f"stress_{case}.log")
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -484,7 +489,8 @@ def run(case, supply, folder, header, netlist, root):
         check_sequence(wave, supply)
     start = 0.0 if CASES[case].power_up else JUDGE_FROM
     worst, counted = judge(devices, wave, start)
-    return Result(worst, counted, judge(devices, wave)[0], start, chain_peak(chain, wave, start),
+    return Result(worst, counted, judge(devices, wave)[0], start,
+                  chain_peak(chain, wave, start) if with_chain else None,
                   follow(wave, parts, CASES[case].follow, supply) if parts else [])
 
 
@@ -554,6 +560,8 @@ def main(argv=None):
     parser.add_argument("--supply", help="volts, or 'corner' for SIGNOFF_VDD")
     parser.add_argument("--case", action="append", choices=sorted(CASES))
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    parser.add_argument("--chain", action="store_true",
+                        help="carry the kit inverters and print the macro's raw 1.8 V peak over theirs")
     options = parser.parse_args(argv)
     if options.step:
         try:
@@ -582,7 +590,7 @@ def main(argv=None):
     pw_follow = None
     try:
         for case in options.case:
-            result = run(case, supply, folder, header, netlist, root)
+            result = run(case, supply, folder, header, netlist, root, options.chain)
             counted = result.counted
             print(f"case {case} at {supply} V: {counted['mos5']} 5 V MOS, {counted['mos18']} 1.8 V MOS,"
                   f" {counted['diode']} diodes, judged from {result.start:g} s")
@@ -590,12 +598,13 @@ def main(argv=None):
                 print(f"  {key}: {value:.4f} at {where}")
                 if key not in total or value > total[key][0]:
                     total[key] = (value, where)
-            chain_value, chain_where = result.chain
-            print(f"  v18_chain_peak_v: {chain_value:.4f} at {chain_where}")
-            if "v18_chain_peak_v" not in total or chain_value > total["v18_chain_peak_v"][0]:
-                total["v18_chain_peak_v"] = (chain_value, chain_where)
-            print(f"  v18_peak_excess_v: {result.worst['v18_peak_v'][0] - chain_value:.4f}")
-            peaks.append((case, result.worst["v18_peak_v"], result.chain))
+            if options.chain:
+                chain_value, chain_where = result.chain
+                print(f"  v18_chain_peak_v: {chain_value:.4f} at {chain_where}")
+                if "v18_chain_peak_v" not in total or chain_value > total["v18_chain_peak_v"][0]:
+                    total["v18_chain_peak_v"] = (chain_value, chain_where)
+                print(f"  v18_peak_excess_v: {result.worst['v18_peak_v'][0] - chain_value:.4f}")
+                peaks.append((case, result.worst["v18_peak_v"], result.chain))
             for value, name, level, time in result.follow:
                 print(f"  pw_follow_mv of {name}: {1e3 * value:.1f} at {level:g} V in, {time * 1e6:.4f} us")
                 if pw_follow is None or value > pw_follow[0]:
@@ -603,18 +612,21 @@ def main(argv=None):
             if result.start > 0:
                 for key, (value, where) in result.whole.items():
                     print(f"  from 0 s, not judged, {key}: {value:.4f} at {where}")
-        difference, case, (macro, macro_where), (chain, chain_where) = peak_excess(peaks)
+        excess = peak_excess(peaks) if options.chain else None
     except (StressError, NetlistError, RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"worst raw 1.8 V peak over the kit inverters: {difference:.4f} V in case {case},"
-          f" macro {macro:.4f} V at {macro_where}, inverters {chain:.4f} V at {chain_where}")
+    if excess is not None:
+        difference, case, (macro, macro_where), (chain, chain_where) = excess
+        print(f"worst raw 1.8 V peak over the kit inverters: {difference:.4f} V in case {case},"
+              f" macro {macro:.4f} V at {macro_where}, inverters {chain:.4f} V at {chain_where}")
     if pw_follow is not None:
         value, name, level, time = pw_follow
         print(f"worst p-well follow: {1e3 * value:.1f} mV at {name}, {level:g} V in, {time * 1e6:.4f} us")
     for key, (value, _) in total.items():
         print(f"{options.prefix}{key} = {value:.4f}")
-    print(f"{options.prefix}v18_peak_excess_v = {difference:.4f}")
+    if excess is not None:
+        print(f"{options.prefix}v18_peak_excess_v = {excess[0]:.4f}")
     if pw_follow is not None:
         print(f"{options.prefix}pw_follow_mv = {1e3 * pw_follow[0]:.2f}")
     return 0

@@ -355,16 +355,36 @@ def test_follow_fails_on_a_missing_well_or_a_switch_that_stays_off():
         stress.follow(wave, parts, stress.CASES["levels"].follow, 1.62)
 
 
-def test_every_deck_carries_and_saves_the_chain(tmp_path):
+@pytest.mark.parametrize("case", ["steady0", "sequence"])
+def test_only_a_deck_with_the_chain_carries_and_saves_it(tmp_path, case):
     chain = stress.chain_devices(INVERTER)
     deck = tmp_path / "deck.sp"
-    stress.write_deck(str(deck), "header.spice", "cells.spice", str(ROOT), 1.98, "steady0",
-                      stress.needed_nets(chain))
+    stress.write_deck(str(deck), "header.spice", "cells.spice", str(ROOT), 1.98, case,
+                      stress.needed_nets(chain), chain=True)
     lines = deck.read_text().splitlines()
     for line in stress.chain_lines():
         assert line in lines
     saved = {word for line in lines if line.startswith("save ") for word in line.split()[1:]}
     assert {f"chain{stage}" for stage in range(stress.CHAIN_STAGES + 1)} <= saved
+    assert "trtol=1" in lines[1]
+    stress.write_deck(str(deck), "header.spice", "cells.spice", str(ROOT), 1.98, case, ["vdd"])
+    lines = deck.read_text().splitlines()
+    assert not any("chain" in line for line in lines)
+    assert "trtol" not in lines[1] and "klu" in lines[1]
+
+
+def test_held_level_is_the_worst_in_either_order_of_devices():
+    first = [Device("x1", "sky130_fd_pr__nfet_01v8", ["d1", "0", "0", "0"]),
+             Device("x2", "sky130_fd_pr__nfet_01v8", ["d2", "0", "0", "0"])]
+    # x1 peaks higher for a moment, x2 holds higher
+    wave = wave_of(d1=np.maximum(pulse(2e-9, 0.5e-9, 2.6, base=1.0), pulse(6e-9, 2e-9, 2.1, base=1.0)),
+                   d2=pulse(3e-9, 3e-9, 2.3, base=1.0))
+    for devices in (first, first[::-1]):
+        worst, _ = stress.judge(devices, wave, required=("mos18",))
+        assert worst["v18_max_v"][0] == pytest.approx(2.3)
+        assert worst["v18_max_v"][1].startswith("x2")
+        assert worst["v18_peak_v"][0] == pytest.approx(2.6)
+        assert worst["v18_peak_v"][1].startswith("x1")
 
 
 # the sampler with its sequencer
