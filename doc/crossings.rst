@@ -17,7 +17,7 @@ INL, settling and settling_sar benches against the specification's limits. CI ru
 
 .. crossings:start
 
-Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of 2026-12-25 22:23 UTC on the tree of commit 2daf9e3, verdict PASS.
+Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of 2026-12-26 10:25 UTC on the tree of commit 08e9b79, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -30,21 +30,45 @@ Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of
      - Least
      - Greatest
      - Status
+   * - output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down (transistors, extracted switch)
+     - at most 0.54
+     - 0.1812
+     - mV
+     - ff_hot_low
+     - 0.1812
+     - 0.1812
+     - met on the schematic
+   * - input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors)
+     - at most 3.2
+     - 1.328
+     - mV
+     - ff_hot_low
+     - 1.328
+     - 1.328
+     - met on the schematic
+   * - settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array switched
+     - at most 0.54
+     - 0.1838
+     - mV
+     - ff_hot_low
+     - 0.1838
+     - 0.1838
+     - met on the schematic
    * - amplifier phase margin in the hold loop with its real load
      - at least 60
-     - 73.111
+     - 72.866
      - deg
      - ff_hot_low
-     - 73.111
-     - 88.819
+     - 72.866
+     - 88.757
      - met on the schematic
    * - amplifier phase margin in the unity-gain track loop with its real load
      - at least 60
-     - 65.186
+     - 64.305
      - deg
      - ff_hot_low
-     - 65.186
-     - 86.31
+     - 64.305
+     - 85.465
      - met on the schematic
    * - bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in
      - at most 1000
@@ -72,11 +96,11 @@ Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of
      - met on the schematic
    * - autozero switch on-resistance, worst from 0.5 to 1.3 V
      - at most 1000
-     - 209.02
+     - 276.8
      - Ohm
      - ss_cold_rc_low
-     - 105.03
-     - 209.02
+     - 127.24
+     - 276.8
      - met on the schematic
    * - longest time two enables are high together
      - at most 0
@@ -88,27 +112,27 @@ Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of
      - met on the schematic
    * - p1e falls before p1
      - at least 1
-     - 3.19
+     - 3.254
      - ns
      - ff_hot_rc_high
-     - 3.19
-     - 7.358
+     - 3.254
+     - 7.463
      - met on the schematic
    * - p2 rises after p1 falls
      - at least 2
-     - 5.177
+     - 5.178
      - ns
      - ff_hot_rc_high
-     - 5.177
+     - 5.178
      - 7.483
      - met on the schematic
    * - p2 falls before p1 rises
      - at least 2
-     - 5.812
+     - 5.88
      - ns
      - ff_hot_rc_high
-     - 5.812
-     - 9.0151
+     - 5.88
+     - 9.2067
      - met on the schematic
    * - vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising
      - at least 1
@@ -120,35 +144,35 @@ Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of
      - met on the schematic
    * - largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm
      - at most 0.3
-     - 0.268
+     - 0.2676
      - V
      - ss_cold_rc_low
-     - 0.2251
-     - 0.268
+     - 0.2249
+     - 0.2676
      - met
    * - largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row
      - at most 1.98
      - 1.98
      - V
      - ss_cold_high
-     - 1.7334
+     - 1.7235
      - 1.98
      - met
    * - largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row
      - at most 5.5
-     - 5.2951
+     - 5.2917
      - V
      - ss_cold_high
-     - 4.8928
-     - 5.2951
+     - 4.8926
+     - 5.2917
      - met
    * - largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input
      - at most 5.5
-     - 5.2094
+     - 5.2125
      - V
      - ss_cold_rc_low vdd=1.98 vin_max=3.47
-     - 5.1628
-     - 5.2094
+     - 5.1694
+     - 5.2125
      - met
    * - largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input
      - at most 1.98
@@ -184,19 +208,19 @@ Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of
      - met on the schematic
    * - largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run
      - at most 0.01
-     - -0.0068
+     - -0.0081
      - V
      - ss_cold_rc_low vdd=1.98 vin_max=3.47
-     - -0.0156
-     - -0.0068
+     - -0.0151
+     - -0.0081
      - met
    * - largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply
      - at most 50
-     - 4.27
+     - 4.19
      - mV
      - ff_hot_rc_high
-     - 2.88
-     - 4.27
+     - 1.67
+     - 4.19
      - met
 
 .. crossings:end

@@ -145,7 +145,7 @@ Electrical characteristics
 
 .. characteristics:start
 
-Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 2daf9e3.
+Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 08e9b79.
 
 .. list-table::
    :header-rows: 1
@@ -159,86 +159,86 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - From
    * - Settling error at the end of hold
      - full-scale step, 1 MS/s
-     - 0.0366
-     - 0.0366
-     - 0.1132
+     - 0.0372
+     - 0.0372
+     - 0.1084
      - mV
      - transistors, extracted switch core
    * - Settling error, ADC array switched
      - 0 V then 3.47 V
-     - 0.039
-     - 0.039
-     - 0.2205
+     - 0.0381
+     - 0.0381
+     - 0.1109
      - mV
      - transistors, extracted switch core
    * - INL, input-referred
      - 33 levels, 0 to 3.3 V
-     - 0.0392
-     - 0.0392
-     - 0.2073
+     - 0.0334
+     - 0.0334
+     - 0.2213
      - mV
      - transistors, extracted switch core
    * - Noise, input-referred rms
      - 105 C, kT/C and .noise estimate
-     - 288.7
-     - 315.1
-     - 348.7
+     - 280.8
+     - 307.1
+     - 349.1
      - uV
      - transistors, extracted switch core
    * - SNDR
      - 3.0 Vpp, 244.87 kHz, 1 MS/s
-     - 69.73
-     - 72.21
-     - 73.68
+     - 69.72
+     - 72.25
+     - 73.7
      - dB
      - model, parameters from block runs
    * - Model against transistors
      - settled output, five levels
-     - 0.1142
-     - 0.1876
-     - 0.4042
+     - 0.1134
+     - 0.1857
+     - 0.3949
      - mV
      - model and transistors
    * - Offset, input-referred
      - 
-     - -12.86
-     - -3.408
-     - 9.1
+     - -18.95
+     - -6.493
+     - 8.363
      - mV
      - transistors, extracted switch core
    * - Gain error
      - 
-     - -0.1485
-     - -0.0273
-     - -0.02618
+     - -0.1478
+     - -0.02728
+     - -0.02622
      - %
      - transistors, extracted switch core
    * - Offset over mismatch
      - 30 samples at tt
-     - -13.8
+     - -13.32
      - 
-     - 3.809
+     - 0.2489
      - mV
      - transistors, extracted switch core
    * - Gain error over mismatch
      - 30 samples at tt
-     - -0.07788
+     - -0.07828
      - 
-     - 0.00554
+     - 0.00522
      - %
      - transistors, extracted switch core
    * - Held output against the ideal line
      - five levels and the test samples
-     - 0.4603
-     - 1.286
-     - 5.06
+     - 1.255
+     - 2.318
+     - 7.078
      - mV
      - transistors, extracted switch core
    * - Supply power
      - 1 MS/s
-     - 0.3539
-     - 0.3539
-     - 0.3539
+     - 0.3544
+     - 0.3544
+     - 0.3544
      - mW
      - transistors, extracted switch core
    * - Start-up
@@ -264,37 +264,44 @@ Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on t
      - transistors, extracted switch core
    * - Phase margin in hold
      - 
-     - 72.85
-     - 79.46
-     - 88.76
+     - 72.53
+     - 79.11
+     - 88.7
      - deg
      - transistors, amplifier and attenuator
    * - Phase margin in track
      - 
-     - 64.99
-     - 73.44
-     - 85.99
+     - 64.12
+     - 72.54
+     - 85.26
      - deg
      - transistors, amplifier and attenuator
    * - Largest 5 V device pair voltage
      - 1.98 V supply, 3.47 V in
-     - 5.126
-     - 5.186
-     - 5.252
+     - 5.135
+     - 5.191
+     - 5.255
      - V
      - transistors, extracted switch core
    * - Largest 1.8 V device pair voltage, held 1 ns
-     - 1.98 V supply, 3.47 V in
+     - 1.98 V supply, 3.47 V in, track_hold
      - 1.98
      - 1.98
      - 1.98
      - V
      - transistors, extracted switch core
+   * - Largest 1.8 V device pair voltage, held 1 ns
+     - 1.98 V supply, test sequence
+     - 2.224
+     - 2.397
+     - 2.397
+     - V
+     - transistors, sequencer in kit cells
    * - Input current, average
      - largest of 0 to 3.47 V
-     - 6.4
-     - 7.114
-     - 8
+     - 6.381
+     - 7.101
+     - 7.99
      - uA
      - transistors, extracted switch core
    * - Input current in hold
@@ -325,7 +332,7 @@ the own rows input_current_average and input_current_hold at every corner.
 
 .. input-current:start
 
-Written by tools/datasheet_table.py from the input_current bench of `signoff run signoff/sampler.toml` on the tree of commit 2daf9e3.
+Written by tools/datasheet_table.py from the input_current bench of `signoff run signoff/sampler.toml` on the tree of commit 08e9b79.
 
 .. list-table:: Average over a period (uA)
    :header-rows: 1
@@ -336,25 +343,25 @@ Written by tools/datasheet_table.py from the input_current bench of `signoff run
      - ss_hot
      - ff_hot
    * - 0
-     - -1.355
-     - -1.612
-     - -1.524
-     - -1.135
+     - -1.366
+     - -1.615
+     - -1.533
+     - -1.152
    * - 1.65
-     - 2.705
-     - 2.867
-     - 3.061
-     - 2.485
+     - 2.694
+     - 2.864
+     - 3.052
+     - 2.467
    * - 3.3
-     - 6.703
-     - 7.329
-     - 7.541
-     - 6.034
+     - 6.69
+     - 7.325
+     - 7.531
+     - 6.015
    * - 3.47
-     - 7.114
-     - 7.786
-     - 8
-     - 6.4
+     - 7.101
+     - 7.782
+     - 7.99
+     - 6.381
 
 .. list-table:: Last 200 ns of hold (nA)
    :header-rows: 1
@@ -365,7 +372,7 @@ Written by tools/datasheet_table.py from the input_current bench of `signoff run
      - ss_hot
      - ff_hot
    * - 0
-     - -0.005
+     - -0.0051
      - -0.0076
      - -0.2642
      - -1.396

@@ -602,9 +602,9 @@ settle deck's first periods:
 - Inner half 40/0.35, outer 80 or 120/0.35, both on p1e_b: 11 mV low.
 - Inner half 40/0.35 on p1e_b, outer 120/0.35 on p1 through a thick inverter in atten, so the middle stays on
   the driven vout while the inner half opens: 2.1 mV low against 0.55 mV with the plain gate. This is the
-  design now. INL reads 1.33 mV, settling 0.181 mV and settling_sar 0.184 mV at ff_hot_low, az_ron 277 Ohm at
-  ss_cold (209 before), the corner offset -18.9 mV at ff_hot (-12.9 before), pm_track 64.1 deg at ff_hot
-  (65.0 before).
+  design now. In the CI run of commit 08e9b79 INL reads 1.33 mV, settling 0.181 mV and settling_sar 0.184 mV
+  at ff_hot_low, az_ron 277 Ohm at ss_cold (209 before), the corner offset -18.9 mV at ff_hot (-12.9 before)
+  and pm_track 64.1 deg at ff_hot (65.0 before).
 
 The held output no longer droops at the top of the range (5 uV over the last 100 ns of the hold, against
 0.39 mV before), so the rest of the 1.33 mV is a static bow, which was not traced further here.
@@ -619,9 +619,9 @@ The stress rows judged track_hold alone, with the selects from ideal sources, so
 only in the function and start-up decks, where no pair is judged. The own rows seq_stress_1v8 and seq_stress_5v
 now judge the sampler with its sequencer (measure.stress, case sequence): 1.98 V supply, clk, rst_n and test
 each through a kit buf_2, rst_n released in period 1 and one test sequence from period 4, full-scale edges to
-3.47 V from 1 kOhm, and the ADC's array switched. With signoff sim on the netlist of commit 1fddb9e the 1.8 V
-pair held for 1 ns reads 2.397 V at tt, 2.329 V at ss_cold, 2.379 V at ss_hot and 2.230 V at ff_hot, all in
-the sequencer; track_hold's own devices stay within 1.98 V and the 5 V pairs within 5.27 V.
+3.47 V from 1 kOhm, and the ADC's array switched. In the CI run of commit 08e9b79 the 1.8 V pair held for
+1 ns reads 2.397 V at tt, 2.329 V at ss_cold, 2.381 V at ss_hot and 2.224 V at ff_hot, all in the sequencer;
+track_hold's own devices stay within 1.98 V and the 5 V pairs within 5.26 V.
 
 The cause is in the kit's cells. The node between two devices in series floats once both are off, and the
 edge on one of their gates couples it 0.3 to 0.4 V past the rail. At -40 C the junction leakage takes hundreds

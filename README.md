@@ -60,85 +60,93 @@ selects come from the test-mode sequencer described below.
 outside CI, among them the absolute maximum ratings, are recorded in doc/crossings.rst.
 
 <!-- results:start -->
-Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-25 22:19 UTC on the tree of commit 2daf9e3, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function and start-up decks.
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-26 10:29 UTC on the tree of commit 08e9b79, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function, start-up and sequence stress decks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1132 | mV | ss_hot | 0.0366 | 0.1132 | met on the schematic |
-| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2073 | mV | ss_hot | 0.0392 | 0.2073 | met on the schematic |
-| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 348.73 | uV | ff_hot temp=105 | 288.75 | 348.73 | met on the schematic |
-| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -13.803 | mV | tt sample 13 | -13.803 | 3.8089 | met on the schematic |
-| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.07788 | % | tt sample 27 | -0.07788 | 0.00554 | met on the schematic |
-| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -12.863 | mV | ff_hot | -12.863 | 9.1003 | met on the schematic |
-| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14848 | % | ff_hot | -0.14848 | -0.02618 | met on the schematic |
-| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2519 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.1257 | 5.2519 | met |
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down; the final value is the worse of the value held five periods later and the same sample with track and hold stretched (transistors, extracted switch once drawn) | at most 0.54 | 0.1084 | mV | ss_hot | 0.0372 | 0.1084 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 0.2213 | mV | ss_hot | 0.0334 | 0.2213 | met on the schematic |
+| input-referred rms noise at 105 C, estimated from kT/C and .noise (transistors) | at most 500 | 349.13 | uV | ff_hot temp=105 | 280.84 | 349.13 | met on the schematic |
+| input-referred offset before trim, every mismatch sample (transistors) | at least -50, at most 50 | -13.32 | mV | tt sample 2 | -13.32 | 0.2489 | met on the schematic |
+| gain error against 1/3 before trim, every mismatch sample (transistors) | at least -1, at most 1 | -0.07828 | % | tt sample 27 | -0.07828 | 0.00522 | met on the schematic |
+| input-referred offset before trim at every corner, nominal devices (transistors) | at least -50, at most 50 | -18.948 | mV | ff_hot | -18.948 | 8.3626 | met on the schematic |
+| gain error against 1/3 before trim at every corner, nominal devices (transistors) | at least -1, at most 1 | -0.14778 | % | ff_hot | -0.14778 | -0.02622 | met on the schematic |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 5.5 | 5.2545 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.1347 | 5.2545 | met |
 | largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input (transistors, extracted switch once drawn) | at most 1.98 | 1.98 | V | tt vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
-| SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 | 69.733 | dB | ff_hot | 69.733 | 73.677 | met |
-| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35394 | mW | tt | 0.35394 | 0.35394 | met on the schematic |
-| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2073 | mV | ss_hot | 0.0392 | 0.2073 | met on the schematic (stretch) |
-| SNDR, stretch goal (model) | at least 64 | 69.733 | dB | ff_hot | 69.733 | 73.677 | met (stretch) |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 1.286 | mV | tt | 1.286 | 1.286 | met on the schematic |
-| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 5.0598 | mV | ff_hot | 0.4603 | 5.0598 | met on the schematic |
-| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.855 | deg | ff_hot | 72.855 | 88.757 | met on the schematic |
-| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.994 | deg | ff_hot | 64.994 | 85.987 | met on the schematic |
+| SNDR for a 3.0 Vpp, 245 kHz input at 1 MS/s (model) | at least 60 | 69.723 | dB | ff_hot | 69.723 | 73.701 | met |
+| supply power while sampling at 1 MS/s (transistors) | at most 0.9 | 0.35443 | mW | tt | 0.35443 | 0.35443 | met on the schematic |
+| input-referred INL, stretch goal (transistors) | at most 1.6 | 0.2213 | mV | ss_hot | 0.0334 | 0.2213 | met on the schematic (stretch) |
+| SNDR, stretch goal (model) | at least 64 | 69.723 | dB | ff_hot | 69.723 | 73.701 | met (stretch) |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 2.318 | mV | tt | 2.318 | 2.318 | met on the schematic |
+| largest held-output error against the ideal line at five input levels, output-referred (transistors, whole circuit) | at most 25 | 7.0777 | mV | ff_hot | 1.2554 | 7.0777 | met on the schematic |
+| amplifier phase margin in the hold loop with its real load (transistors) | at least 60 | 72.527 | deg | ff_hot | 72.527 | 88.696 | met on the schematic |
+| amplifier phase margin in the unity-gain track loop with its real load (transistors) | at least 60 | 64.117 | deg | ff_hot | 64.117 | 85.261 | met on the schematic |
 | clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (transistors, whole circuit) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
-| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.40424 | mV | ff_hot | 0.11421 | 0.40424 | met |
+| largest difference of settled output between the model and the transistors at five input levels | at most 1 | 0.39495 | mV | ff_hot | 0.11338 | 0.39495 | met |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the sequencer after the stock sky130hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 397 | ns | tt | 397 | 397 | met |
 | worst hold slack of the sequencer at the slow and fast corners with a 5 % derate | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met |
-| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.265 | V | ff_hot | 0.2133 | 0.265 | met |
-| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.2205 | mV | ss_hot | 0.039 | 0.2205 | met on the schematic |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.748 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1695 | V | ff_hot | 4.9294 | 5.1695 | met |
-| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2666 | V | tt vdd=1.98 vin_max=3.47 | 0.2561 | 0.2666 | met |
-| largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.9611 | V | ss_cold | 0.6733 | 0.9611 | missed |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7481 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9622 | V | ff_hot | 4.7107 | 4.9622 | met |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, over the sampler with its sequencer running a test sequence, at 1.98 V supply with full-scale edges to 3.47 V | at most 1.98 | 2.3968 | V | tt vdd=1.98 vin_max=3.47 | 2.2242 | 2.3968 | missed |
+| largest instantaneous terminal-pair voltage of any 5 V device, over the sampler with its sequencer running a test sequence, at 1.98 V supply with full-scale edges to 3.47 V | at most 5.5 | 5.2543 | V | ss_cold vdd=1.98 vin_max=3.47 | 5.1257 | 5.2543 | met |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2638 | V | ff_hot | 0.213 | 0.2638 | met |
+| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array disconnected in track and connected again 20 ns after the falling clk holding the previous sample's charge | at most 0.54 | 0.1109 | mV | ss_hot | 0.0381 | 0.1109 | met on the schematic |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ff_hot | 1.7398 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.1615 | V | ff_hot | 4.9265 | 5.1615 | met |
+| largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2666 | V | tt vdd=1.98 vin_max=3.47 | 0.256 | 0.2666 | met |
+| largest forward bias of any junction of the macro from a supply ramp with all nodes at 0 and 3.3 V already at the input, over the whole run | at most 0.3 | 0.9612 | V | ss_cold | 0.6733 | 0.9612 | missed |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer over the power-up run | at most 1.98 | 1.98 | V | ff_hot | 1.7351 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device over the power-up run | at most 5.5 | 4.9548 | V | ff_hot | 4.7091 | 4.9548 | met |
 | bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 754.7 | Ohm | ss_hot | 415.68 | 754.7 | met on the schematic |
 | gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 1.6927 | % | ss_hot | 0.43296 | 1.6927 | met on the schematic |
 | largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2739 | V | ss_cold | 0.2135 | 0.2739 | met on the schematic |
-| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 209.02 | Ohm | ss_cold | 105.03 | 209.02 | met on the schematic |
+| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 276.8 | Ohm | ss_cold | 127.24 | 276.8 | met on the schematic |
 | longest time two enables are high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| p1e falls before p1 | at least 1 | 2.678 | ns | ff_hot | 2.678 | 8.981 | met on the schematic |
+| p1e falls before p1 | at least 1 | 2.741 | ns | ff_hot | 2.741 | 9.085 | met on the schematic |
 | p2 rises after p1 falls | at least 2 | 4.315 | ns | ff_hot | 4.315 | 10.652 | met on the schematic |
-| p2 falls before p1 rises | at least 2 | 4.9999 | ns | ff_hot | 4.9999 | 11.904 | met on the schematic |
+| p2 falls before p1 rises | at least 2 | 5.068 | ns | ff_hot | 5.068 | 12.053 | met on the schematic |
 | vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 3.1399 | ns | ff_hot | 3.1399 | 9.317 | met on the schematic |
 | rising clk edges of the function run at which valid breaks its rule: high at the edge that ends the hold of each sample of a test sequence, low at every other | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | rising clk edges of the start-up run at which valid is high; no test sequence is started there | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest average input current over a whole period at 0, 1.65, 3.3 and 3.47 V, each level applied through the period before (transistors, whole circuit). Cs alone takes 1.8 uA from vref to 3.47 V, and twice the charge of Cs and the switch's p-well and boost plate is 15 uA, so a switch that never closes or one that conducts to a rail fails | at least 1.8, at most 15 | 6.3998 | uA | ff_hot | 6.3998 | 8.0004 | met on the schematic |
+| largest average input current over a whole period at 0, 1.65, 3.3 and 3.47 V, each level applied through the period before (transistors, whole circuit). Cs alone takes 1.8 uA from vref to 3.47 V, and twice the charge of Cs and the switch's p-well and boost plate is 15 uA, so a switch that never closes or one that conducts to a rail fails | at least 1.8, at most 15 | 6.3807 | uA | ff_hot | 6.3807 | 7.99 | met on the schematic |
 | largest input current over the last 200 ns of hold at 0, 1.65, 3.3 and 3.47 V (transistors, whole circuit). Only junction and off-switch leakage flow then, while a switch or p-well tie that conducts in hold draws microamperes | at most 50 | 4.3036 | nA | ff_hot | 0.012 | 4.3036 | met on the schematic |
 | noise integration of the noise bench against kT/C on an RC case | at most 2 | 0.0614 | % | tt temp=105 | 0.0614 | 0.0614 | met |
 | frozen vx charge as the noise bench forms it, against kT times the vx capacitance on a passive network | at most 2 | 0.0431 | % | tt temp=105 | 0.0431 | 0.0431 | met |
-| largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run | at most 0.01 | -0.0062 | V | ss_cold vdd=1.98 vin_max=3.47 | -0.0448 | -0.0062 | met |
-| largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply | at most 50 | 4.65 | mV | ff_hot | 2.62 | 4.65 | met |
+| largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run | at most 0.01 | -0.0106 | V | ss_cold vdd=1.98 vin_max=3.47 | -0.0451 | -0.0106 | met |
+| largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply | at most 50 | 4.62 | mV | ff_hot | 1.41 | 4.62 | met |
+| settling as in the settling row, at ss_cold, the row of the planted fault autozero_30k | at most 0.54 | 0.0424 | mV | ss_cold | 0.0424 | 0.0424 | met on the schematic |
+| start-up as in the startup row, at ss_cold, the row of the planted fault doubler_top_plate | at most 3 | 2 | cycles | ss_cold | 2 | 2 | met on the schematic |
+| SNDR as in the sndr row, at ss_cold, the row of the planted fault boost_third (model) | at least 60 | 73.701 | dB | ss_cold | 73.701 | 73.701 | met |
 
-The crossings of the specification's ranges, from `signoff run signoff/crossings.toml` of 2026-12-25 22:23 UTC on the same tree, verdict PASS: ss at -40 C and 1.98 V with resistors and capacitors high (ss_cold_high), ff at 105 C and 1.62 V with them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), and ff at 105 C and 1.98 V with them high (ff_hot_rc_high), on the same netlists.
+The crossings of the specification's ranges, from `signoff run signoff/crossings.toml` of 2026-12-26 10:25 UTC on the same tree, verdict PASS: ss at -40 C and 1.98 V with resistors and capacitors high (ss_cold_high), ff at 105 C and 1.62 V with them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), and ff at 105 C and 1.98 V with them high (ff_hot_rc_high), on the same netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| amplifier phase margin in the hold loop with its real load | at least 60 | 73.111 | deg | ff_hot_low | 73.111 | 88.819 | met on the schematic |
-| amplifier phase margin in the unity-gain track loop with its real load | at least 60 | 65.186 | deg | ff_hot_low | 65.186 | 86.31 | met on the schematic |
+| output at the end of hold against its final value after a full-scale input step at 1 MS/s, up and down (transistors, extracted switch) | at most 0.54 | 0.1812 | mV | ff_hot_low | 0.1812 | 0.1812 | met on the schematic |
+| input-referred INL over 33 levels from 0 to 3.3 V after end-point correction (transistors) | at most 3.2 | 1.328 | mV | ff_hot_low | 1.328 | 1.328 | met on the schematic |
+| settling as in the settling row, 0 V then 3.47 V, with the ADC's 2 pF array switched | at most 0.54 | 0.1838 | mV | ff_hot_low | 0.1838 | 0.1838 | met on the schematic |
+| amplifier phase margin in the hold loop with its real load | at least 60 | 72.866 | deg | ff_hot_low | 72.866 | 88.757 | met on the schematic |
+| amplifier phase margin in the unity-gain track loop with its real load | at least 60 | 64.305 | deg | ff_hot_low | 64.305 | 85.465 | met on the schematic |
 | bootstrapped switch on-resistance, worst of 0, 1.65, 3.3 and 3.47 V in | at most 1000 | 603.96 | Ohm | ff_hot_low | 316.98 | 603.96 | met on the schematic |
 | gate drive 20 ns after enable against its final value, worst of seven input levels | at most 5 | 1.2833 | % | ss_cold_rc_low | 0.32357 | 1.2833 | met on the schematic |
 | largest forward bias of any junction of the switch pair over its turn-on and hold-entry steps at seven input levels | at most 0.3 | 0.2793 | V | ss_cold_rc_low | 0.2249 | 0.2793 | met on the schematic |
-| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 209.02 | Ohm | ss_cold_rc_low | 105.03 | 209.02 | met on the schematic |
+| autozero switch on-resistance, worst from 0.5 to 1.3 V | at most 1000 | 276.8 | Ohm | ss_cold_rc_low | 127.24 | 276.8 | met on the schematic |
 | longest time two enables are high together | at most 0 | 0 | ns | ss_cold_high | 0 | 0 | met on the schematic |
-| p1e falls before p1 | at least 1 | 3.19 | ns | ff_hot_rc_high | 3.19 | 7.358 | met on the schematic |
-| p2 rises after p1 falls | at least 2 | 5.177 | ns | ff_hot_rc_high | 5.177 | 7.483 | met on the schematic |
-| p2 falls before p1 rises | at least 2 | 5.812 | ns | ff_hot_rc_high | 5.812 | 9.0151 | met on the schematic |
+| p1e falls before p1 | at least 1 | 3.254 | ns | ff_hot_rc_high | 3.254 | 7.463 | met on the schematic |
+| p2 rises after p1 falls | at least 2 | 5.178 | ns | ff_hot_rc_high | 5.178 | 7.483 | met on the schematic |
+| p2 falls before p1 rises | at least 2 | 5.88 | ns | ff_hot_rc_high | 5.88 | 9.2067 | met on the schematic |
 | vout held after the rising clk at which the ADC samples it: clk at vdd/2 to p2 falling or p1e rising | at least 1 | 3.5939 | ns | ff_hot_rc_high | 3.5939 | 7.917 | met on the schematic |
-| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.268 | V | ss_cold_rc_low | 0.2251 | 0.268 | met |
-| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ss_cold_high | 1.7334 | 1.98 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.2951 | V | ss_cold_high | 4.8928 | 5.2951 | met |
-| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input | at most 5.5 | 5.2094 | V | ss_cold_rc_low vdd=1.98 vin_max=3.47 | 5.1628 | 5.2094 | met |
+| largest forward bias of any junction of the macro at the corner's own supply, with full-scale input edges in track and in hold from 50 Ohm | at most 0.3 | 0.2676 | V | ss_cold_rc_low | 0.2249 | 0.2676 | met |
+| largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, with the input edges of the junction row | at most 1.98 | 1.98 | V | ss_cold_high | 1.7235 | 1.98 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device, with the input edges of the junction row | at most 5.5 | 5.2917 | V | ss_cold_high | 4.8926 | 5.2917 | met |
+| largest instantaneous terminal-pair voltage of any 5 V device at 1.98 V supply and 3.47 V input | at most 5.5 | 5.2125 | V | ss_cold_rc_low vdd=1.98 vin_max=3.47 | 5.1694 | 5.2125 | met |
 | largest terminal-pair voltage that any 1.8 V device holds for 1 ns or longer, at 1.98 V supply and 3.47 V input | at most 1.98 | 1.98 | V | ss_cold_rc_low vdd=1.98 vin_max=3.47 | 1.98 | 1.98 | met |
 | largest forward bias of any junction of the macro at 1.98 V supply with 0 and 3.47 V steady input | at most 0.3 | 0.2645 | V | ff_hot_rc_high vdd=1.98 vin_max=3.47 | 0.2578 | 0.2645 | met |
 | clock cycles after a supply ramp from all nodes at 0, with 3.3 V already at the input, until every held sample is within 1 mV of the last of 12; the period count plus one if the last is not within 25 mV of the ideal line (whole circuit) | at most 3 | 2 | cycles | ss_cold_high | 2 | 2 | met on the schematic |
 | rising clk edges of the start-up run at which valid is high; no test sequence is started there | at most 0 | 0 |  | ss_cold_high | 0 | 0 | met on the schematic |
-| largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run | at most 0.01 | -0.0068 | V | ss_cold_rc_low vdd=1.98 vin_max=3.47 | -0.0156 | -0.0068 | met |
-| largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply | at most 50 | 4.27 | mV | ff_hot_rc_high | 2.88 | 4.27 | met |
+| largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run | at most 0.01 | -0.0081 | V | ss_cold_rc_low vdd=1.98 vin_max=3.47 | -0.0151 | -0.0081 | met |
+| largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply | at most 50 | 4.19 | mV | ff_hot_rc_high | 1.67 | 4.19 | met |
 <!-- results:end -->
 
 ## Layout
@@ -363,21 +371,25 @@ signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pen
     make seq-bench  # the sequencer cases around the real-number model and the reset test, in Icarus
     make model-check # outside CI: the transistors and the model on the same 64-sample sine at tt
 
-`make check` is the test command that CI runs (`.ci/run` installs the Python packages first). The CI run of
-commit 2daf9e3, in a fresh clone with an empty HOME, took 23 min 3 s on 8 cores and 168 CPU-minutes, within
-the specification's aim of 30 minutes: 200 unit tests, the sampler's benches at four corners and 30
-mismatch samples (810 s), its four planted faults (320 s), the crossings beside them at the lowest priority
-(1366 s, most of it in cores that the sampler left idle), and the drawn switch core with its planted fault.
+`make check` is the test command that CI runs (`.ci/run` installs the Python packages first). It runs the
+sampler on three quarters of the cores and the crossings beside it on the rest. The CI run of commit 08e9b79,
+in a fresh clone with an empty HOME, took 40 min 44 s on 8 cores and 299 CPU-minutes (17837 s user, 111 s
+system): 211 unit tests, the sampler's benches at four corners and 30 mismatch samples on six cores (2191 s),
+its four planted faults (234 s), the crossings on two cores (2219 s), and the drawn switch core with its
+planted fault. That is over the specification's aim of 30 minutes. On this machine a deck costs about 1.55
+times its CPU time alone when eight run at once (the settling deck at ff_hot_low took 114 s alone, 132 s each
+of four at once and 180 s each of eight), so the same work is about 195 CPU-minutes when each run has a core
+to itself, or roughly 100 minutes on two cores; that is an estimate, not a run.
+
 The whole-circuit benches and the sequence stress deck step at most 5 ns and the stress, junction and
 switch-step benches 1 ns. Every transient deck of the whole circuit uses the KLU solver, which gave the
 figures of Sparse to a few uV (held samples) and 0.05 mV (stress) in a tenth to a sixth less time; the noise
-decks keep Sparse, because KLU breaks .noise. When these
-steps were chosen, 1 ns steps at tt moved the settling, function, offset and gain figures by under 3 uV, the
-switch-step figures by under 0.5 mV, and the INL at ss_hot by 13 uV; that comparison has not been run again on
-the present tree. The whole circuit with the extracted switch core costs 8.4
-CPU-seconds a simulated microsecond with 1 ns steps (the track bench at tt, run alone with ngspice on the CI's
-deck before the sequencer joined it); the sequencer's kit cells double that in the function and start-up
-decks.
+decks keep Sparse, because KLU breaks .noise. When these steps were chosen, 1 ns steps at tt moved the
+settling, function, offset and gain figures by under 3 uV, the switch-step figures by under 0.5 mV, and the
+INL at ss_hot by 13 uV; that comparison has not been run again on the present tree. The whole circuit with
+the extracted switch core costs 8.4 CPU-seconds a simulated microsecond with 1 ns steps (the track bench at
+tt, run alone with ngspice on the CI's deck before the sequencer joined it); the sequencer's kit cells double
+that in the function and start-up decks.
 `signoff sim signoff/sampler.toml BENCH --corner CORNER` runs one bench at one corner while working.
 
 ## Layout of the repository
