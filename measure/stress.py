@@ -162,6 +162,8 @@ class Case:
     # rst_n and test of the sampler with its sequencer, or None for track_hold alone
     reset: str = None
     test: str = None
+    # largest time step, or None for the 1 ns of the print step
+    max_step: str = None
 
     @property
     def sampler(self):
@@ -195,10 +197,13 @@ CASES = {
                    follow=((0.0, 3), (1.65, 5), (3.47, 7))),
     # the sampler with its sequencer: rst_n released in period 1 and a test sequence from period 4, full-scale
     # edges at track start, mid-track, mid-hold and hold start, the ADC's array switched; valid falls at 10.5 us
+    # Without the chain's trtol=1 and with steps of up to 5 ns, its held 1.8 V figure reads that of 1 ns steps at
+    # trtol=1 to 0.1 mV in 45 % less time, because the held levels of the kit cells last hundreds of ns. The raw
+    # 5 V peak reads 9 mV lower; the stress rows judge those devices at trtol=1.
     "sequence": Case("10.6u", "pwl(0 0 2u 0 2.001u 3.47 3.25u 3.47 3.251u 0 4.75u 0 4.751u 3.47 6.5u 3.47 6.501u 0"
                      " 8u 0 8.001u 3.47 9.25u 3.47 9.251u 0)", "1k", switched_array=True,
                      reset="pwl(0 0 1.25u 0 1.251u {supply})",
-                     test="pwl(0 0 4.25u 0 4.251u {supply} 6.25u {supply} 6.251u 0)"),
+                     test="pwl(0 0 4.25u 0 4.251u {supply} 6.25u {supply} 6.251u 0)", max_step="5n"),
 }
 
 # The sampler's inputs come from kit buffers, as the chip's logic drives them.
@@ -374,16 +379,9 @@ def write_deck(path, header, cells, root, supply, name, nets, chain=False):
         lines += [f"Vsar sar_a 0 pulse(0 {supply} 520n 1n 1n 480n 1u)", "Xarray vout_a sar_a vdd 0 sar_array"]
     if chain:
         lines += chain_lines()
-    if case.sampler:
-        # Without the chain's trtol=1 and with steps of up to 5 ns, the held 1.8 V figure here reads that of
-        # 1 ns steps at trtol=1 to 0.1 mV in 45 % less time, because the held levels of the kit cells last
-        # hundreds of ns. The raw 5 V peak reads 9 mV lower; the stress rows judge those devices at trtol=1.
-        lines += [".control"] + _save_lines(nets + ["clk_a", "valid_a"])
-        lines += [f"tran 1n {case.stop} 0 5n"]
-    else:
-        lines += [".control"] + _save_lines(nets)
-        lines += [f"tran 1n {case.stop}"]
-    lines += ["write wave.raw", ".endc", ".end", ""]
+    lines += [".control"] + _save_lines(nets + (["clk_a", "valid_a"] if case.sampler else []))
+    lines += [f"tran 1n {case.stop}" + (f" 0 {case.max_step}" if case.max_step else ""),
+              "write wave.raw", ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
@@ -391,8 +389,6 @@ def write_deck(path, header, cells, root, supply, name, nets, chain=False):
 def sequence_samples(wave, supply):
     """Rising edges of the sampler's clk at which valid is high."""
     clock, valid = (_wave(wave, net) for net in ("clk_a", "valid_a"))
-    if clock is None or valid is None:
-        raise StressError("clk_a and valid_a are needed to count the samples of the sequence")
     half = supply / 2
     rises = np.nonzero((clock[:-1] <= half) & (clock[1:] > half))[0] + 1
     return int(np.count_nonzero(valid[rises] > half))
@@ -465,12 +461,12 @@ class Result:
 
 def run(case, supply, folder, header, netlist, root, with_chain=False):
     texts = leaf_cells(root, netlist)
-    inverter = kit_cell(os.environ.get("PDK_ROOT"))
     sampler = CASES[case].sampler
     kit = seq_cells(root, os.environ.get("PDK_ROOT")) if sampler else []
+    inverter = kit_cell(os.environ.get("PDK_ROOT")) if with_chain else None
     cells = os.path.join(folder, "stress_cells.spice")
     with open(cells, "w") as handle:
-        handle.write("\n".join(texts + [inverter] + [text for text in kit if text != inverter]))
+        handle.write("\n".join(texts + kit + ([inverter] if inverter and inverter not in kit else [])))
     devices = fixture_devices(root, texts + kit, sampler)
     chain = chain_devices(inverter) if with_chain else []
     parts = switches(root) if CASES[case].follow else []
