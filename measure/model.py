@@ -316,6 +316,11 @@ def model_levels(folder, root, parameters, vdd):
     return settled_levels([row[:2] for row in model_samples(output)])
 
 
+def shipped_levels(folder, root, vdd):
+    """The model at the defaults written in its file, without noise, at the five levels."""
+    return model_levels(os.path.join(folder, "shipped"), root, {"NOISE_RMS": 0.0}, vdd)
+
+
 def model_sine(folder, root, parameters, vdd, samples=SINE_SAMPLES, cycles=SINE_CYCLES, settle=4):
     defines = [f"-Ptb_sine.VDD={vdd}", f"-Ptb_sine.SAMPLES={samples}", f"-Ptb_sine.CYCLES={cycles}",
                f"-Ptb_sine.AMPLITUDE={SINE_AMPLITUDE}", f"-Ptb_sine.SETTLE={settle}"]
@@ -390,6 +395,12 @@ def main(argv=None):
         for level, a, b in zip(LEVELS, model, transistors):
             print(f"  {level:6.3f} {a:9.5f} {b:9.5f} {1e3 * (a - b):8.3f}")
         found["agree_mv"] = agreement_mv(model, transistors)
+
+        shipped = shipped_levels(folder, root, vdd)
+        print("settled output, model at its shipped defaults: level_v model_v transistors_v difference_mv")
+        for level, a, b in zip(LEVELS, shipped, transistors):
+            print(f"  {level:6.3f} {a:9.5f} {b:9.5f} {1e3 * (a - b):8.3f}")
+        found["defaults_agree_mv"] = agreement_mv(shipped, transistors)
 
         sine = model_sine(folder, root, parameters, vdd)
         found.update(sndr_db=sine["sndr_db"], snr_db=sine["snr_db"], thd_db=sine["thd_db"],

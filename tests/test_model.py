@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -180,6 +181,16 @@ def test_model_gain_falls_with_a0(tmp_path):
     beta = 3.0 / (1.0 + 3.0 + 0.1)
     gain = (1 / 3) / (1 + 1 / (100.0 * beta))
     assert levels[-1] - levels[0] == pytest.approx(3.3 * gain, abs=20e-6)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_shipped_levels_sit_on_the_files_offset(tmp_path):
+    with open(os.path.join(ROOT, "model", "track_hold.sv")) as handle:
+        offset = float(re.search(r"parameter real OFFSET = (\S+),", handle.read()).group(1))
+    levels = model.shipped_levels(str(tmp_path), ROOT, 1.8)
+    # vin = vref at the middle level puts nothing on Cs, so the held output is vcm + OFFSET, noise off
+    assert levels[2] == pytest.approx(0.9 + offset, abs=20e-6)
+    assert levels[4] - levels[0] == pytest.approx(1.1, abs=5e-3)
 
 
 # the switch bench on a switch of known on-resistance
