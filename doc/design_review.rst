@@ -390,3 +390,8 @@ results of the README.
      - serious
      - None with kit cells: every stacked gate and storage cell does it (three attempts).
      - ``seq_stress_1v8`` (pending), ``seq_stress_5v``.
+   * - RV-28
+     - The model's shipped defaults predate the autozero T: 1.05 mV from the transistors at tt.
+     - minor
+     - Defaults taken again from the model bench at tt.
+     - ``model_defaults_agreement`` at tt.

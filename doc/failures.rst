@@ -644,3 +644,16 @@ Three attempts, each read with the sequence case at ss_cold, where the netlist o
 The flow was kept as it was, since neither netlist was better by more than 3 mV. The row stands in
 signoff/pending as unmet with the figures above. A sequencer that meets it needs storage and gates whose inner
 nodes cannot float, which the kit's standard cells do not provide.
+
+Model defaults left at the figures before the autozero T
+--------------------------------------------------------
+The autozero T moved the output offset at tt from -1.15 to -2.18 mV (benches/model_offset.sp with ron
+388 Ohm), and the switch table had moved since its defaults were written (434 against 447 Ohm at 3.3 V). The
+model in model/track_hold.sv kept the old figures, and at its own defaults without noise it missed the
+transistors at tt by 1.049 mV at 0 V, with every level off by about the same amount. The model_agreement row
+did not see it, because the model bench passes each corner's own figures to the model; the sequencer benches,
+which run the defaults, allow 25 mV.
+
+The own row model_defaults_agreement now runs the model at the defaults written in the file against the same
+transistor levels at tt. The defaults were taken again from `signoff sim signoff/sampler.toml model --corner
+tt`: RON_2 to RON_6, SLEW, OFFSET and NOISE_RMS. The same run then read 0.041 mV.

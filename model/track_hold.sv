@@ -11,11 +11,11 @@ module track_hold #(
     // switch on-resistance at 0, 0.55, 1.1, 1.65, 2.2, 2.75 and 3.3 V in (Ohm)
     parameter real RON_0 = 351.0,
     parameter real RON_1 = 363.0,
-    parameter real RON_2 = 377.0,
-    parameter real RON_3 = 392.0,
-    parameter real RON_4 = 409.0,
-    parameter real RON_5 = 428.0,
-    parameter real RON_6 = 447.0,
+    parameter real RON_2 = 375.0,
+    parameter real RON_3 = 388.0,
+    parameter real RON_4 = 403.0,
+    parameter real RON_5 = 418.0,
+    parameter real RON_6 = 434.0,
     parameter real RON_STEP = 0.55,
 
     // source and input filter
@@ -34,8 +34,8 @@ module track_hold #(
     // amplifier in the hold network
     parameter real A0 = 4155.0,
     parameter real GBW = 8.05e6,
-    parameter real SLEW = 6.08e6,
-    parameter real OFFSET = -1.15e-3,
+    parameter real SLEW = 6.06e6,
+    parameter real OFFSET = -2.18e-3,
 
     // p2 after the falling and the rising clk (ns)
     // From the cgen bench at tt, clk at vdd/2 to en_ref, one gate after p2: it rose 11.9 ns after the
@@ -44,7 +44,7 @@ module track_hold #(
     parameter real P2_FALL = 4.9,
 
     // input-referred noise
-    parameter real NOISE_RMS = 261.0e-6,
+    parameter real NOISE_RMS = 259.0e-6,
     parameter integer SEED = 1,
 
     // time step (ns)

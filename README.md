@@ -316,17 +316,18 @@ vcm + OFFSET with the unity-gain time constant. A ground sample settles the top 
 and a reference sample to vref through the switch. With no select high, the top plate keeps vref from the
 hold before, so the sample reads vcm + OFFSET.
 
-The defaults are the tt figures of the model bench. At every corner that bench takes the parameters from runs
+The defaults are the tt figures of the model bench, and the own row model_defaults_agreement runs the model at
+them, without noise, against the transistors at tt. At every corner that bench takes the parameters from runs
 of the blocks alone, with the extracted switch core:
 
 | parameter | tt | unit | run |
 |---|---|---|---|
-| RON_0 to RON_6 | 351 to 447 | Ohm | benches/bsw_ron.sp: the switch clocked at 1 MHz with its own precharge from its operating point, 0 V for seven periods and the level in the eighth hold; drop in that track with 20 uA against an identical switch without it, at 0 to 3.3 V in steps of 0.55 V |
+| RON_0 to RON_6 | 351 to 434 | Ohm | benches/bsw_ron.sp: the switch clocked at 1 MHz with its own precharge from its operating point, 0 V for seven periods and the level in the eighth hold; drop in that track with 20 uA against an identical switch without it, at 0 to 3.3 V in steps of 0.55 V |
 | CS, CF, CP | 999, 2997, 56 | fF | benches/noise.sp: copy of atten in hold at its operating point; CP adds the 20 fF vx wire |
-| NOISE_RMS | 261 | uV | benches/noise.sp through measure.noise, at the corner's own temperature |
+| NOISE_RMS | 259 | uV | benches/noise.sp through measure.noise, at the corner's own temperature |
 | A0 | 4155 | | benches/model_loop.sp: amplifier held by a servo at vdd/2 and 0.55 V either side, gain across that swing |
 | GBW | 8.05 | MHz | benches/model_loop.sp: crossing of the hold loop gain (Tian), divided by beta |
-| OFFSET, SLEW | -1.15, 6.08 | mV, V/us | benches/model_offset.sp: cgen, atten and amp clocked with vref on the top plate, then holds that move vout by 0.55 V up and down; the slower slope from 30 % to 70 % |
+| OFFSET, SLEW | -2.18, 6.06 | mV, V/us | benches/model_offset.sp: cgen, atten and amp clocked with vref on the top plate, then holds that move vout by 0.55 V up and down; the slower slope from 30 % to 70 % |
 | R_SOURCE, R_FILTER, C_FILTER | 1, 2, 1.8 | kOhm, kOhm, pF | the bench source and the filter of cells/track_hold.spice |
 | C_TOP, R_GND | 0.1, 500 | pF, Ohm | estimates |
 | P2_RISE, P2_FALL | 11.9, 4.9 | ns | benches/cgen.sp at tt: clk at vdd/2 to en_ref rising after the falling clk and falling after the rising clk (hold_after_clk_ns); fixed, not set by the model bench |
