@@ -142,6 +142,14 @@ def agreement_mv(model, transistors):
     return 1e3 * max(abs(a - b) for a, b in zip(model, transistors))
 
 
+def compared(label, model, transistors):
+    """Prints the settled outputs level by level and returns their largest difference in mV."""
+    print(f"settled output, {label}: level_v model_v transistors_v difference_mv")
+    for level, a, b in zip(LEVELS, model, transistors):
+        print(f"  {level:6.3f} {a:9.5f} {b:9.5f} {1e3 * (a - b):8.3f}")
+    return agreement_mv(model, transistors)
+
+
 def transistor_pairs(wave):
     """(level, vout) of every held sample of the input, after the power-up periods."""
     found = held.samples(wave)[1:]
@@ -391,16 +399,9 @@ def main(argv=None):
 
         model = model_levels(folder, root, parameters, vdd)
         transistors = transistor_levels(folder, header, cells, root)
-        print("settled output: level_v model_v transistors_v difference_mv")
-        for level, a, b in zip(LEVELS, model, transistors):
-            print(f"  {level:6.3f} {a:9.5f} {b:9.5f} {1e3 * (a - b):8.3f}")
-        found["agree_mv"] = agreement_mv(model, transistors)
-
+        found["agree_mv"] = compared("model at this corner's figures", model, transistors)
         shipped = shipped_levels(folder, root, vdd)
-        print("settled output, model at its shipped defaults: level_v model_v transistors_v difference_mv")
-        for level, a, b in zip(LEVELS, shipped, transistors):
-            print(f"  {level:6.3f} {a:9.5f} {b:9.5f} {1e3 * (a - b):8.3f}")
-        found["defaults_agree_mv"] = agreement_mv(shipped, transistors)
+        found["defaults_agree_mv"] = compared("model at its shipped defaults", shipped, transistors)
 
         sine = model_sine(folder, root, parameters, vdd)
         found.update(sndr_db=sine["sndr_db"], snr_db=sine["snr_db"], thd_db=sine["thd_db"],
