@@ -17,7 +17,7 @@ INL, settling and settling_sar benches against the specification's limits. CI ru
 
 .. crossings:start
 
-Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of 2026-12-26 10:25 UTC on the tree of commit 08e9b79, verdict PASS.
+Written by tools/crossings_table.py from `signoff run signoff/crossings.toml` of 2026-12-26 14:16 UTC on the tree of commit b79a293, verdict PASS.
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,7 @@ Electrical characteristics
 
 .. characteristics:start
 
-Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit 08e9b79.
+Written by tools/datasheet_table.py from `signoff run signoff/sampler.toml` on the tree of commit b79a293.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +332,7 @@ the own rows input_current_average and input_current_hold at every corner.
 
 .. input-current:start
 
-Written by tools/datasheet_table.py from the input_current bench of `signoff run signoff/sampler.toml` on the tree of commit 08e9b79.
+Written by tools/datasheet_table.py from the input_current bench of `signoff run signoff/sampler.toml` on the tree of commit b79a293.
 
 .. list-table:: Average over a period (uA)
    :header-rows: 1

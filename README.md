@@ -60,7 +60,7 @@ selects come from the test-mode sequencer described below.
 outside CI, among them the absolute maximum ratings, are recorded in doc/crossings.rst.
 
 <!-- results:start -->
-Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-26 10:29 UTC on the tree of commit 08e9b79, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function, start-up and sequence stress decks.
+Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026-12-26 14:19 UTC on the tree of commit b79a293, verdict OPEN. The SNDR rows come from the real-number model with its parameters from block runs, the model's agreement from the model against the transistors, the sequencer rows from Icarus and the flow rows from the stock sky130hd flow. Every other figure is from transistor-level netlists: the switch core (bsw_core) drawn and extracted with capacitance only, every other block schematic with estimated wire loads, and the sequencer as kit cells in the function, start-up and sequence stress decks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,11 +115,12 @@ Written by tools/readme_table.py from `signoff run signoff/sampler.toml` of 2026
 | frozen vx charge as the noise bench forms it, against kT times the vx capacitance on a passive network | at most 2 | 0.0431 | % | tt temp=105 | 0.0431 | 0.0431 | met |
 | largest instantaneous terminal-pair voltage of any 1.8 V device at 1.98 V supply and 3.47 V input, less that of four kit inverters (sky130_fd_sc_hd__inv_1, the last loaded by a copy) on the bench's clock edge in the same run | at most 0.01 | -0.0106 | V | ss_cold vdd=1.98 vin_max=3.47 | -0.0451 | -0.0106 | met |
 | largest \|pw - min(in, out)\| of each switch over the last 100 ns of its on-phase, steady 0, 1.65 and 3.47 V input at the corner's own supply | at most 50 | 4.62 | mV | ff_hot | 1.41 | 4.62 | met |
+| largest difference of settled output between the model at the defaults written in model/track_hold.sv, without noise, and the transistors with the extracted switch core, at the five levels of the model_agreement row | at most 1 | 0.041463 | mV | tt | 0.041463 | 0.041463 | met |
 | settling as in the settling row, at ss_cold, the row of the planted fault autozero_30k | at most 0.54 | 0.0424 | mV | ss_cold | 0.0424 | 0.0424 | met on the schematic |
 | start-up as in the startup row, at ss_cold, the row of the planted fault doubler_top_plate | at most 3 | 2 | cycles | ss_cold | 2 | 2 | met on the schematic |
 | SNDR as in the sndr row, at ss_cold, the row of the planted fault boost_third (model) | at least 60 | 73.701 | dB | ss_cold | 73.701 | 73.701 | met |
 
-The crossings of the specification's ranges, from `signoff run signoff/crossings.toml` of 2026-12-26 10:25 UTC on the same tree, verdict PASS: ss at -40 C and 1.98 V with resistors and capacitors high (ss_cold_high), ff at 105 C and 1.62 V with them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), and ff at 105 C and 1.98 V with them high (ff_hot_rc_high), on the same netlists.
+The crossings of the specification's ranges, from `signoff run signoff/crossings.toml` of 2026-12-26 14:16 UTC on the same tree, verdict PASS: ss at -40 C and 1.98 V with resistors and capacitors high (ss_cold_high), ff at 105 C and 1.62 V with them low (ff_hot_low), ss at -40 C and 1.62 V with them low (ss_cold_rc_low), and ff at 105 C and 1.98 V with them high (ff_hot_rc_high), on the same netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -373,14 +374,13 @@ signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pen
     make model-check # outside CI: the transistors and the model on the same 64-sample sine at tt
 
 `make check` is the test command that CI runs (`.ci/run` installs the Python packages first). It runs the
-sampler on three quarters of the cores and the crossings beside it on the rest. The CI run of commit 08e9b79,
-in a fresh clone with an empty HOME, took 40 min 44 s on 8 cores and 299 CPU-minutes (17837 s user, 111 s
-system): 211 unit tests, the sampler's benches at four corners and 30 mismatch samples on six cores (2191 s),
-its four planted faults (234 s), the crossings on two cores (2219 s), and the drawn switch core with its
-planted fault. That is over the specification's aim of 30 minutes. On this machine a deck costs about 1.55
-times its CPU time alone when eight run at once (the settling deck at ff_hot_low took 114 s alone, 132 s each
-of four at once and 180 s each of eight), so the same work is about 195 CPU-minutes when each run has a core
-to itself, or roughly 100 minutes on two cores; that is an estimate, not a run.
+sampler on three quarters of the cores and the crossings beside it on the rest. The CI run of commit b79a293,
+in a fresh clone with an empty HOME, took 20 min 17 s on 8 cores and 140 CPU-minutes (8284 s user, 116 s
+system): 212 unit tests, the sampler's benches at four corners and 30 mismatch samples on six cores (1013 s),
+its four planted faults (190 s), the crossings on two cores (1025 s), and the drawn switch core with its
+planted fault. The benches without the model at its defaults took 299 CPU-minutes and 40 min 44 s in the CI
+run of commit 08e9b79 on the machine of that day, so the time depends on the machine: on two cores of the
+present one the run would take about 70 minutes, an estimate from its CPU time, not a run.
 
 The whole-circuit benches and the sequence stress deck step at most 5 ns and the stress, junction and
 switch-step benches 1 ns. Every transient deck of the whole circuit uses the KLU solver, which gave the
