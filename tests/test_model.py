@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -166,7 +165,6 @@ def test_model_samples_none_fails():
 
 # the model in Icarus
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_follows_its_line(tmp_path):
     parameters = {"A0": 1e9, "NOISE_RMS": 0.0, "OFFSET": 2e-3}
     levels = model.model_levels(str(tmp_path), ROOT, parameters, 1.8)
@@ -174,7 +172,6 @@ def test_model_follows_its_line(tmp_path):
     assert levels == pytest.approx(ideal, abs=20e-6)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_gain_falls_with_a0(tmp_path):
     parameters = {"A0": 100.0, "CP": 0.1e-12, "NOISE_RMS": 0.0, "OFFSET": 0.0}
     levels = model.model_levels(str(tmp_path), ROOT, parameters, 1.8)
@@ -183,7 +180,6 @@ def test_model_gain_falls_with_a0(tmp_path):
     assert levels[-1] - levels[0] == pytest.approx(3.3 * gain, abs=20e-6)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_shipped_levels_sit_on_the_files_offset(tmp_path):
     with open(os.path.join(ROOT, "model", "track_hold.sv")) as handle:
         offset = float(re.search(r"parameter real OFFSET = (\S+),", handle.read()).group(1))
