@@ -428,8 +428,9 @@ Model against transistors
 The real-number model (model/track_hold.sv) takes its on-resistance, capacitances, amplifier gain, bandwidth,
 slew, offset and noise from block simulations at each corner, with the extracted switch core. The `model`
 bench compares it with the transistors at five input levels (the model_agreement row, and at tt with the
-defaults written in the file, the model_defaults_agreement row) and gives the SNDR row from a 4096-sample sine. `make model-check` runs the transistors themselves on a 64-sample coherent sine at
-tt (15 cycles) and the model on the same input and sampling instants. On the tree of commit 45740ea it read:
+defaults written in the file, the model_defaults_agreement row) and gives the SNDR row from a 4096-sample
+sine. `make model-check` runs the transistors themselves on a 64-sample coherent sine at tt (15 cycles) and
+the model on the same input and sampling instants. On the tree of commit 45740ea it read:
 
 .. list-table::
    :header-rows: 1
