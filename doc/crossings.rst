@@ -321,7 +321,9 @@ Power-up
 
 ``make powerup`` runs the power-up case of the stress command with a 20 us supply ramp, and with a 200 ns
 ramp and the clock starting 5 us late, both at tt with 3.3 V already at the input and judged over the whole
-run. The run was made on the tree of commit 8667af8, whose circuit is that of the CI run of 2daf9e3.
+run. The run was made on the tree of commit e48aab8, whose circuit is that of the CI run of b79a293. The
+junction figures equal those of the run on commit 8667af8, before the autozero change; the pair figures fell
+from 1.9458 and 1.946 V.
 
 .. list-table::
    :header-rows: 1
@@ -344,11 +346,11 @@ run. The run was made on the tree of commit 8667af8, whose circuit is that of th
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns over a 20 us supply ramp
      - at most 1.98
-     - 1.9458
+     - 1.9369
      - V
      - tt
-     - 1.9458
-     - 1.9458
+     - 1.9369
+     - 1.9369
      - met
    * - largest forward bias of any junction with the clock starting 5 us after a 200 ns supply ramp
      - at most 0.3
@@ -360,11 +362,11 @@ run. The run was made on the tree of commit 8667af8, whose circuit is that of th
      - missed
    * - largest 1.8 V terminal-pair voltage held for 1 ns with the clock starting 5 us late
      - at most 1.98
-     - 1.946
+     - 1.9312
      - V
      - tt
-     - 1.946
-     - 1.946
+     - 1.9312
+     - 1.9312
      - met
 
 Both miss the junction limit at the reference switch's level shifter (its pg above the boost node, at the
